@@ -1,0 +1,152 @@
+* SESQUAD bias DAC
+.subckt biasdac iref code0 code1 code2 code3 code4 code5 ib0 ibpd ib1 ib2 ib3 ibw2 ibw3 ibinj vdd vss
+
+* Reference diode, cascoded
+Xref_casc iref vcn ref_mid vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 m=63 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode unit, weak inversion at Iref/63
+Xref_diode ref_mid iref vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 m=63 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, 63 units so one unit is an LSB
+
+* PMOS cascode bias, vpc sits 0.2 V below the replica gate
+Xbias_sink vpc iref vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 16 units give about 1 uA
+XRbias_p vdd bias_ps vss sky130_fd_pr__res_high_po_0p35 l=200 $ 200 kOhm sets the mirror drop at 1 uA
+Xbias_preplica vpc vpc bias_ps vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half a cascode unit at half its current
+
+* NMOS cascode bias, vcn sits 0.2 V above the replica gate
+XRbias_n2 vdd bias_ps2 vss sky130_fd_pr__res_high_po_0p35 l=200 $ degenerated like its twin
+Xbias_pcopy vcn vpc bias_ps2 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twin of the replica, copies 1 uA
+Xbias_nreplica vcn vcn bias_ns vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode density at 1 uA
+XRbias_n bias_ns vss vss sky130_fd_pr__res_high_po_0p35 l=200 $ 200 kOhm sets the mirror drop at 1 uA
+
+* Fixed path, Iref into pg0
+Xfix_mirror fix_mid iref vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 m=63 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1:1 with the reference
+Xfix_casc pg0 vcn fix_mid vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 m=63 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode unit
+Xp0_mirror p0_mid pg0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2 uA a unit keeps vsg low at ss_cold
+Xp0_casc pg0 vpc p0_mid vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascode unit
+
+* Fixed outputs
+Xib0_mirror ib0_mid pg0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches the pg0 diode
+Xib0_casc ib0 vpc ib0_mid vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascode unit
+Xibpd_mirror ibpd_mid pg0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches the pg0 diode
+Xibpd_casc ibpd vpc ibpd_mid vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascode unit
+
+* Code complements
+Xinv0_n code0_n code0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter
+Xinv0_p code0_n code0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum inverter
+Xinv1_n code1_n code1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter
+Xinv1_p code1_n code1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum inverter
+Xinv2_n code2_n code2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter
+Xinv2_p code2_n code2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum inverter
+Xinv3_n code3_n code3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter
+Xinv3_p code3_n code3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum inverter
+Xinv4_n code4_n code4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter
+Xinv4_p code4_n code4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum inverter
+Xinv5_n code5_n code5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter
+Xinv5_p code5_n code5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ minimum inverter
+
+* Offset of 37.8 units, always on
+Xoff_mirror off_mid iref vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 m=37 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 37 whole units
+Xoff_frac off_mid iref vss vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=2 ad=0.23 as=0.23 pd=2.18 ps=2.18 $ 0.8 unit, within 2% of that at every corner
+Xoff_casc off_top vcn off_mid vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 m=38 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode units
+Xoff_switch sum vdd off_top vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dummy of the bit switches
+
+* Binary bits, steered to sum or dumped to vdd
+Xb0_mirror b0_mid iref vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one unit
+Xb0_casc b0_top vcn b0_mid vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode unit
+Xb0_on sum code0 b0_top vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long enough to keep leakage far below an LSB
+Xb0_dump vdd code0_n b0_top vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as its twin
+Xb1_mirror b1_mid iref vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two units
+Xb1_casc b1_top vcn b1_mid vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode units
+Xb1_on sum code1 b1_top vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long enough to keep leakage far below an LSB
+Xb1_dump vdd code1_n b1_top vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as its twin
+Xb2_mirror b2_mid iref vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ four units
+Xb2_casc b2_top vcn b2_mid vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode units
+Xb2_on sum code2 b2_top vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long enough to keep leakage far below an LSB
+Xb2_dump vdd code2_n b2_top vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as its twin
+Xb3_mirror b3_mid iref vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ eight units
+Xb3_casc b3_top vcn b3_mid vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode units
+Xb3_on sum code3 b3_top vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long enough to keep leakage far below an LSB
+Xb3_dump vdd code3_n b3_top vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as its twin
+Xb4_mirror b4_mid iref vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sixteen units
+Xb4_casc b4_top vcn b4_mid vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode units
+Xb4_on sum code4 b4_top vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long enough to keep leakage far below an LSB
+Xb4_dump vdd code4_n b4_top vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as its twin
+Xb5_mirror b5_mid iref vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 m=32 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ thirty-two units
+Xb5_casc b5_top vcn b5_mid vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 m=32 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode units
+Xb5_on sum code5 b5_top vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long enough to keep leakage far below an LSB
+Xb5_dump vdd code5_n b5_top vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as its twin
+
+* DAC diode
+Xp1_mirror p1_mid sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2 uA a unit keeps vsg low at ss_cold
+Xp1_casc sum vpc p1_mid vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascode unit
+
+* DAC outputs
+Xib2_mirror ib2_mid sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches the sum diode
+Xib2_casc ib2 vpc ib2_mid vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascode unit
+Xib3_mirror ib3_mid sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches the sum diode
+Xib3_casc ib3 vpc ib3_mid vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascode unit
+Xibw2_mirror ibw2_mid sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches the sum diode
+Xibw2_casc ibw2 vpc ibw2_mid vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascode unit
+Xibw3_mirror ibw3_mid sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches the sum diode
+Xibw3_casc ibw3 vpc ibw3_mid vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascode unit
+Xibinj_mirror ibinj_mid sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches the sum diode
+Xibinj_casc ibinj vpc ibinj_mid vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascode unit
+
+* Second mirror for ib1, run at half current
+Xhalf_mirror half_mid sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one unit, I/2
+Xhalf_casc n2 vpc half_mid vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascode unit
+Xn2_casc n2 vcn n2_mid vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 m=32 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode units
+Xn2_diode n2_mid n2 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 m=32 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 32 units near the reference density
+Xn2_mirror n2o_mid n2 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 m=32 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1:1 with its diode
+Xn2_ocasc pg2 vcn n2o_mid vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 m=32 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode units
+Xp2_mirror p2_mid pg2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one unit, I/2
+Xp2_casc pg2 vpc p2_mid vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascode unit
+Xib1_mirror ib1_mid pg2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ two units, 1:2 back to I
+Xib1_casc ib1 vpc ib1_mid vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascode unit
+
+* Wire estimates
+Cw_iref iref vss 10f $ wire estimate
+Cw_vcn vcn vss 10f $ wire estimate
+Cw_vpc vpc vss 10f $ wire estimate
+Cw_ref_mid ref_mid vss 2f $ wire estimate
+Cw_bias_ps bias_ps vss 2f $ wire estimate
+Cw_bias_ps2 bias_ps2 vss 2f $ wire estimate
+Cw_bias_ns bias_ns vss 2f $ wire estimate
+Cw_fix_mid fix_mid vss 2f $ wire estimate
+Cw_pg0 pg0 vss 5f $ wire estimate
+Cw_p0_mid p0_mid vss 2f $ wire estimate
+Cw_ib0_mid ib0_mid vss 2f $ wire estimate
+Cw_ibpd_mid ibpd_mid vss 2f $ wire estimate
+Cw_code0_n code0_n vss 2f $ wire estimate
+Cw_code1_n code1_n vss 2f $ wire estimate
+Cw_code2_n code2_n vss 2f $ wire estimate
+Cw_code3_n code3_n vss 2f $ wire estimate
+Cw_code4_n code4_n vss 2f $ wire estimate
+Cw_code5_n code5_n vss 2f $ wire estimate
+Cw_off_mid off_mid vss 2f $ wire estimate
+Cw_off_top off_top vss 2f $ wire estimate
+Cw_b0_mid b0_mid vss 2f $ wire estimate
+Cw_b0_top b0_top vss 2f $ wire estimate
+Cw_b1_mid b1_mid vss 2f $ wire estimate
+Cw_b1_top b1_top vss 2f $ wire estimate
+Cw_b2_mid b2_mid vss 2f $ wire estimate
+Cw_b2_top b2_top vss 2f $ wire estimate
+Cw_b3_mid b3_mid vss 2f $ wire estimate
+Cw_b3_top b3_top vss 2f $ wire estimate
+Cw_b4_mid b4_mid vss 2f $ wire estimate
+Cw_b4_top b4_top vss 2f $ wire estimate
+Cw_b5_mid b5_mid vss 2f $ wire estimate
+Cw_b5_top b5_top vss 2f $ wire estimate
+Cw_sum sum vss 10f $ wire estimate
+Cw_p1_mid p1_mid vss 2f $ wire estimate
+Cw_ib2_mid ib2_mid vss 2f $ wire estimate
+Cw_ib3_mid ib3_mid vss 2f $ wire estimate
+Cw_ibw2_mid ibw2_mid vss 2f $ wire estimate
+Cw_ibw3_mid ibw3_mid vss 2f $ wire estimate
+Cw_ibinj_mid ibinj_mid vss 2f $ wire estimate
+Cw_half_mid half_mid vss 2f $ wire estimate
+Cw_n2 n2 vss 5f $ wire estimate
+Cw_n2_mid n2_mid vss 2f $ wire estimate
+Cw_n2o_mid n2o_mid vss 2f $ wire estimate
+Cw_pg2 pg2 vss 5f $ wire estimate
+Cw_p2_mid p2_mid vss 2f $ wire estimate
+Cw_ib1_mid ib1_mid vss 2f $ wire estimate
+.ends
