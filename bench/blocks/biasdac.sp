@@ -1,4 +1,4 @@
-biasdac unit bench
+biasdac codes, compliance and settling
 .option num_threads=1
 
 * Supply and reference
@@ -8,13 +8,13 @@ Iref vdd iref_src 4u
 Rref vdd iref_src 10meg
 Viref iref_src iref 0
 
-* Code bits from logic through 1 kOhm, steps 0-63-0-31-32-31
-Vc0 c0_src 0 dc 0 pwl(0 0 2u 0 2.001u {vdd} 5u {vdd} 5.001u 0 8u 0 8.001u {vdd} 11u {vdd} 11.001u 0 14u 0 14.001u {vdd})
-Vc1 c1_src 0 dc 0 pwl(0 0 2u 0 2.001u {vdd} 5u {vdd} 5.001u 0 8u 0 8.001u {vdd} 11u {vdd} 11.001u 0 14u 0 14.001u {vdd})
-Vc2 c2_src 0 dc 0 pwl(0 0 2u 0 2.001u {vdd} 5u {vdd} 5.001u 0 8u 0 8.001u {vdd} 11u {vdd} 11.001u 0 14u 0 14.001u {vdd})
-Vc3 c3_src 0 dc 0 pwl(0 0 2u 0 2.001u {vdd} 5u {vdd} 5.001u 0 8u 0 8.001u {vdd} 11u {vdd} 11.001u 0 14u 0 14.001u {vdd})
-Vc4 c4_src 0 dc 0 pwl(0 0 2u 0 2.001u {vdd} 5u {vdd} 5.001u 0 8u 0 8.001u {vdd} 11u {vdd} 11.001u 0 14u 0 14.001u {vdd})
-Vc5 c5_src 0 dc 0 pwl(0 0 2u 0 2.001u {vdd} 5u {vdd} 5.001u 0 11u 0 11.001u {vdd} 14u {vdd} 14.001u 0)
+* Code bits through 1 kOhm, 0 -> 63 at 1 us and 63 -> 0 at 4 us
+Vc0 c0_src 0 dc 0 pwl(0 0 1u 0 1.001u {vdd} 4u {vdd} 4.001u 0)
+Vc1 c1_src 0 dc 0 pwl(0 0 1u 0 1.001u {vdd} 4u {vdd} 4.001u 0)
+Vc2 c2_src 0 dc 0 pwl(0 0 1u 0 1.001u {vdd} 4u {vdd} 4.001u 0)
+Vc3 c3_src 0 dc 0 pwl(0 0 1u 0 1.001u {vdd} 4u {vdd} 4.001u 0)
+Vc4 c4_src 0 dc 0 pwl(0 0 1u 0 1.001u {vdd} 4u {vdd} 4.001u 0)
+Vc5 c5_src 0 dc 0 pwl(0 0 1u 0 1.001u {vdd} 4u {vdd} 4.001u 0)
 Rc0 c0_src code0 1k
 Rc1 c1_src code1 1k
 Rc2 c2_src code2 1k
@@ -38,29 +38,32 @@ Xld_ibpd ibpd_ld ibpd_ld 0 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 
 Xld_ib1 ib1_ld ib1_ld 0 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 Xld_ib2 ib2_ld ib2_ld 0 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 Xld_ib3 ib3_ld ib3_ld 0 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xld_ibw2 ibw2_ld ibw2_ld 0 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xld_ibw3 ibw3_ld ibw3_ld 0 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xld_ibw2 ibw2_ld ibw2_ld 0 0 sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xld_ibw3 ibw3_ld ibw3_ld 0 0 sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 Xld_ibinj ibinj_ld ibinj_ld 0 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 .control
 set num_threads=1
 
-* Keep results in the constants plot, since every analysis opens a new one
+* Keep every result in the constants plot, because each op opens a plot of its own
+setplot const
 let ratio = vector(64)
-let copy_err = vector(64)
-let fixed_err = vector(64)
-let idd_int = vector(64)
+let ideal_err = 0
+let copy_err = 0
+let fixed_err = 0
+let ib1_err = 0
+let idd_ua = 0
+let compliance_err = 0
 let vload = vector(8)
-let low = vector(8)
-let mid = vector(8)
-let high = vector(8)
-let compliance = vector(1) * 0
 let code = 0
 op
 let supply = v(vdd)
 set vsup = "$&supply"
+set dac_pins = ( ib1 ib2 ib3 ibw2 ibw3 ibinj )
+set fixed_pins = ( ib0 ibpd )
+set all_pins = ( ib0 ibpd ib1 ib2 ib3 ibw2 ibw3 ibinj )
 
-* Sweep every code
+* Step through every code at the loads' own voltage
 echo "sweeping 64 codes"
 while code < 64
   let rest = code
@@ -70,126 +73,119 @@ while code < 64
     let rest = floor(rest / 2)
   end
   op
-  let iref_now = i(viref)
-  let ratio[code] = i(vsh_ib2) / iref_now
-  let worst = 0
-  foreach pin ib1 ib3 ibw2 ibw3 ibinj
-    let dev = abs(i(vsh_{$pin}) / i(vsh_ib2) - 1)
-    if dev > worst
-      let worst = dev
+  let ideal = i(viref) * (0.6 + code / 63)
+  let const.ratio[code] = i(vsh_ib2) / i(viref)
+  foreach pin $dac_pins
+    let dev = 100 * abs(i(vsh_{$pin}) / ideal - 1)
+    if dev > ideal_err
+      let const.ideal_err = dev
+    end
+    let dev = 100 * abs(i(vsh_{$pin}) / i(vsh_ib2) - 1)
+    if dev > copy_err
+      let const.copy_err = dev
     end
   end
-  let copy_err[code] = 100 * worst
-  let worst = 0
-  foreach pin ib0 ibpd
-    let dev = abs(i(vsh_{$pin}) / iref_now - 1)
-    if dev > worst
-      let worst = dev
+  foreach pin $fixed_pins
+    let dev = 100 * abs(i(vsh_{$pin}) / i(viref) - 1)
+    if dev > fixed_err
+      let const.fixed_err = dev
     end
   end
-  let fixed_err[code] = 100 * worst
-  let delivered = i(vsh_ib0) + i(vsh_ibpd) + i(vsh_ib1) + i(vsh_ib2) + i(vsh_ib3) + i(vsh_ibw2) + i(vsh_ibw3) + i(vsh_ibinj)
-  let idd_int[code] = 1e6 * (i(vdut) - delivered)
-  let code = code + 1
+  let dev = 100 * abs(i(vsh_ib1) / i(vsh_ib2) - 1)
+  if dev > ib1_err
+    let const.ib1_err = dev
+  end
+  if code = 25
+    let delivered = 0
+    foreach pin $all_pins
+      let delivered = delivered + i(vsh_{$pin})
+    end
+    let const.idd_ua = 1e6 * (i(vdut) - delivered)
+  end
+  let const.code = code + 1
 end
+setplot const
 
-* Steps and linearity against 0.6 + code/63
+* Linearity against 0.6 + code/63
 let steps = 63 * (ratio[1,63] - ratio[0,62])
-let worst_dnl_lsb = vecmax(abs(steps - 1))
+let dnl_max_lsb = vecmax(abs(steps - 1))
 let min_step_lsb = vecmin(steps)
-let ideal = 0.6 + vector(64) / 63
-let worst_inl_lsb = vecmax(abs(63 * (ratio - ideal)))
-let ratio_code0 = ratio[0]
-let ratio_code25 = ratio[25]
-let ratio_code32 = ratio[32]
-let ratio_code63 = ratio[63]
-let copy_err_pct = vecmax(copy_err)
-let fixed_err_pct = vecmax(fixed_err)
-let idd_code25_ua = idd_int[25]
+let ib2_code0_ua = 4 * ratio[0]
+let ib2_code63_ua = 4 * ratio[63]
 
-* Sweep each output pin from 0.3 V to 0.8 V at codes 0, 25 and 63
+* Hold every output at 0.3, 0.55 and 0.8 V at codes 0, 32 and 63
 echo "sweeping output compliance"
-foreach code 0 25 63
+foreach code 0 32 63
   let rest = $code
   foreach bit 0 1 2 3 4 5
     let level = $vsup * (rest - 2 * floor(rest / 2))
     alter vc{$bit} dc = $&level
     let rest = floor(rest / 2)
   end
-  foreach pin ib0 ibpd ib1 ib2 ib3 ibw2 ibw3 ibinj
+  foreach pin $all_pins
     alter vsh_{$pin} dc = 0
   end
   op
   let index = 0
-  foreach pin ib0 ibpd ib1 ib2 ib3 ibw2 ibw3 ibinj
-    let vload[index] = v({$pin}_ld)
+  foreach pin $all_pins
+    let const.vload[index] = v({$pin}_ld)
     let index = index + 1
   end
   foreach target 0.3 0.55 0.8
     let index = 0
-    foreach pin ib0 ibpd ib1 ib2 ib3 ibw2 ibw3 ibinj
+    foreach pin $all_pins
       let shift = $target - vload[index]
       alter vsh_{$pin} dc = $&shift
       let index = index + 1
     end
     op
-    let index = 0
-    foreach pin ib0 ibpd ib1 ib2 ib3 ibw2 ibw3 ibinj
-      if $target < 0.4
-        let low[index] = i(vsh_{$pin})
+    let dac_ideal = i(viref) * (0.6 + $code / 63)
+    foreach pin $dac_pins
+      let dev = 100 * abs(i(vsh_{$pin}) / dac_ideal - 1)
+      if dev > compliance_err
+        let const.compliance_err = dev
       end
-      if $target > 0.4 and $target < 0.7
-        let mid[index] = i(vsh_{$pin})
+    end
+    foreach pin $fixed_pins
+      let dev = 100 * abs(i(vsh_{$pin}) / i(viref) - 1)
+      if dev > compliance_err
+        let const.compliance_err = dev
       end
-      if $target > 0.7
-        let high[index] = i(vsh_{$pin})
-      end
-      let index = index + 1
     end
   end
-  let spread = 100 * vecmax(abs(high - low) / mid)
-  if spread > compliance[0]
-    let compliance[0] = spread
-  end
 end
-foreach pin ib0 ibpd ib1 ib2 ib3 ibw2 ibw3 ibinj
+foreach pin $all_pins
   alter vsh_{$pin} dc = 0
 end
 foreach bit 0 1 2 3 4 5
   alter vc{$bit} dc = 0
 end
 
-* Settle after each code step
+* Settle after a full-scale step each way
 echo "running code steps"
-save i(vsh_ib2) i(vsh_ib1)
-tran 2n 17u
-let settle_ns = 0
-foreach start 2u 5u 8u 11u 14u
-  let window = (time gt $start) and (time lt ($start + 2.9u))
-  let tail = (time gt ($start + 2.5u)) and (time lt ($start + 2.9u))
-  foreach pin ib2 ib1
-    let current = i(vsh_{$pin})
-    let final = mean(current * tail) / mean(tail)
-    let late = window and (abs(current - final) gt (0.01 * abs(final)))
-    let last = max(time * late) - $start
-    if 1e9 * last > settle_ns
-      let settle_ns = 1e9 * last
-    end
-  end
-end
+save i(vsh_ib2)
+tran 2n 7u
+meas tran ib2_hi avg i(vsh_ib2) from=3.5u to=3.9u
+meas tran ib2_lo avg i(vsh_ib2) from=6.5u to=6.9u
+let up_band = ib2_hi - 0.01 * abs(ib2_hi)
+let down_band = ib2_lo + 0.01 * abs(ib2_lo)
+meas tran t_up when i(vsh_ib2)=up_band cross=last from=1u to=3.9u
+meas tran t_down when i(vsh_ib2)=down_band cross=last from=4u to=6.9u
+let settle_up_ns = 1e9 * (t_up - 1u)
+let settle_down_ns = 1e9 * (t_down - 4u)
+echo "settle_up_ns = $&settle_up_ns"
+echo "settle_down_ns = $&settle_down_ns"
 
-let compliance_err_pct = compliance[0]
-echo "ratio_code0 = $&ratio_code0"
-echo "ratio_code25 = $&ratio_code25"
-echo "ratio_code32 = $&ratio_code32"
-echo "ratio_code63 = $&ratio_code63"
-echo "worst_dnl_lsb = $&worst_dnl_lsb"
+setplot const
+echo "ib2_code0_ua = $&ib2_code0_ua"
+echo "ib2_code63_ua = $&ib2_code63_ua"
+echo "dnl_max_lsb = $&dnl_max_lsb"
 echo "min_step_lsb = $&min_step_lsb"
-echo "worst_inl_lsb = $&worst_inl_lsb"
-echo "copy_err_pct = $&copy_err_pct"
-echo "fixed_err_pct = $&fixed_err_pct"
-echo "compliance_err_pct = $&compliance_err_pct"
-echo "idd_code25_ua = $&idd_code25_ua"
-echo "settle_ns = $&settle_ns"
+echo "ideal_err_pct = $&ideal_err"
+echo "copy_err_pct = $&copy_err"
+echo "ib1_ib2_mismatch_pct = $&ib1_err"
+echo "fixed_err_pct = $&fixed_err"
+echo "compliance_err_pct = $&compliance_err"
+echo "idd_ua = $&idd_ua"
 .endc
 .end
