@@ -2,19 +2,20 @@
 .subckt strongarm clk inp inn q qb vdd vss
 
 * Clocked tail
-XM1 tail clk vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ wide and short, so the pair sets the decision time
+XM1 tail clk vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide and short, so the pair sets the decision time
 
 * Input pair
-* The lvt pair keeps its drive at 0.6 V common mode at ss_cold. Its Vth mismatch of 5.46 mV um a device
-* gives 7.7 mV / sqrt(20 um2) = 1.7 mV sigma, and the regenerative pairs add under 0.5 mV behind the pair's gain.
-XM2 p inp tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ 10 um2 sets the offset, two fingers
-XM3 n inn tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ matched to XM2
+* The lvt pair keeps its drive at 0.6 V common mode at ss_cold. The kit's Vth mismatch of 5.46 mV um
+* a device gives a pair sigma of 7.7 mV um / sqrt(12 um2) = 2.2 mV, and the regenerative pairs add
+* about 1 mV behind the pair's gain, so the 3-sigma offset is near 7.5 mV.
+XM2 p inp tail vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16 $ 12 um2 sets the offset, two fingers
+XM3 n inn tail vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16 $ matched to XM2
 
 * Regenerative pairs
-XM4 x y p vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 um2, standard vt for the lower mismatch
-XM5 y x n vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to XM4
-XM6 x y vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ turns on last, so its offset counts least
-XM7 y x vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to XM6
+XM4 x y p vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 um2, standard vt for the lower mismatch
+XM5 y x n vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to XM4
+XM6 x y vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 6 um2 for the larger pmos mismatch
+XM7 y x vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matched to XM6
 
 * Precharge
 XM8 x clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ resets x well within the low phase

@@ -55,6 +55,7 @@ let ib1_err = 0
 let idd_ua = 0
 let compliance_err = 0
 let vload = vector(8)
+let iref_ua = 0
 let code = 0
 op
 let supply = v(vdd)
@@ -75,6 +76,7 @@ while code < 64
   op
   let ideal = i(viref) * (0.6 + code / 63)
   let const.ratio[code] = i(vsh_ib2) / i(viref)
+  let const.iref_ua = 1e6 * i(viref)
   foreach pin $dac_pins
     let dev = 100 * abs(i(vsh_{$pin}) / ideal - 1)
     if dev > ideal_err
@@ -110,8 +112,8 @@ setplot const
 let steps = 63 * (ratio[1,63] - ratio[0,62])
 let dnl_max_lsb = vecmax(abs(steps - 1))
 let min_step_lsb = vecmin(steps)
-let ib2_code0_ua = 4 * ratio[0]
-let ib2_code63_ua = 4 * ratio[63]
+let ib2_code0_ua = iref_ua * ratio[0]
+let ib2_code63_ua = iref_ua * ratio[63]
 
 * Hold every output at 0.3, 0.55 and 0.8 V at codes 0, 32 and 63
 echo "sweeping output compliance"
@@ -177,6 +179,7 @@ echo "settle_up_ns = $&settle_up_ns"
 echo "settle_down_ns = $&settle_down_ns"
 
 setplot const
+echo "iref_ua = $&iref_ua"
 echo "ib2_code0_ua = $&ib2_code0_ua"
 echo "ib2_code63_ua = $&ib2_code63_ua"
 echo "dnl_max_lsb = $&dnl_max_lsb"

@@ -1,64 +1,101 @@
-samplehold lag, pedestal and droop
+samplehold held values, pedestal and droop
 .option num_threads=1
 
 Vdd vdd 0 {vdd}
 
-* Source: 1 MHz sine through the 72 kOhm load
+* Sine source through the rload resistance
 Vsig src 0 sin({vdd/2} 0.3 1meg)
-Rsource src a 72k
+Rsig src a 72k
 
-* Open both switches near a crest, where the held value is flat, then track across a zero crossing
-* and open again near a trough
-Vs1 s1in 0 pwl(0 {vdd} 256n {vdd} 256.3n 0 1400n 0 1400.3n {vdd} 1756n {vdd} 1756.3n 0)
-Vs3 s3in 0 pwl(0 0 1000n 0 1000.3n {vdd} 1256n {vdd} 1256.3n 0 2400n 0 2400.3n {vdd} 2756n {vdd} 2756.3n 0)
+* Equal DC inputs at vref and 0.3 V either side
+Vlow low 0 {vdd/2-0.3}
+Vmid mid 0 {vdd/2}
+Vhigh high 0 {vdd/2+0.3}
+Rlow low alow 72k
+Rmid mid amid 72k
+Rhigh high ahigh 72k
+
+* Open s1 and s3 half a period apart, strobe the latch half a 4 MHz clock later, track again
+* First pair at the sine's zero crossings (1.0 and 1.5 us), second pair at its crests (2.25 and 2.75 us)
+Vs1 s1in 0 pwl(0 {vdd} 999.5n {vdd} 1000.5n 0 1874.5n 0 1875.5n {vdd} 2249.5n {vdd} 2250.5n 0 3124.5n 0 3125.5n {vdd})
+Vs3 s3in 0 pwl(0 {vdd} 1499.5n {vdd} 1500.5n 0 1874.5n 0 1875.5n {vdd} 2749.5n {vdd} 2750.5n 0 3124.5n 0 3125.5n {vdd})
+Vclk clkin 0 pwl(0 0 1624.5n 0 1625.5n {vdd} 1749.5n {vdd} 1750.5n 0 2874.5n 0 2875.5n {vdd} 2999.5n {vdd} 3000.5n 0)
 Xb1 s1in s1 vdd 0 ifbuf
 Xb3 s3in s3 vdd 0 ifbuf
+Xbc clkin clk vdd 0 ifbuf
+
+* Each hold pair loaded by its latch
 X1 a s1 s3 h1 h3 vdd 0 samplehold
+X2 alow s1 s3 h1low h3low vdd 0 samplehold
+X3 amid s1 s3 h1mid h3mid vdd 0 samplehold
+X4 ahigh s1 s3 h1high h3high vdd 0 samplehold
+XL1 clk h1 h3 q1 qb1 vdd 0 strongarm
+XL2 clk h1low h3low q2 qb2 vdd 0 strongarm
+XL3 clk h1mid h3mid q3 qb3 vdd 0 strongarm
+XL4 clk h1high h3high q4 qb4 vdd 0 strongarm
 
 .control
 set num_threads=1
-save v(src) v(a) v(h1) v(h3) v(vdd)
-tran 0.05n 2800n
-let v = v(vdd)
-let half = 0.5 * v[0]
+save v(src) v(h1) v(h3) v(vdd) v(h1low) v(h3low) v(h1mid) v(h3mid) v(h1high) v(h3high)
+tran 0.1n 3200n
+let half = 0.5 * v(vdd)[0]
 
-* Measure the lag at falling zero crossings
-meas tran t_src1 when v(src)=half fall=1 td=1400n
-meas tran t_h1 when v(h1)=half fall=1 td=1400n
-meas tran t_src3 when v(src)=half fall=1 td=2400n
-meas tran t_h3 when v(h3)=half fall=1 td=2400n
-let lag1 = (t_h1 - t_src1) * 1e9
-let lag3 = (t_h3 - t_src3) * 1e9
-let track_lag_ns = (lag1 + lag3 + abs(lag1 - lag3)) / 2
+* Compare the held values with the source at the sampling instants
+meas tran in1_zero find v(src) at=1000n
+meas tran in3_zero find v(src) at=1500n
+meas tran h1_zero find v(h1) at=1620n
+meas tran h3_zero find v(h3) at=1620n
+meas tran in1_crest find v(src) at=2250n
+meas tran in3_crest find v(src) at=2750n
+meas tran h1_crest find v(h1) at=2870n
+meas tran h3_crest find v(h3) at=2870n
+let errors = vector(4)
+let errors[0] = h1_zero - in1_zero
+let errors[1] = h3_zero - in3_zero
+let errors[2] = h1_crest - in1_crest
+let errors[3] = h3_crest - in3_crest
+let held_error_mv = vecmax(abs(errors)) * 1e3
+let diff_error_zero_mv = ((h1_zero - h3_zero) - (in1_zero - in3_zero)) * 1e3
+let diff_error_crest_mv = ((h1_crest - h3_crest) - (in1_crest - in3_crest)) * 1e3
 
-* Measure the pedestals across each opening edge
-meas tran h1_before find v(h1) at=255n
-meas tran h1_after find v(h1) at=276n
-meas tran h3_before find v(h3) at=1255n
-meas tran h3_after find v(h3) at=1276n
-let pedestal1_mv = (h1_after - h1_before) * 1e3
-let pedestal3_mv = (h3_after - h3_before) * 1e3
-let pedestal_mismatch_mv = pedestal1_mv - pedestal3_mv
-meas tran h1_low_before find v(h1) at=1755n
-meas tran h1_low_after find v(h1) at=1776n
-meas tran h3_low_before find v(h3) at=2755n
-meas tran h3_low_after find v(h3) at=2776n
-let pedestal1_low_mv = (h1_low_after - h1_low_before) * 1e3
-let pedestal3_low_mv = (h3_low_after - h3_low_before) * 1e3
+* Measure the tracking lag at the falling zero crossing at 0.5 us
+meas tran t_src when v(src)=half fall=1 td=300n
+meas tran t_h1 when v(h1)=half fall=1 td=300n
+let track_lag_ns = (t_h1 - t_src) * 1e9
 
-* Measure the droop over 730 to 750 ns holds
-meas tran h1_end find v(h1) at=1006n
-meas tran h3_end find v(h3) at=2026n
-let droop1 = (h1_end - h1_after) * 1e3
-let droop3 = (h3_end - h3_after) * 1e3
-let droop_mv = (abs(droop1) + abs(droop3) + abs(abs(droop1) - abs(droop3))) / 2
+* Compare h1 with h3 for equal inputs, before each strobe
+meas tran dlow1 find v(h1low) at=1620n
+meas tran dlow3 find v(h3low) at=1620n
+meas tran dmid1 find v(h1mid) at=1620n
+meas tran dmid3 find v(h3mid) at=1620n
+meas tran dhigh1 find v(h1high) at=1620n
+meas tran dhigh3 find v(h3high) at=1620n
+let pedestals = vector(3)
+let pedestals[0] = dlow1 - dlow3
+let pedestals[1] = dmid1 - dmid3
+let pedestals[2] = dhigh1 - dhigh3
+let pedestal_mv = vecmax(abs(pedestals)) * 1e3
 
+* Measure the pedestal itself and the droop of h1 at vref over a 600 ns hold
+meas tran hmid_track find v(h1mid) at=995n
+meas tran hmid_open find v(h1mid) at=1020n
+let pedestal_vref_mv = (hmid_open - hmid_track) * 1e3
+let droop_mv = (dmid1 - hmid_open) * 1e3
+
+echo "in1_zero = $&in1_zero"
+echo "h1_zero = $&h1_zero"
+echo "in3_zero = $&in3_zero"
+echo "h3_zero = $&h3_zero"
+echo "in1_crest = $&in1_crest"
+echo "h1_crest = $&h1_crest"
+echo "in3_crest = $&in3_crest"
+echo "h3_crest = $&h3_crest"
+echo "held_error_mv = $&held_error_mv"
+echo "diff_error_zero_mv = $&diff_error_zero_mv"
+echo "diff_error_crest_mv = $&diff_error_crest_mv"
 echo "track_lag_ns = $&track_lag_ns"
-echo "pedestal_mv = $&pedestal1_mv"
-echo "pedestal_mv = $&pedestal3_mv"
-echo "pedestal_low_mv = $&pedestal1_low_mv"
-echo "pedestal_low_mv = $&pedestal3_low_mv"
-echo "pedestal_mismatch_mv = $&pedestal_mismatch_mv"
+echo "pedestal_mv = $&pedestal_mv"
+echo "pedestal_vref_mv = $&pedestal_vref_mv"
 echo "droop_mv = $&droop_mv"
 .endc
 .end

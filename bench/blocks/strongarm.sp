@@ -26,7 +26,7 @@ Cqb qb 0 5f
 
 .control
 set num_threads=1
-save v(clk) v(inp) v(inn) v(q) v(qb) v(vdd)
+save v(clk) v(inp) v(inn) v(q) v(qb) v(vdd) v(x1.x)
 tran 0.1n 7700n
 let half = 0.5 * v(vdd)[0]
 
@@ -74,19 +74,22 @@ let delays[4] = tq6 - tc6
 let delays[5] = tq7 - tc7
 let decision_ns = vecmax(delays) * 1e9
 
-* Kickback onto the hold capacitors, from before the edge to the decision
+* Kickback onto the hold capacitors, from before the edge to the instant x falls through half supply
+meas tran tx2 when v(x1.x)=half fall=1 td=2150n
+meas tran tx4 when v(x1.x)=half fall=1 td=4150n
+meas tran tx6 when v(x1.x)=half fall=1 td=6150n
 meas tran p2a find v(inp) at=2195n
 meas tran n2a find v(inn) at=2195n
-meas tran p2b find v(inp) at=tq2
-meas tran n2b find v(inn) at=tq2
+meas tran p2b find v(inp) at=tx2
+meas tran n2b find v(inn) at=tx2
 meas tran p4a find v(inp) at=4195n
 meas tran n4a find v(inn) at=4195n
-meas tran p4b find v(inp) at=tq4
-meas tran n4b find v(inn) at=tq4
+meas tran p4b find v(inp) at=tx4
+meas tran n4b find v(inn) at=tx4
 meas tran p6a find v(inp) at=6195n
 meas tran n6a find v(inn) at=6195n
-meas tran p6b find v(inp) at=tq6
-meas tran n6b find v(inn) at=tq6
+meas tran p6b find v(inp) at=tx6
+meas tran n6b find v(inn) at=tx6
 let kick_cm = vector(3)
 let kick_diff = vector(3)
 let kick_cm[0] = ((p2b - p2a) + (n2b - n2a)) / 2
@@ -113,7 +116,7 @@ echo "kick_diff_mv = $&kick_diff_mv"
 set lo = -0.02
 set hi = 0.02
 let step = 0
-while step < 10
+while step lt 10
   let trial = ($lo + $hi) / 2
   set trialv = "$&trial"
   alter voff dc = $trialv

@@ -5,44 +5,87 @@ module tb_sesquad_cal;
 
     localparam real CLOCK_PERIOD = 250.0;
     localparam real DONE_LIMIT   = 40000.0;
+    localparam real DONE_EARLY   = 27000.0;
+    localparam real DONE_LATE    = 29000.0;
+    localparam real SETTLE_TIME  = 2000.0;
+    localparam real RESOLVE_TIME = 20.0;
     localparam real QUIET_TIME   = 10000.0;
     localparam int  PERIODS      = 27;
 
+    typedef enum {CLEAN, ONE_FIRST, ZERO_FIRST, NOISY} vote_mode_t;
+
     logic       clk = 1'b0;
     logic       rst_n;
-    logic       cmp = 1'b0;
+    logic       cmp = 1'bx;
     logic [5:0] code;
     logic       inj_en, inj_pol, s1, s3, strobe, steer, cal_done;
     wire [12:0] outputs = {cal_done, steer, strobe, s3, s1, inj_pol, inj_en, code};
 
-    int  targets[11] = '{0, 1, 2, 25, 31, 32, 33, 42, 61, 62, 63};
-    int  target;
-    bit  tie_mode;
-    bit  running = 1'b0;
-    bit  done_seen = 1'b0;
-    int  failures = 0;
-    int  unknown_outputs = 0;
-    int  cases = 0;
-    int  strobes;
-    int  late_toggles;
-    int  late_clocks;
-    real release_time;
-    real done_time;
-    real pol_rise, pol_fall, s1_rise, s3_rise, strobe_rise;
+    int         targets[11] = '{0, 1, 2, 25, 31, 32, 33, 42, 61, 62, 63};
+    int         target;
+    vote_mode_t mode;
+    bit         tie_state;
+    bit         decision;
+    bit         checking = 1'b0;
+    bit         done_seen = 1'b0;
+    int         failures = 0;
+    int         unknown_outputs = 0;
+    int         cases = 0;
+    int         strobes;
+    int         late_toggles;
+    int         late_clocks;
+    int unsigned seed = 32'd1968;
+    real        release_time;
+    real        done_time;
+    real        code_time;
+    real        pol_rise, pol_fall, s1_rise, s3_rise, strobe_rise;
 
     sesquad_cal dut (.*);
 
     always #(CLOCK_PERIOD / 2) clk = ~clk;
 
-    // Model the latch and its SR stage
-    always @(posedge strobe)
-        cmp <= tie_mode ? !cmp : code > target;
+    // Model the filter, latch and SR stage
+    // The decision is unknown until the filter has settled for two periods after
+    // a code change, and while the latch resolves, so a vote taken at the wrong
+    // time shows up as an unknown code.
+    always @(code) code_time = $realtime;
+
+    always @(posedge strobe) begin
+        cmp = 1'bx;
+        #(RESOLVE_TIME);
+        if ($realtime - code_time < SETTLE_TIME) begin
+            cmp = 1'bx;
+        end else begin
+            case (mode)
+                CLEAN: decision = code > target;
+                ONE_FIRST, ZERO_FIRST: begin
+                    tie_state = !tie_state;
+                    decision  = tie_state;
+                end
+                NOISY:
+                    if (code == target + 1)
+                        decision = $urandom(seed) % 2;
+                    else
+                        decision = code > target;
+            endcase
+            cmp = decision;
+        end
+    end
 
     // Flag unknown outputs
-    always @(posedge clk or negedge clk)
-        if (running && ^outputs === 1'bx) begin
+    always @(clk or outputs)
+        if (checking && ^outputs === 1'bx) begin
             unknown_outputs++;
             $display("  unknown output %b at %0.3f us", outputs, $realtime / 1000.0);
+        end
+
+    // Check the two-flop reset synchroniser
+    always @(posedge inj_en)
+        if ($realtime - release_time <= 2 * CLOCK_PERIOD
+            || $realtime - release_time > 3 * CLOCK_PERIOD) begin
+            failures++;
+            $display("  FAIL: inj_en rose %0.3f ns after reset release",
+                     $realtime - release_time);
         end
 
     // Record pulse edges
@@ -68,10 +111,19 @@ module tb_sesquad_cal;
         strobe_rise = $realtime;
         strobes++;
         check_width("strobe after inj_pol fall", pol_fall, 375.0);
+        if (clk !== 1'b0) begin
+            failures++;
+            $display("  FAIL: strobe rose with clk=%b", clk);
+        end
         if (!steer || !inj_en || inj_pol || s1 || s3) begin
             failures++;
             $display("  FAIL: strobe with steer=%b inj_en=%b inj_pol=%b s1=%b s3=%b",
                      steer, inj_en, inj_pol, s1, s3);
+        end
+        if ($realtime - code_time < 875.0 - 0.01) begin
+            failures++;
+            $display("  FAIL: code changed %0.3f ns before the strobe",
+                     $realtime - code_time);
         end
     end
 
@@ -98,10 +150,10 @@ module tb_sesquad_cal;
     // Assert reset and check the reset state
     task automatic assert_reset(input real at);
         #(at - $realtime);
-        running   = 1'b0;
         rst_n     = 1'b0;
         done_seen = 1'b0;
         #1;
+        checking = 1'b1;
         if (^outputs === 1'bx) begin
             unknown_outputs++;
             $display("  unknown output %b right after reset", outputs);
@@ -115,15 +167,17 @@ module tb_sesquad_cal;
         #(at - $realtime);
         rst_n        = 1'b1;
         release_time = $realtime;
-        running      = 1'b1;
+        code_time    = $realtime;
+        tie_state    = mode == ZERO_FIRST;
         strobes      = 0;
         late_toggles = 0;
         late_clocks  = 0;
     endtask
 
     // Wait for cal_done and check the frozen state
-    task automatic finish_case(input int expected);
+    task automatic finish_case(input int lowest, input int highest);
         real limit = release_time + DONE_LIMIT + 5000.0;
+        real elapsed;
         while (!cal_done && $realtime < limit) #50;
 
         if (!cal_done) begin
@@ -132,16 +186,22 @@ module tb_sesquad_cal;
             return;
         end
 
-        #(QUIET_TIME);
-        if (done_time - release_time >= DONE_LIMIT) begin
-            failures++;
-            $display("  FAIL: cal_done at %0.3f us", (done_time - release_time) / 1000.0);
+        // Toggle the latch output, which must no longer reach the code
+        repeat (10) begin
+            #(QUIET_TIME / 10);
+            cmp = !cmp;
         end
-        if (code !== expected) begin
+
+        elapsed = done_time - release_time;
+        if (elapsed >= DONE_LIMIT || elapsed < DONE_EARLY || elapsed > DONE_LATE) begin
             failures++;
-            $display("  FAIL: code %0d, expected %0d", code, expected);
+            $display("  FAIL: cal_done at %0.3f us", elapsed / 1000.0);
         end
-        if ({inj_en, s1, s3, strobe, steer} !== 5'b0) begin
+        if (^code === 1'bx || code < lowest || code > highest) begin
+            failures++;
+            $display("  FAIL: code %0d, expected %0d to %0d", code, lowest, highest);
+        end
+        if ({inj_en, s1, s3, strobe, steer, cal_done} !== 6'b000001) begin
             failures++;
             $display("  FAIL: frozen state %b", outputs);
         end
@@ -154,39 +214,57 @@ module tb_sesquad_cal;
             $display("  FAIL: %0d output changes and %0d clocks after cal_done",
                      late_toggles, late_clocks);
         end
-        $display("case %0d: target %0d, %0s, code %0d, done %0.3f us after release",
-                 cases, target, tie_mode ? "tied votes" : "clean votes", code,
-                 (done_time - release_time) / 1000.0);
+        $display("case %0d: target %0d, %0s votes, code %0d, done %0.3f us after release",
+                 cases, target, mode.name(), code, elapsed / 1000.0);
         cases++;
     endtask
 
-    task automatic run_case(input int new_target, input int expected, input bit ties);
-        target   = new_target;
-        tie_mode = ties;
+    task automatic run_case(input int new_target, input vote_mode_t new_mode,
+                            input int lowest, input int highest);
+        target = new_target;
+        mode   = new_mode;
         assert_reset($realtime + 613.0);
         release_reset($realtime + 1137.3);
-        finish_case(expected);
+        finish_case(lowest, highest);
     endtask
 
     initial begin
         rst_n = 1'bx;
+        target = 0;
+        mode = CLEAN;
         #3;
 
-        // Run the search against each target
+        // Search for each target
         foreach (targets[i])
-            run_case(targets[i], targets[i], 1'b0);
+            run_case(targets[i], CLEAN, targets[i], targets[i]);
 
-        // Keep every bit on tied votes
-        run_case(0, 63, 1'b1);
+        // Keep every bit when the two votes disagree
+        // Alternate from both starting values, so that a sequencer heeding
+        // only one of the two votes misses its code in one of these runs.
+        run_case(0, ONE_FIRST, 63, 63);
+        run_case(0, ZERO_FIRST, 63, 63);
+
+        // Land on either side of a noisy decision
+        run_case(0, NOISY, 0, 1);
+        run_case(25, NOISY, 25, 26);
+        run_case(62, NOISY, 62, 63);
 
         // Restart from a reset asserted halfway
-        target   = 17;
-        tie_mode = 1'b0;
+        target = 17;
+        mode   = CLEAN;
         assert_reset($realtime + 500.0);
         release_reset($realtime + 800.0);
         assert_reset($realtime + 12345.6);
         release_reset($realtime + 431.0);
-        finish_case(17);
+        finish_case(17, 17);
+
+        // Hold reset for a while with the clock running
+        assert_reset($realtime + 700.0);
+        #(5000.0);
+        if (outputs !== {1'b0, 1'b1, 5'b00000, 6'd32}) begin
+            failures++;
+            $display("  FAIL: state %b after a long reset", outputs);
+        end
 
         $display("SUMMARY cases=%0d failures=%0d unknown_outputs=%0d",
                  cases, failures, unknown_outputs);

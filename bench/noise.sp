@@ -1,0 +1,30 @@
+SESQUAD input-referred noise
+.include $ROOT/spice/biquad.spice
+.include $ROOT/spice/sesquad.spice
+.include $ROOT/bench/lib/core_fixed.spice
+.include $ROOT/bench/lib/nextstage.spice
+
+VDD vdd 0 {vdd}
+VCHIP chip 0 {vdd}
+
+* photodiode
+IPD chip ipd dc {ipd} ac 1
+CPD ipd 0 10p
+
+XCORE ipd ilp ibp vdd chip 0 core_fixed
+
+* next-stage loads, the low-pass current read by a noiseless transresistance
+VLP ilp lp_load 0
+XLP lp_load chip 0 nextstage
+VBP ibp bp_load 0
+XBP bp_load chip 0 nextstage
+HOUT out 0 VLP 1
+
+.control
+set num_threads=1
+noise v(out) IPD dec 40 1k 1meg
+setplot noise2
+let in_rms_ua = sqrt(inoise_total) * 1e6
+print in_rms_ua
+.endc
+.end

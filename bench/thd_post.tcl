@@ -1,0 +1,35 @@
+#!/usr/bin/env tclsh
+# Low-pass THD from the thd bench
+
+source [file join [file dirname [file normalize [info script]]] lib measure.tcl]
+
+set frequency 100e3
+set periods 5
+set harmonics 10
+
+# Find the table the deck wrote
+if {[llength $argv] == 1} {
+    set path [lindex $argv 0]
+} elseif {[info exists env(SIGNOFF_DIR)] && $env(SIGNOFF_DIR) ne ""} {
+    set path [file join $env(SIGNOFF_DIR) thd.txt]
+} else {
+    puts stderr "thd_post: SIGNOFF_DIR is not set and no table was given"
+    exit 1
+}
+
+# Measure the last periods of the low-pass current
+if {[catch {
+    set table [measure::read_table $path]
+    foreach name {time ilp} {
+        if {![dict exists $table $name]} {
+            error "$path has no column $name (found [dict keys $table])"
+        }
+    }
+    set thd [measure::thd [dict get $table time] [dict get $table ilp] \
+                 $frequency $harmonics $periods]
+} message]} {
+    puts stderr "thd_post: $message"
+    exit 1
+}
+
+puts [format "thd_db = %.2f" $thd]

@@ -1,0 +1,144 @@
+#!/usr/bin/env tclsh
+# Logic co-simulation smoke test
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname [file dirname $here]]
+source [file join $root bench lib measure.tcl]
+
+set vdd 1.8
+set release 1.0e-6
+
+proc fail {message} {
+    puts "cosim_smoke: FAIL: $message"
+    exit 1
+}
+
+if {[info exists env(SIGNOFF_DIR)] && $env(SIGNOFF_DIR) ne ""} {
+    set work [file normalize $env(SIGNOFF_DIR)]
+} else {
+    set work [file join $root build logic_cosim]
+}
+file mkdir $work
+
+# Take a prebuilt image with -image, so that a test can feed a wrong one
+set image ""
+if {[llength $argv] == 2 && [lindex $argv 0] eq "-image"} {
+    set image [lindex $argv 1]
+} elseif {[llength $argv] != 0} {
+    fail "usage: cosim_smoke.tcl ?-image FILE?"
+}
+
+# Compile the co-simulation wrapper
+if {$image eq ""} {
+    set image [file join $work sesquad_cal_cosim.vvp]
+    file delete -force $image
+    puts "compiling $image"
+    set sources [list [file join $root rtl sesquad_cal.sv] [file join $root rtl sesquad_cal_cosim.sv]]
+    if {[catch {exec iverilog -g2012 -Wall -s sesquad_cal_cosim -o $image {*}$sources 2>@1} log]} {
+        puts $log
+        fail "iverilog failed"
+    }
+}
+
+# Check the image before ngspice sees it
+# ngspice hangs on a missing absolute path instead of failing.
+if {[file pathtype $image] eq "absolute" && ![file exists $image]} {
+    fail "$image does not exist"
+}
+
+# Fill the logic subcircuit and place it beside the deck
+set channel [open [file join $root bench lib logic_cosim.spice] r]
+set text [read $channel]
+close $channel
+if {[string first @VVP@ $text] < 0} {
+    fail "logic_cosim.spice has no @VVP@ placeholder"
+}
+set channel [open [file join $work logic_cosim.spice] w]
+puts -nonewline $channel [string map [list @VVP@ $image] $text]
+close $channel
+file copy -force [file join $here cosim_smoke.sp] [file join $work cosim_smoke.sp]
+
+# Run ngspice, guarded against a hung co-simulator
+set table [file join $work cosim_smoke.txt]
+set log [file join $work cosim_smoke.log]
+file delete -force $table
+puts "running ngspice in $work"
+cd $work
+set status [catch {exec timeout 300 ngspice -b cosim_smoke.sp < /dev/null > $log 2>@1}]
+set channel [open $log r]
+set text [read $channel]
+close $channel
+if {$status} {
+    fail "ngspice failed or timed out, see $log"
+}
+foreach pattern {{mismatched XSPICE/co-simulator} {Unable to open} {[Ee]rror}} {
+    if {[regexp -line "^.*$pattern.*$" $text line]} {
+        fail "ngspice reported: [string trim $line]"
+    }
+}
+
+# Read the bridged outputs
+if {[catch {measure::read_table $table} columns]} {
+    fail $columns
+}
+set times [dict get $columns time]
+set threshold [expr {$vdd / 2}]
+
+# Follow the code through the search
+# A value counts once it has held for 100 ns, which skips the 1 ns edges.
+set walk {}
+set candidate -1
+set since 0.0
+set index 0
+foreach time $times {
+    set code 0
+    for {set bit 0} {$bit < 6} {incr bit} {
+        if {[lindex [dict get $columns code$bit] $index] > $threshold} {
+            incr code [expr {1 << $bit}]
+        }
+    }
+    if {$code != $candidate} {
+        set candidate $code
+        set since $time
+    }
+    if {$time >= $release && $time - $since >= 100e-9 && $code != [lindex $walk end]} {
+        lappend walk $code
+    }
+    incr index
+}
+puts "code walk: $walk"
+if {$walk ne {32 48 56 60 62 63}} {
+    fail "code walked $walk, expected 32 48 56 60 62 63"
+}
+
+# Check cal_done, steer, inj_en and the strobes
+set cal_done [dict get $columns cal_done]
+if {[catch {measure::cross $times $cal_done $threshold rising $release} done]} {
+    fail "cal_done never rose"
+}
+set elapsed [expr {($done - $release) * 1e6}]
+puts [format "cal_done rose %.3f us after reset release" $elapsed]
+if {$elapsed < 27.0 || $elapsed > 29.0} {
+    fail "calibration took $elapsed us"
+}
+foreach {name before after} {steer 1 0 inj_en 1 0 cal_done 0 1} {
+    set wave [dict get $columns $name]
+    set early [expr {[measure::value_at $times $wave [expr {$done - 0.5e-6}]] > $threshold}]
+    set late [expr {[lindex $wave end] > $threshold}]
+    if {$early != $before || $late != $after} {
+        fail "$name was $early before cal_done and $late after"
+    }
+}
+set strobe [dict get $columns strobe]
+set strobes 0
+set start $release
+while {![catch {measure::cross $times $strobe $threshold rising $start} edge]} {
+    incr strobes
+    set start [expr {$edge + 10e-9}]
+}
+puts "$strobes strobes"
+if {$strobes != 27} {
+    fail "$strobes strobes, expected 27"
+}
+
+puts "cosim_smoke: passed"

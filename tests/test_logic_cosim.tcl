@@ -1,0 +1,54 @@
+#!/usr/bin/env tclsh
+# Logic co-simulation tests
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set smoke [file join $root tests logic cosim_smoke.tcl]
+set work [file join $root build tests logic_cosim]
+set failures 0
+
+proc report {ok name detail} {
+    global failures
+    if {$ok} {
+        puts "  ok    $name ($detail)"
+    } else {
+        puts "  FAIL  $name ($detail)"
+        incr failures
+    }
+}
+
+# Run the smoke test in its own folder and return its status and last line
+proc smoke {folder args} {
+    global env smoke
+    file mkdir $folder
+    set env(SIGNOFF_DIR) $folder
+    set status [catch {exec tclsh $smoke {*}$args 2>@1} output]
+    set lines [split [string trim $output] \n]
+    set last [lindex $lines end]
+    if {$status && [string match "child process*" $last]} {
+        set last [lindex $lines end-1]
+    }
+    return [list $status $last]
+}
+
+puts "sequencer in ngspice"
+lassign [smoke [file join $work good]] status last
+report [expr {!$status}] "code walks to 63 and cal_done rises" $last
+
+puts "broken set-ups that must fail"
+
+# Compile the bare sequencer, whose eleven ports the co-simulator cannot map
+set folder [file join $work bare]
+file mkdir $folder
+set bare [file join $folder sesquad_cal.vvp]
+exec iverilog -g2012 -s sesquad_cal -o $bare [file join $root rtl sesquad_cal.sv]
+lassign [smoke $folder -image $bare] status last
+report $status "image without vector ports" $last
+
+lassign [smoke [file join $work relative] -image no_such_image] status last
+report $status "relative name of a missing image" $last
+
+lassign [smoke [file join $work absolute] -image [file join $work no_such_image.vvp]] status last
+report $status "absolute name of a missing image" $last
+
+puts "failures = $failures"
+exit [expr {$failures != 0}]
