@@ -2,7 +2,7 @@
 # Calibrate bench
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-source [file join $root bench lib calibrate_lib.tcl]
+source [file join $root bench lib figures.tcl]
 
 foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_IPD} {
     if {![info exists env($name)]} {

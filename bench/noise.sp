@@ -13,7 +13,9 @@ CPD ipd 0 10p
 
 XCORE ipd ilp ibp vdd chip 0 core_fixed
 
-* next-stage loads, the low-pass current read by a noiseless transresistance
+* next-stage loads
+* Read the low-pass current through a noiseless 1-ohm transresistance, because
+* .noise takes only a voltage output.
 VLP ilp lp_load 0
 XLP lp_load chip 0 nextstage
 VBP ibp bp_load 0
@@ -22,9 +24,11 @@ HOUT out 0 VLP 1
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
 noise v(out) IPD dec 40 1k 1meg
-setplot noise2
-let in_rms_ua = sqrt(inoise_total) * 1e6
-print in_rms_ua
+setplot noise1
+wrdata noise.txt inoise_spectrum
 .endc
 .end

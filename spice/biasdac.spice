@@ -14,7 +14,7 @@ Xbias_preplica vpc vpc bias_ps vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 a
 Xbias_pcopy vcn vpc bias_ps2 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twin of the replica, copies 0.5 uA
 XRbias_p2 vdd bias_ps2 vss sky130_fd_pr__res_high_po_0p35 l=760 $ degenerated like its twin
 Xbias_nreplica vcn vcn bias_ns vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same density as the nmos cascodes
-XRbias_n bias_ns vss vss sky130_fd_pr__res_high_po_0p35 l=280 $ 280 kOhm, leaves 0.17 V across the nmos mirrors, below their Vgs at ff_hot
+XRbias_n bias_ns vss vss sky130_fd_pr__res_high_po_0p35 l=280 $ 280 kOhm, leaves 0.15 V across the nmos mirrors, below their Vgs at ff_hot
 
 * fixed copy of Iref/2 into pg0
 Xfix_mirror fix_mid iref vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=8 m=63 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the reference

@@ -15,10 +15,11 @@ Rlow low alow 72k
 Rmid mid amid 72k
 Rhigh high ahigh 72k
 
-* Open s1 and s3 half a period apart, strobe the latch half a 4 MHz clock later, track again
+* Open s1 and s3 half a period apart and strobe the latch half a 4 MHz clock later
+* s3 tracks only from half a clock after s1 opens, so that node a never carries both hold capacitors.
 * First pair at the sine's zero crossings (1.0 and 1.5 us), second pair at its crests (2.25 and 2.75 us)
-Vs1 s1in 0 pwl(0 {vdd} 999.5n {vdd} 1000.5n 0 1874.5n 0 1875.5n {vdd} 2249.5n {vdd} 2250.5n 0 3124.5n 0 3125.5n {vdd})
-Vs3 s3in 0 pwl(0 {vdd} 1499.5n {vdd} 1500.5n 0 1874.5n 0 1875.5n {vdd} 2749.5n {vdd} 2750.5n 0 3124.5n 0 3125.5n {vdd})
+Vs1 s1in 0 pwl(0 {vdd} 999.5n {vdd} 1000.5n 0 1874.5n 0 1875.5n {vdd} 2249.5n {vdd} 2250.5n 0)
+Vs3 s3in 0 pwl(0 0 1124.5n 0 1125.5n {vdd} 1499.5n {vdd} 1500.5n 0 2374.5n 0 2375.5n {vdd} 2749.5n {vdd} 2750.5n 0)
 Vclk clkin 0 pwl(0 0 1624.5n 0 1625.5n {vdd} 1749.5n {vdd} 1750.5n 0 2874.5n 0 2875.5n {vdd} 2999.5n {vdd} 3000.5n 0)
 Xb1 s1in s1 vdd 0 ifbuf
 Xb3 s3in s3 vdd 0 ifbuf

@@ -1,0 +1,96 @@
+# Figures of the calibrate and noise benches
+
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
+
+namespace eval figures {}
+
+# Decode a bus from its levels, least significant bit first
+proc figures::code {levels threshold} {
+    if {[llength $levels] == 0} {
+        error "code: no levels"
+    }
+    set value 0
+    set weight 1
+    foreach level $levels {
+        if {![string is double -strict $level]} {
+            error "code: level '$level' is not a number"
+        }
+        if {$level > $threshold} {
+            incr value $weight
+        }
+        set weight [expr {2 * $weight}]
+    }
+    return $value
+}
+
+# Unwrap a phase list in degrees
+proc figures::unwrap {phases} {
+    set result {}
+    set offset 0.0
+    set previous {}
+    foreach phase $phases {
+        if {$previous ne {}} {
+            while {$phase + $offset - $previous > 180} {
+                set offset [expr {$offset - 360}]
+            }
+            while {$phase + $offset - $previous < -180} {
+                set offset [expr {$offset + 360}]
+            }
+        }
+        set previous [expr {$phase + $offset}]
+        lappend result $previous
+    }
+    return $result
+}
+
+# Find f0 and Q of a low-pass response
+# The sweep must start at the reference frequency (10 kHz). f0 is where the
+# output lags by a further 90 degrees, and Q is the gain there over the
+# gain at the first point.
+proc figures::f0_q {frequencies reals imags} {
+    if {[llength $frequencies] < 2 || [llength $reals] != [llength $frequencies]
+            || [llength $imags] != [llength $frequencies]} {
+        error "f0_q: needs equal lists of two points or more"
+    }
+    set degrees [expr {180.0 / acos(-1)}]
+    set phases {}
+    set magnitudes {}
+    foreach re $reals im $imags {
+        lappend phases [expr {atan2($im, $re) * $degrees}]
+        lappend magnitudes [expr {hypot($re, $im)}]
+    }
+    set phases [unwrap $phases]
+    set first [lindex $phases 0]
+    set relative {}
+    foreach phase $phases {
+        lappend relative [expr {$phase - $first}]
+    }
+    set f0 [measure::cross $frequencies $relative -90.0 falling]
+    set q [expr {[measure::value_at $frequencies $magnitudes $f0] / [lindex $magnitudes 0]}]
+    return [list $f0 $q]
+}
+
+# Integrate a noise density over a band and return the rms value
+# The density is in units per root hertz; the trapezoid rule is applied to
+# its square.
+proc figures::band_rms {frequencies densities from to} {
+    if {[llength $frequencies] < 2 || [llength $densities] != [llength $frequencies]} {
+        error "band_rms: needs equal lists of two points or more"
+    }
+    if {$from < [lindex $frequencies 0] * (1 - 1e-9) || $to > [lindex $frequencies end] * (1 + 1e-9)} {
+        error "band_rms: $from to $to Hz lies outside the sweep"
+    }
+    set power 0.0
+    set previous_f {}
+    foreach f $frequencies density $densities {
+        set square [expr {$density * $density}]
+        if {$previous_f ne {} && $f > $from && $previous_f < $to} {
+            set low [expr {max($previous_f, $from)}]
+            set high [expr {min($f, $to)}]
+            set power [expr {$power + 0.5 * ($square + $previous_square) * ($high - $low)}]
+        }
+        set previous_f $f
+        set previous_square $square
+    }
+    return [expr {sqrt($power)}]
+}
