@@ -4,15 +4,15 @@
 * bias and cascode levels
 XMBN nb nb vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ ib diode, mirrors to half-width sinks
 XRBN ib nb vss sky130_fd_pr__res_high_po_0p35 l=57 $ 60k, cascode Vds from 0.14 V at code 0 to 0.38 V at code 63
-XMS1 n1 nb vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ follower sink, Ib/2
-XMS2 vcp nb vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ pmos bias branch, Ib/2
-XRBP pb vcp vss sky130_fd_pr__res_high_po_0p35 l=114 $ 120k at Ib/2, same drop as XRBN
-XMBP pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
-XMSP p1 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ follower source, Ib/2
+XMS1 n1 nb vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ follower sink at Ib, halves the X noise of the followers
+XMS2 vcp nb vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ pmos bias branch at Ib, 1:1 into the follower source for lower noise
+XRBP pb vcp vss sky130_fd_pr__res_high_po_0p35 l=57 $ 60k at Ib, same drop as XRBN
+XMBP pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
+XMSP p1 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ follower source at Ib
 
 * translinear loop at one density
-XMN1 vdd y n1 n1 sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ 0.2 uA/um, weak inversion; body in deep n-well
-XMP1 vss y p1 p1 sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ twice n width, Vsg close to MN1 Vgs
+XMN1 vdd y n1 n1 sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ 0.2 uA/um as in the other cells, twice their width and current; body in deep n-well
+XMP1 vss y p1 p1 sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.6 ps=80.6 $ twice n width, Vsg close to MN1 Vgs
 XMN2 dn p1 x x sky130_fd_pr__nfet_01v8_lvt w=34 l=1 ad=9.86 as=9.86 pd=68.6 ps=68.6 $ 3.4 x MN1, Rx centres the DAC range over the corners
 XMP2 dp n1 x x sky130_fd_pr__pfet_01v8_lvt w=68 l=1 ad=19.72 as=19.72 pd=136.6 ps=136.6
 

@@ -2,6 +2,9 @@
 .subckt strongarm clk inp inn q qb vdd vss
 
 * Clocked tail
+* The tail is pulled to vdd while clk is low. Left floating, it follows the higher input and couples
+* the tracking input into the held one by several mV.
+XM28 tail clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, only has to reach vdd within the low phase
 XM1 tail clk vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide and short, so the pair sets the decision time
 
 * Input pair
