@@ -9,7 +9,7 @@ XM4 s3b s3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 nf=1 ad=0.186 as=0.186 
 
 * Phase-1 switch
 XM5 a s1 h1 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small channel charge, Ron far below 72 kOhm
-XM6 a s1b h1 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same size as XM5 so the injections cancel
+XM6 a s1b h1 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum lvt length, same width as XM5 so the clock feedthrough cancels
 
 * Phase-3 switch
 XM7 a s3 h3 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to XM5
