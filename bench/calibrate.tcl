@@ -12,7 +12,7 @@ foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_IPD
 }
 set run_dir $env(SIGNOFF_DIR)
 set vdd $env(SIGNOFF_VDD)
-set ipd $env(SIGNOFF_IPD)
+set ipd [figures::spice_value $env(SIGNOFF_IPD)]
 
 # Timeline
 set reset_release 5e-6
@@ -74,9 +74,10 @@ $common
 .include $run_dir/logic.spice
 
 * supplies, the bench side on its own source
+* The reference current follows the supply up, as the chip's bias generator would.
 VDD vdd 0 pwl(0 0 2u {vdd})
 VCHIP chip 0 pwl(0 0 2u {vdd})
-IREF chip iref 4u
+IREF chip iref pwl(0 0 0.5u 0 2.5u 4u)
 RREF chip iref 10meg
 
 * clock and reset through kit buffers
@@ -111,20 +112,21 @@ wrdata $run_dir/transient.txt v(cal_done) v(code0) v(code1) v(code2) v(code3) v(
 "]
 
 # Read calibration time, code and supply current
-set table [calib::read_table [file join $run_dir transient.txt]]
+set table [measure::read_table [file join $run_dir transient.txt]]
 set time [dict get $table time]
-set done_at [calib::cross $time [dict get $table v(cal_done)] [expr {$vdd / 2}] $reset_release]
+set done_at [measure::cross $time [dict get $table v(cal_done)] [expr {$vdd / 2}] rising $reset_release]
 if {$done_at > $window_start - 2e-6} {
     puts stderr "calibrate: calibration ended at [expr {$done_at * 1e6}] us, too late for the tone window"
     exit 1
 }
 set levels {}
 foreach node $code_nodes {
-    lappend levels [calib::value_at $time [dict get $table v($node)] $window_stop]
+    lappend levels [measure::value_at $time [dict get $table v($node)] $window_stop]
 }
-set code [calib::code $levels [expr {$vdd / 2}]]
-set supply [calib::window_mean $time [dict get $table i(vdd)] $window_start $window_stop]
-set bandpass [calib::tone $time [dict get $table i(vbp)] $tone_frequency $window_start $window_stop]
+set code [figures::code $levels [expr {$vdd / 2}]]
+set supply [measure::mean $time [dict get $table i(vdd)] $window_start $window_stop]
+set periods [expr {round(($window_stop - $window_start) * $tone_frequency)}]
+set bandpass [measure::tone $time [dict get $table i(vbp)] $tone_frequency $periods]
 set tone [expr {0.1 * $ipd}]
 
 # Run AC of the core at a code
@@ -171,8 +173,8 @@ wrdata $run_dir/$name.txt h_re h_im
 .endc
 .end
 "
-    set table [calib::read_table [file join $run_dir $name.txt]]
-    return [calib::f0_q [dict get $table frequency] [dict get $table h_re] [dict get $table h_im]]
+    set table [measure::read_table [file join $run_dir $name.txt]]
+    return [figures::f0_q [dict get $table frequency] [dict get $table h_re] [dict get $table h_im]]
 }
 
 lassign [core_ac ac_frozen $code] f0 q

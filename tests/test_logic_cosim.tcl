@@ -44,6 +44,14 @@ exec iverilog -g2012 -s sesquad_cal -o $bare [file join $root rtl sesquad_cal.sv
 lassign [smoke $folder -image $bare] status last
 report $status "image without vector ports" $last
 
+set folder [file join $work garbled]
+file mkdir $folder
+set channel [open [file join $folder garbled.vvp] w]
+puts $channel "not an image"
+close $channel
+lassign [smoke $folder -image [file join $folder garbled.vvp]] status last
+report $status "image that vvp cannot load" $last
+
 lassign [smoke [file join $work relative] -image no_such_image] status last
 report $status "relative name of a missing image" $last
 

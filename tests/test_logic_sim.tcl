@@ -11,7 +11,7 @@ puts "running bench/logic_sim.tcl"
 set status [catch {exec tclsh [file join $root bench logic_sim.tcl] 2>@1} output]
 foreach line [split $output \n] {
     if {[regexp {^  case } $line]} {
-        puts "  $line"
+        puts $line
     }
 }
 

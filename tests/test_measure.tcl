@@ -154,7 +154,7 @@ check "column names in order" {[dict keys $table] eq {time ilp v(out)}}
 near "time column" [lindex [dict get $table time] 1] 1e-8 1e-20
 near "negative sample" [lindex [dict get $table ilp] 1] -2.5e-6 1e-18
 must_fail "missing file" {measure::read_table [file join $cases does_not_exist.txt]}
-foreach name {empty header_only no_header ragged garbled nan} {
+foreach name {empty header_only no_header ragged garbled nan complex} {
     must_fail "$name table" {measure::read_table [file join $cases $name.txt]}
 }
 

@@ -94,3 +94,15 @@ proc figures::band_rms {frequencies densities from to} {
     }
     return [expr {sqrt($power)}]
 }
+
+# Read a SPICE value with an optional scale suffix (50u, 1.5meg, 0)
+proc figures::spice_value {text} {
+    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
+    if {![regexp -nocase {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?)(t|g|meg|k|m|u|n|p|f)?$} $text -> mantissa suffix]} {
+        error "spice_value: '$text' is not a SPICE number"
+    }
+    if {$suffix eq ""} {
+        return [expr {double($mantissa)}]
+    }
+    return [expr {$mantissa * [dict get $scales [string tolower $suffix]]}]
+}

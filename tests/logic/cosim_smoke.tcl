@@ -41,8 +41,8 @@ if {$image eq ""} {
 }
 
 # Check the image before ngspice sees it
-# ngspice hangs on a missing absolute path instead of failing.
-if {[file pathtype $image] eq "absolute" && ![file exists $image]} {
+# ngspice warns about a missing image and then hangs instead of failing.
+if {![file exists [file join $work $image]]} {
     fail "$image does not exist"
 }
 
@@ -58,23 +58,32 @@ puts -nonewline $channel [string map [list @VVP@ $image] $text]
 close $channel
 file copy -force [file join $here cosim_smoke.sp] [file join $work cosim_smoke.sp]
 
-# Run ngspice, guarded against a hung co-simulator
+# Run ngspice and watch its log
+# A co-simulator that fails to load leaves ngspice waiting forever after its
+# warning, so the run is stopped at the first warning or error.
 set table [file join $work cosim_smoke.txt]
 set log [file join $work cosim_smoke.log]
 file delete -force $table
 puts "running ngspice in $work"
 cd $work
-set status [catch {exec timeout 300 ngspice -b cosim_smoke.sp < /dev/null > $log 2>@1}]
-set channel [open $log r]
-set text [read $channel]
+set pipe [open |[list timeout 120 ngspice -b cosim_smoke.sp < /dev/null 2>@1] r]
+set channel [open $log w]
+set complaint ""
+while {[gets $pipe line] >= 0} {
+    puts $channel $line
+    if {[regexp {mismatched XSPICE/co-simulator|Unable to open|[Ee]rror} $line]} {
+        set complaint [string trim $line]
+        exec kill {*}[pid $pipe]
+        break
+    }
+}
 close $channel
+set status [catch {close $pipe}]
+if {$complaint ne ""} {
+    fail "ngspice reported: $complaint"
+}
 if {$status} {
     fail "ngspice failed or timed out, see $log"
-}
-foreach pattern {{mismatched XSPICE/co-simulator} {Unable to open} {[Ee]rror}} {
-    if {[regexp -line "^.*$pattern.*$" $text line]} {
-        fail "ngspice reported: [string trim $line]"
-    }
 }
 
 # Read the bridged outputs
