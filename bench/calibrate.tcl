@@ -153,7 +153,7 @@ CPD ipd 0 10p
 XPD ipd mirror_out off ibpd vdd 0 pdmirror
 VIN mirror_out in 0
 XINJ off off in ibinj vdd 0 injector
-XBQ in ilp ibp zr off vcm ib0 ib1 ib2 ib3 ibw2 ibw3 vdd 0 biquad
+XBQ in ilp ibp zr vref off vcm ib0 ib1 ib2 ib3 ibw2 ibw3 vdd 0 biquad
 XRL zr vref 0 rload
 VLP ilp lp_load 0
 XLP lp_load chip 0 nextstage

@@ -1,10 +1,10 @@
 * biquad core
-.subckt biquad in ilp ibp zr cal vcm ib0 ib1 ib2 ib3 ibw2 ibw3 vdd vss
+.subckt biquad in ilp ibp zr zn cal vcm ib0 ib1 ib2 ib3 ibw2 ibw3 vdd vss
 
 * cells
 XC0 vcm in a ib0 vdd vss cccf0
 XC1 vcm w2 a ibp ib1 vdd vss cccf1
-XC2 vcm w3 a ilp zr cal a w2 ib2 ibw2 vdd vss cccfb2
+XC2 vcm w3 a ilp zr zn cal a w2 ib2 ibw2 vdd vss cccfb2
 XC3 vcm w2 b b w3 ib3 ibw3 vdd vss cccfb3
 
 * integrating capacitors

@@ -1,5 +1,5 @@
 * cccfb2 low-pass current follower with buffer
-.subckt cccfb2 y x zm zp zr cal node w ib ibw vdd vss
+.subckt cccfb2 y x zm zp zr zn cal node w ib ibw vdd vss
 
 * bias and cascode levels
 XMBN nb nb vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ ib diode, mirrors to half-width sinks
@@ -60,6 +60,16 @@ XMPT4 a4 t4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.6 p
 XMPR e4 t4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
 XMPRC zr vcp e4 vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.6 ps=80.6
 
+* z- into vref, calibration only
+* This copy returns the rload current to vref, so the divider carries no
+* signal and vref does not ripple at the test frequency.
+XMPN1 a6 dn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
+XMPN1C r6 vcp a6 vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.6 ps=80.6
+XMPNS zn calb r6 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ opens the copy after calibration
+XMNN1 c7 dp vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
+XMNN1C r7 ib c7 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.6 ps=40.6
+XMNNS zn cal r7 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * copy enable
 XMIP calb cal vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMIN calb cal vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
@@ -89,6 +99,8 @@ CW8 ib vss 5f
 CW13 t3 vss 5f
 CW14 t4 vss 5f
 CW15 calb vss 2f
+CW16 r6 vss 2f
+CW17 r7 vss 2f
 CW9 wn1 vss 5f
 CW10 wp1 vss 5f
 CW11 wpb vss 3f

@@ -25,7 +25,7 @@ XPD ipd in cal ibpd vdd vss pdmirror
 XINJ inj_enb inj_polb in ibinj vdd vss injector
 
 * filter
-XBQ in ilp ibp zr cal vcm ib0 ib1 ib2 ib3 ibw2 ibw3 vdd vss biquad
+XBQ in ilp ibp zr vref cal vcm ib0 ib1 ib2 ib3 ibw2 ibw3 vdd vss biquad
 
 * phase detector
 XRL zr vref vss rload

@@ -26,7 +26,7 @@ Cqb qb 0 5f
 
 .control
 set num_threads=1
-save v(clk) v(inp) v(inn) v(q) v(qb) v(vdd) v(x1.x)
+save v(clk) v(inp) v(inn) v(q) v(qb) v(vdd) v(x1.x) i(vdd)
 tran 0.1n 7700n
 let half = 0.5 * v(vdd)[0]
 
@@ -101,6 +101,10 @@ let kick_diff[2] = (p6b - p6a) - (n6b - n6a)
 let kick_cm_mv = vecmax(abs(kick_cm)) * 1e3
 let kick_diff_mv = vecmax(abs(kick_diff)) * 1e3
 
+* Average the supply current over one strobe period, clock buffer included
+meas tran iavg avg i(vdd) from=2195n to=3195n
+let idd_ua = -iavg * 1e6
+
 echo "q_p900 = $&q_p900"
 echo "q_m900 = $&q_m900"
 echo "q_p600 = $&q_p600"
@@ -111,6 +115,7 @@ echo "wrong_decisions = $&wrong_decisions"
 echo "decision_ns = $&decision_ns"
 echo "kick_cm_mv = $&kick_cm_mv"
 echo "kick_diff_mv = $&kick_diff_mv"
+echo "idd_ua = $&idd_ua"
 
 * Search the trip point of strobe 0 by bisection over +-20 mV
 set lo = -0.02
