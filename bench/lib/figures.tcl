@@ -106,3 +106,57 @@ proc figures::spice_value {text} {
     }
     return [expr {$mantissa * [dict get $scales [string tolower $suffix]]}]
 }
+
+# Read the device tables that ngspice's show command prints
+# Each block starts with a 'device' line of names, followed by one line per
+# parameter with a value for every name.
+proc figures::parse_show {text} {
+    set devices [dict create]
+    set names {}
+    foreach line [split $text "\n"] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 0} {
+            continue
+        }
+        set key [lindex $fields 0]
+        if {$key eq "device"} {
+            set names [lrange $fields 1 end]
+            continue
+        }
+        if {[llength $names] == 0 || [llength $fields] != [llength $names] + 1} {
+            continue
+        }
+        foreach name $names value [lrange $fields 1 end] {
+            dict set devices $name $key $value
+        }
+    }
+    return $devices
+}
+
+# Find the device with the least Vds - Vdsat
+# Devices whose name does not match the pattern, or that carry less than the
+# given current (switches that are off), are left out.
+proc figures::least_headroom {devices pattern least_current} {
+    set worst {}
+    dict for {name parameters} $devices {
+        if {![string match $pattern $name]} {
+            continue
+        }
+        foreach key {id vds vdsat} {
+            if {![dict exists $parameters $key] || ![string is double -strict [dict get $parameters $key]]} {
+                error "least_headroom: $name has no numeric $key"
+            }
+        }
+        if {abs([dict get $parameters id]) < $least_current} {
+            continue
+        }
+        set margin [expr {abs([dict get $parameters vds]) - abs([dict get $parameters vdsat])}]
+        if {$worst eq {} || $margin < [lindex $worst 0]} {
+            set worst [list $margin $name]
+        }
+    }
+    if {$worst eq {}} {
+        error "least_headroom: no device matches $pattern"
+    }
+    return $worst
+}
