@@ -44,9 +44,10 @@ proc figures::unwrap {phases} {
 }
 
 # Find f0 and Q of a low-pass response
-# The sweep must start at the reference frequency (10 kHz). f0 is where the
-# output lags by a further 90 degrees, and Q is the gain there over the
-# gain at the first point.
+# The sweep must start at the reference frequency (10 kHz). The first point
+# only decides whether the path inverts; f0 is where the output lags the input
+# by 90 degrees beyond that, and Q is the gain there over the gain at the
+# first point.
 proc figures::f0_q {frequencies reals imags} {
     if {[llength $frequencies] < 2 || [llength $reals] != [llength $frequencies]
             || [llength $imags] != [llength $frequencies]} {
@@ -60,7 +61,7 @@ proc figures::f0_q {frequencies reals imags} {
         lappend magnitudes [expr {hypot($re, $im)}]
     }
     set phases [unwrap $phases]
-    set first [lindex $phases 0]
+    set first [expr {180.0 * round([lindex $phases 0] / 180.0)}]
     set relative {}
     foreach phase $phases {
         lappend relative [expr {$phase - $first}]
