@@ -146,8 +146,8 @@ RREF chip iref 10meg
 VOFF off 0 0
 $sources
 * core wired as in the top, with the filter input current sensed
-XDAC iref cb0 cb1 cb2 cb3 cb4 cb5 ib0 ibpd ib1 ib2 ib3 ibw2 ibw3 ibinj vdd 0 biasdac
-XVCM vcm vref vdd 0 vcmgen
+XDAC iref cb0 cb1 cb2 cb3 cb4 cb5 ib0 ibpd ibcm ib1 ib2 ib3 ibw2 ibw3 ibinj vdd 0 biasdac
+XVCM vcm vref ibcm vdd 0 vcmgen
 IPD chip ipd dc {ipd} ac 1
 CPD ipd 0 10p
 XPD ipd mirror_out off ibpd vdd 0 pdmirror

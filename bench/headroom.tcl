@@ -64,9 +64,11 @@ show all : id vds vdsat
 }
 
 # Take the filter cells at both ends of the code range
+# Devices under 200 nA are the switched-off calibration copies; every working
+# device of the cells carries a microampere or more.
 set worst {}
 foreach code {0 63} {
-    lassign [figures::least_headroom [devices_at $code] {m.xip.xbq.xc*} 10e-9] margin device
+    lassign [figures::least_headroom [devices_at $code] {m.xip.xbq.xc*} 200e-9] margin device
     puts [format "headroom_code%d_v = %.4f" $code $margin]
     puts "headroom: least at code $code in $device"
     if {$worst eq {} || $margin < $worst} {

@@ -1,5 +1,5 @@
 * SESQUAD bias DAC
-.subckt biasdac iref code0 code1 code2 code3 code4 code5 ib0 ibpd ib1 ib2 ib3 ibw2 ibw3 ibinj vdd vss
+.subckt biasdac iref code0 code1 code2 code3 code4 code5 ib0 ibpd ibcm ib1 ib2 ib3 ibw2 ibw3 ibinj vdd vss
 
 * reference diode
 Xref_casc iref vcn ref_mid vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 m=126 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 126 units, so one unit is Iref/126, half an LSB
@@ -27,6 +27,8 @@ Xib0_mirror ib0_mid pg0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 m=2 ad=1.16 
 Xib0_casc ib0 vpc ib0_mid vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xibpd_mirror ibpd_mid pg0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two units give Iref
 Xibpd_casc ibpd vpc ibpd_mid vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xibcm_mirror ibcm_mid pg0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit gives Iref/2 for vcmgen
+Xibcm_casc ibcm vpc ibcm_mid vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * code complements
 Xinv0_n code0_n code0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum inverter
@@ -114,6 +116,7 @@ Cw_pg0 pg0 vss 5f $ wire estimate
 Cw_p0_mid p0_mid vss 2f $ wire estimate
 Cw_ib0_mid ib0_mid vss 2f $ wire estimate
 Cw_ibpd_mid ibpd_mid vss 2f $ wire estimate
+Cw_ibcm_mid ibcm_mid vss 2f $ wire estimate
 Cw_code0_n code0_n vss 2f $ wire estimate
 Cw_code1_n code1_n vss 2f $ wire estimate
 Cw_code2_n code2_n vss 2f $ wire estimate

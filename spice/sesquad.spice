@@ -17,8 +17,8 @@ XBSTR strobe strobeb vdd vss ifbuf
 XBST steer cal vdd vss ifbuf
 
 * bias and references
-XDAC iref cb0 cb1 cb2 cb3 cb4 cb5 ib0 ibpd ib1 ib2 ib3 ibw2 ibw3 ibinj vdd vss biasdac
-XVCM vcm vref vdd vss vcmgen
+XDAC iref cb0 cb1 cb2 cb3 cb4 cb5 ib0 ibpd ibcm ib1 ib2 ib3 ibw2 ibw3 ibinj vdd vss biasdac
+XVCM vcm vref ibcm vdd vss vcmgen
 
 * photodiode path and test current
 XPD ipd in cal ibpd vdd vss pdmirror

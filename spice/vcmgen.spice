@@ -1,11 +1,29 @@
 * Common-mode and reference generator
-.subckt vcmgen vcm vref vdd vss
+.subckt vcmgen vcm vref ibcm vdd vss
 
-* Replica string for vcm
-XM1 ptap ptap vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=1 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ the cells' p density at 5 uA
-XR1 ptap vcm vss sky130_fd_pr__res_high_po_0p69 l=165 $ equal halves set the mid tap
-XR2 vcm ntap vss sky130_fd_pr__res_high_po_0p69 l=165 $ matched to XR1
-XM2 ntap ntap vss vss sky130_fd_pr__nfet_01v8_lvt w=25 l=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ the cells' n density at 5 uA
+* bias from the DAC
+XMBN ibcm ibcm vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ ibcm diode, 2 uA
+XMSP pt ibcm vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ feeds the pmos doubler, Vds down to 0.25 V at ss_cold
+XMS2 pbias ibcm vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPB pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMPS nt pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ feeds the nmos doubler
+
+* twice Vsg below vdd
+* The cells' X sits one Vsg - Vgs away from Y, so vcm must sit at
+* vdd/2 - (Vsg - Vgs) to centre both windows. Two doubled replicas give
+* exactly that from vdd - 2 Vsg and 2 Vgs.
+XMPM pt gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ near the followers' 0.1 uA/um
+XRP1 vdd gp vss sky130_fd_pr__res_high_po_0p35 l=1000 $ 1M, equal halves double Vsg
+XRP2 gp pt vss sky130_fd_pr__res_high_po_0p35 l=1000 $ matched to XRP1
+
+* twice Vgs above vss
+XMNM nt gn vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ near the output pair's 0.15 uA/um
+XRN1 nt gn vss sky130_fd_pr__res_high_po_0p35 l=1000 $ 1M, equal halves double Vgs
+XRN2 gn vss vss sky130_fd_pr__res_high_po_0p35 l=1000 $ matched to XRN1
+
+* average of the two
+XRA pt vcm vss sky130_fd_pr__res_high_po_0p35 l=1000 $ 1M, with 20 pF a 16 kHz corner
+XRB nt vcm vss sky130_fd_pr__res_high_po_0p35 l=1000 $ matched to XRA
 
 * Divider for vref
 XR3 vdd vref vss sky130_fd_pr__res_high_po_0p35 l=440 $ 2 uA from vdd
@@ -27,8 +45,12 @@ XC12 vcm vss sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72
 XC13 vref vss sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72 $ 3.3 pF on vref
 XC14 vref vss sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72
 
-Cw1 ptap vss 3f $ wire estimate
-Cw2 ntap vss 3f $ wire estimate
+Cw1 pt vss 3f $ wire estimate
+Cw2 nt vss 3f $ wire estimate
+Cw5 gp vss 2f $ wire estimate
+Cw6 gn vss 2f $ wire estimate
+Cw7 pbias vss 2f $ wire estimate
+Cw8 ibcm vss 3f $ wire estimate
 Cw3 vcm vss 10f $ wire estimate
 Cw4 vref vss 5f $ wire estimate
 
