@@ -2,46 +2,42 @@
 .subckt vcmgen vcm vref ibcm vdd vss
 
 * bias from the DAC
-XMBN ibcm ibcm vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ ibcm diode, 2 uA
-XMSP pt ibcm vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ feeds the pmos doubler, Vds down to 0.25 V at ss_cold
-XMS2 pbias ibcm vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPB pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMPS nt pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ feeds the nmos doubler
+XMBN ibcm ibcm vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ ibcm diode, 4 uA
+XMSP pt ibcm vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ feeds the pmos doubler, Vds down to 0.25 V at ss_cold
+XMS2 pbias ibcm vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMPB pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMPS nt pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ feeds the nmos doubler
 
 * twice Vsg below vdd
 * The cells' X sits one Vsg - Vgs away from Y, so vcm must sit at
 * vdd/2 - (Vsg - Vgs) to centre both windows. Two doubled replicas give
 * exactly that from vdd - 2 Vsg and 2 Vgs.
-XMPM pt gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ near the followers' 0.1 uA/um
+XMPM pt gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ near the followers' 0.1 uA/um
 XRP1 vdd gp vss sky130_fd_pr__res_high_po_0p35 l=1000 $ 1M, equal halves double Vsg
 XRP2 gp pt vss sky130_fd_pr__res_high_po_0p35 l=1000 $ matched to XRP1
 
 * twice Vgs above vss
-XMNM nt gn vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ near the output pair's 0.15 uA/um
+XMNM nt gn vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ near the output pair's 0.15 uA/um
 XRN1 nt gn vss sky130_fd_pr__res_high_po_0p35 l=1000 $ 1M, equal halves double Vgs
 XRN2 gn vss vss sky130_fd_pr__res_high_po_0p35 l=1000 $ matched to XRN1
 
 * average of the two
-XRA pt vcm vss sky130_fd_pr__res_high_po_0p35 l=1000 $ 1M, with 20 pF a 16 kHz corner
-XRB nt vcm vss sky130_fd_pr__res_high_po_0p35 l=1000 $ matched to XRA
+* The halves are as low as the doublers' 4 uA allows, so that vcm settles within
+* 5 us of the supply ramp with 10 pF on it.
+XRA pt vcm vss sky130_fd_pr__res_high_po_0p35 l=180 $ 180k, 2.2 uA at most at ss_cold
+XRB nt vcm vss sky130_fd_pr__res_high_po_0p35 l=180 $ matched to XRA
 
 * Divider for vref
 XR3 vdd vref vss sky130_fd_pr__res_high_po_0p35 l=440 $ 2 uA from vdd
 XR4 vref vss vss sky130_fd_pr__res_high_po_0p35 l=440 $ matched to XR3
 
 * Decoupling
-XC1 vcm vss sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72 $ 20 pF holds the vcm noise under 20 uV
+XC1 vcm vss sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72 $ 10 pF in six units, a 180 kHz corner with 90k
 XC2 vcm vss sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72
 XC3 vcm vss sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72
 XC4 vcm vss sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72
 XC5 vcm vss sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72
 XC6 vcm vss sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72
-XC7 vcm vss sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72
-XC8 vcm vss sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72
-XC9 vcm vss sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72
-XC10 vcm vss sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72
-XC11 vcm vss sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72
-XC12 vcm vss sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72
 XC13 vref vss sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72 $ 3.3 pF on vref
 XC14 vref vss sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72
 

@@ -22,7 +22,7 @@ Rc3 c3_src code3 1k
 Rc4 c4_src code4 1k
 Rc5 c5_src code5 1k
 
-XDUT iref code0 code1 code2 code3 code4 code5 ib0 ibpd ib1 ib2 ib3 ibw2 ibw3 ibinj vdd_dut 0 biasdac
+XDUT iref code0 code1 code2 code3 code4 code5 ib0 ibpd ibcm ib1 ib2 ib3 ibw2 ibw3 ibinj vdd_dut 0 biasdac
 
 * Receiving diodes, each behind a level shift for the compliance sweep
 Vsh_ib0 ib0 ib0_ld 0
@@ -35,6 +35,8 @@ Vsh_ibw3 ibw3 ibw3_ld 0
 Vsh_ibinj ibinj ibinj_ld 0
 Xld_ib0 ib0_ld ib0_ld 0 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 Xld_ibpd ibpd_ld ibpd_ld 0 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* vcmgen bias, 4 uA into its diode
+Xld_ibcm ibcm ibcm 0 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xld_ib1 ib1_ld ib1_ld 0 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 Xld_ib2 ib2_ld ib2_ld 0 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 Xld_ib3 ib3_ld ib3_ld 0 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58

@@ -2,7 +2,10 @@ vcmgen levels, window, current and noise
 .option num_threads=1
 
 Vdd vdd 0 {vdd} ac 1
-X1 vcm vref vdd 0 vcmgen
+* bias as from the DAC, off its own supply so that idd stays the block's
+Vddb vddb 0 {vdd}
+Icm vddb ibcm 4u
+X1 vcm vref ibcm vdd 0 vcmgen
 
 * Follower replicas of the cells at their bias, 2 uA each, from a separate supply
 Vddr vddr 0 {vdd}
