@@ -13,8 +13,8 @@ XMSP p1 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps
 * translinear loop at one density
 XMN1 vdd y n1 n1 sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ 0.2 uA/um as in the other cells, twice their width and current; body in deep n-well
 XMP1 vss y p1 p1 sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.6 ps=80.6 $ twice n width, Vsg close to MN1 Vgs
-XMN2 dn p1 x x sky130_fd_pr__nfet_01v8_lvt w=42 l=1 ad=12.18 as=12.18 pd=84.6 ps=84.6 $ 1.25 x the other cells, Rx1 = 0.8 Rx sets Q
-XMP2 dp n1 x x sky130_fd_pr__pfet_01v8_lvt w=84 l=1 ad=24.36 as=24.36 pd=168.6 ps=168.6
+XMN2 dn p1 x x sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.6 ps=80.6 $ 1.29 x the other cells, Rx1 = 0.78 Rx sets Q
+XMP2 dp n1 x x sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.6 ps=160.6
 
 * pmos mirror of MN2, low-voltage cascode
 XMPD ad dn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ short for a high mirror pole, Vds held by the cascode
@@ -29,11 +29,11 @@ XMPA1 a1 dn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.6 p
 XMPA1C zm1 vcp a1 vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.6 ps=80.6
 XMNA1 c1 dp vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
 XMNA1C zm1 ib c1 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.6 ps=40.6
-* The band-pass copy is scaled 0.9 because the excess phase of the two
+* The band-pass copy is scaled 0.88 because the excess phase of the two
 * integrators lifts the band-pass peak about 10% above the damping current.
-XMPA2 a2 dn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=1 ad=5.22 as=5.22 pd=36.6 ps=36.6 $ 0.9 of the diode
+XMPA2 a2 dn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=17.6 l=1 ad=5.1 as=5.1 pd=35.8 ps=35.8 $ 0.88 of the diode
 XMPA2C zm2 vcp a2 vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.6 ps=80.6
-XMNA2 c2 dp vss vss sky130_fd_pr__nfet_01v8_lvt w=9 l=1 ad=2.61 as=2.61 pd=18.6 ps=18.6 $ 0.9 of the diode
+XMNA2 c2 dp vss vss sky130_fd_pr__nfet_01v8_lvt w=8.8 l=1 ad=2.55 as=2.55 pd=18.2 ps=18.2 $ 0.88 of the diode
 XMNA2C zm2 ib c2 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.6 ps=40.6
 
 * wire estimates

@@ -13,8 +13,8 @@ XMSP p1 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps
 * translinear loop at one density
 XMN1 vdd y n1 n1 sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ 0.2 uA/um, weak inversion; body in deep n-well
 XMP1 vss y p1 p1 sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ twice n width, Vsg close to MN1 Vgs
-XMN2 dn p1 x x sky130_fd_pr__nfet_01v8_lvt w=34 l=1 ad=9.86 as=9.86 pd=68.6 ps=68.6 $ 3.4 x MN1, Rx centres the DAC range over the corners
-XMP2 dp n1 x x sky130_fd_pr__pfet_01v8_lvt w=68 l=1 ad=19.72 as=19.72 pd=136.6 ps=136.6
+XMN2 dn p1 x x sky130_fd_pr__nfet_01v8_lvt w=31 l=1 ad=8.99 as=8.99 pd=62.6 ps=62.6 $ 3.1 x MN1, Rx centres the DAC range over the corners
+XMP2 dp n1 x x sky130_fd_pr__pfet_01v8_lvt w=62 l=1 ad=17.98 as=17.98 pd=124.6 ps=124.6
 
 * pmos mirror of MN2, low-voltage cascode
 XMPD ad dn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ short for a high mirror pole, Vds held by the cascode
