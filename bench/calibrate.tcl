@@ -25,30 +25,20 @@ set nominal_code 25
 proc run_deck {name text} {
     global run_dir
     set deck [file join $run_dir $name.sp]
-    set log [file join $run_dir $name.log]
     set channel [open $deck w]
     puts $channel $text
     close $channel
     puts "calibrate: running $name"
-    if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
-        puts stderr "calibrate: ngspice failed on $name ($message), see $log"
+    if {[catch {figures::run_ngspice $deck [file join $run_dir $name.log]} output]} {
+        puts stderr "calibrate: $output"
         exit 1
-    }
-    set channel [open $log r]
-    set output [read $channel]
-    close $channel
-    foreach pattern {{mismatched XSPICE/co-simulator} {Error} {error:} {doAnalyses} {simulation aborted} {Timestep too small}} {
-        if {[string first $pattern $output] >= 0} {
-            puts stderr "calibrate: '$pattern' in $log"
-            exit 1
-        }
     }
     return $output
 }
 
 # Compile the calibration logic
 set vvp [file join $run_dir sesquad_cal.vvp]
-if {[catch {exec iverilog -g2012 -o $vvp [file join $root rtl sesquad_cal.sv] [file join $root rtl sesquad_cal_cosim.sv] 2>@1} message]} {
+if {[catch {exec iverilog -g2012 -s sesquad_cal_cosim -o $vvp [file join $root rtl sesquad_cal.sv] [file join $root rtl sesquad_cal_cosim.sv] 2>@1} message]} {
     puts stderr "calibrate: iverilog failed ($message)"
     exit 1
 }
@@ -58,6 +48,12 @@ close $channel
 set channel [open [file join $run_dir logic.spice] w]
 puts $channel $logic
 close $channel
+
+set loads "* next-stage loads
+VLP ilp lp_load 0
+XLP lp_load chip 0 nextstage
+VBP ibp bp_load 0
+XBP bp_load chip 0 nextstage"
 
 set common "
 .include $env(SIGNOFF_HEADER)
@@ -94,11 +90,7 @@ CPD ipd 0 10p
 XIP ipd ilp ibp iref code0 code1 code2 code3 code4 code5 inj_en inj_pol s1 s3 strobe steer cmp vdd 0 sesquad
 XLOGIC clk rst_n cmp code0 code1 code2 code3 code4 code5 inj_en inj_pol s1 s3 strobe steer cal_done vdd 0 sesquad_logic
 
-* next-stage loads
-VLP ilp lp_load 0
-XLP lp_load chip 0 nextstage
-VBP ibp bp_load 0
-XBP bp_load chip 0 nextstage
+$loads
 
 .control
 set num_threads=1
@@ -131,11 +123,11 @@ set tone [expr {0.1 * $ipd}]
 
 # Run AC of the core at a code
 proc core_ac {name code} {
-    global common run_dir
+    global common loads run_dir
     set sources ""
     for {set bit 0} {$bit < 6} {incr bit} {
         set level [expr {($code >> $bit) & 1 ? "{vdd}" : "0"}]
-        append sources "VC$bit c$bit 0 $level\nXBC$bit c$bit cb$bit vdd 0 ifbuf\n"
+        append sources "VC$bit c$bit 0 $level\nXBC$bit c$bit code${bit}_buf vdd 0 ifbuf\n"
     }
     run_deck $name "* sesquad core ac at code $code
 $common
@@ -146,7 +138,7 @@ RREF chip iref 10meg
 VOFF off 0 0
 $sources
 * core wired as in the top, with the filter input current sensed
-XDAC iref cb0 cb1 cb2 cb3 cb4 cb5 ib0 ibpd ibcm ib1 ib2 ib3 ibw2 ibw3 ibinj vdd 0 biasdac
+XDAC iref code0_buf code1_buf code2_buf code3_buf code4_buf code5_buf ib0 ibpd ibcm ib1 ib2 ib3 ibw2 ibw3 ibinj vdd 0 biasdac
 XVCM vcm vref ibcm vdd 0 vcmgen
 IPD chip ipd dc {ipd} ac 1
 CPD ipd 0 10p
@@ -155,10 +147,7 @@ VIN mirror_out in 0
 XINJ off off in ibinj vdd 0 injector
 XBQ in ilp ibp zr vref off vcm ib0 ib1 ib2 ib3 ibw2 ibw3 vdd 0 biquad
 XRL zr vref 0 rload
-VLP ilp lp_load 0
-XLP lp_load chip 0 nextstage
-VBP ibp bp_load 0
-XBP bp_load chip 0 nextstage
+$loads
 
 .control
 set num_threads=1

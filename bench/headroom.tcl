@@ -48,16 +48,8 @@ show all : id vds vdsat
 .end"
     close $channel
     puts "headroom: running code $code"
-    set log [file join $run_dir code$code.log]
-    if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
-        puts stderr "headroom: ngspice failed at code $code ($message), see $log"
-        exit 1
-    }
-    set channel [open $log r]
-    set text [read $channel]
-    close $channel
-    if {[string first "Error" $text] >= 0} {
-        puts stderr "headroom: error in $log"
+    if {[catch {figures::run_ngspice $deck [file join $run_dir code$code.log]} text]} {
+        puts stderr "headroom: $text"
         exit 1
     }
     return [figures::parse_show $text]

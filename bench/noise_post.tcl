@@ -3,13 +3,9 @@
 
 source [file join [file dirname [file normalize [info script]]] lib figures.tcl]
 
-# Find the spectrum the deck wrote
-if {[llength $argv] == 1} {
-    set path [lindex $argv 0]
-} elseif {[info exists env(SIGNOFF_DIR)] && $env(SIGNOFF_DIR) ne ""} {
-    set path [file join $env(SIGNOFF_DIR) noise.txt]
-} else {
-    puts stderr "noise_post: SIGNOFF_DIR is not set and no table was given"
+# Find the table the deck wrote
+if {[catch {measure::bench_table noise_post noise.txt $argv} path]} {
+    puts stderr $path
     exit 1
 }
 

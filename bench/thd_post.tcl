@@ -8,12 +8,8 @@ set periods 5
 set harmonics 10
 
 # Find the table the deck wrote
-if {[llength $argv] == 1} {
-    set path [lindex $argv 0]
-} elseif {[info exists env(SIGNOFF_DIR)] && $env(SIGNOFF_DIR) ne ""} {
-    set path [file join $env(SIGNOFF_DIR) thd.txt]
-} else {
-    puts stderr "thd_post: SIGNOFF_DIR is not set and no table was given"
+if {[catch {measure::bench_table thd_post thd.txt $argv} path]} {
+    puts stderr $path
     exit 1
 }
 

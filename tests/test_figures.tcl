@@ -2,42 +2,12 @@
 # Calibrate, noise and headroom figure tests
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tests lib check.tcl]
 source [file join $root bench lib figures.tcl]
 
-set failures 0
 set cases [file join $root tests cases]
 set work [file join $root build tests figures]
 file mkdir $work
-
-proc check {name condition} {
-    global failures
-    if {[uplevel 1 [list expr $condition]]} {
-        puts "  ok    $name"
-    } else {
-        puts "  FAIL  $name"
-        incr failures
-    }
-}
-
-proc near {name value expected tolerance} {
-    global failures
-    if {abs($value - $expected) <= $tolerance} {
-        puts "  ok    $name ($value)"
-    } else {
-        puts "  FAIL  $name ($value, expected $expected within $tolerance)"
-        incr failures
-    }
-}
-
-proc must_fail {name script} {
-    global failures
-    if {[catch {uplevel 1 $script} message]} {
-        puts "  ok    $name ($message)"
-    } else {
-        puts "  FAIL  $name (no error)"
-        incr failures
-    }
-}
 
 # Sample a biquad low-pass from 10 kHz upwards
 proc lowpass {f0 q sign} {

@@ -2,19 +2,9 @@
 # Logic co-simulation tests
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tests lib check.tcl]
 set smoke [file join $root tests logic cosim_smoke.tcl]
 set work [file join $root build tests logic_cosim]
-set failures 0
-
-proc report {ok name detail} {
-    global failures
-    if {$ok} {
-        puts "  ok    $name ($detail)"
-    } else {
-        puts "  FAIL  $name ($detail)"
-        incr failures
-    }
-}
 
 # Run the smoke test in its own folder and return its status and last line
 proc smoke {folder args} {

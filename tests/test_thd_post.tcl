@@ -2,20 +2,10 @@
 # THD post-script tests
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tests lib check.tcl]
 set script [file join $root bench thd_post.tcl]
 set cases [file join $root tests cases]
 set work [file join $root build tests thd_post]
-set failures 0
-
-proc report {ok name detail} {
-    global failures
-    if {$ok} {
-        puts "  ok    $name ($detail)"
-    } else {
-        puts "  FAIL  $name ($detail)"
-        incr failures
-    }
-}
 
 # Run the post script in a folder, with or without a table argument
 proc post {folder args} {

@@ -161,3 +161,21 @@ proc figures::least_headroom {devices pattern least_current} {
     }
     return $worst
 }
+
+# Run ngspice on a deck and return its log
+# A failed run, an error line or a dead co-simulation is an error, because
+# ngspice carries on after some of them and leaves figures that look valid.
+proc figures::run_ngspice {deck log} {
+    if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
+        error "ngspice failed on [file tail $deck] ($message), see $log"
+    }
+    set channel [open $log r]
+    set output [read $channel]
+    close $channel
+    foreach pattern {{mismatched XSPICE/co-simulator} {Error} {error:} {doAnalyses} {simulation aborted} {Timestep too small}} {
+        if {[string first $pattern $output] >= 0} {
+            error "'$pattern' in $log"
+        }
+    }
+    return $output
+}

@@ -281,3 +281,17 @@ proc measure::mean {xs ys {start ""} {stop ""}} {
     }
     return [expr {$area / ($stop - $start)}]
 }
+
+# Find the table a deck wrote for its post script
+# A single argument names the table; otherwise it is the given file in
+# SIGNOFF_DIR.
+proc measure::bench_table {caller name arguments} {
+    global env
+    if {[llength $arguments] == 1} {
+        return [lindex $arguments 0]
+    }
+    if {[info exists env(SIGNOFF_DIR)] && $env(SIGNOFF_DIR) ne ""} {
+        return [file join $env(SIGNOFF_DIR) $name]
+    }
+    error "$caller: SIGNOFF_DIR is not set and no table was given"
+}
