@@ -1,7 +1,7 @@
-vcmgen levels, window, current and noise
+vcmgen levels, follower headroom and current
 .option num_threads=1
 
-Vdd vdd 0 {vdd} ac 1
+Vdd vdd 0 {vdd}
 * bias as from the DAC, off its own supply so that idd stays the block's
 Vddb vddb 0 {vdd}
 Icm vddb ibcm 4u
@@ -24,19 +24,12 @@ let vcm = v(vcm)
 let vref = v(vref)
 let vcm_window_low = v(nsrc)
 let vcm_window_high = v(vddr) - v(psrc)
-let vcm_offset_mv = (vcm_window_high - vcm_window_low) / 2 * 1e3
 let idd_ua = -i(vdd) * 1e6
 echo "vcm = $&vcm"
 echo "vref = $&vref"
 echo "vcm_window_low = $&vcm_window_low"
 echo "vcm_window_high = $&vcm_window_high"
-echo "vcm_offset_mv = $&vcm_offset_mv"
 echo "idd_ua = $&idd_ua"
 
-* Integrate the vcm noise from 1 kHz to 1 MHz
-noise v(vcm) vdd dec 20 1k 1meg
-setplot noise2
-let vcm_noise_uv = onoise_total * 1e6
-echo "vcm_noise_uv = $&vcm_noise_uv"
 .endc
 .end

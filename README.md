@@ -89,8 +89,12 @@ Run the project's tests:
     make test
 
 `make sim BENCH=thd CORNER=ss_cold` runs one bench at one corner, and
-`make check` runs sign-off on every configuration. `.ci/run` builds the logic,
-runs the tests and sign-off, and prints the pending list.
+`make check` runs sign-off on every configuration. The block benches
+(`bench/blocks/`) run the same way, for example `make sim BENCH=biasdac`.
+
+`.ci/run` installs what is missing, builds the logic, runs the tests and
+sign-off, and prints the pending list. On a clean clone with an empty home it
+takes about 3.5 minutes on 8 cores, most of it in the ten calibrate runs.
 
 ## Layout of the repository
 
