@@ -55,6 +55,9 @@ Vsg - Vgs above Y, 0.13 V at ss_cold, so with vcm centred on the followers'
 window the NMOS output pair kept 20 mV of Vds. vcmgen now places vcm at
 vdd/2 - (Vsg - Vgs) with a PMOS and an NMOS replica whose drops are doubled by
 resistor dividers, which centres both the follower and the output windows.
+Each doubler is a one-transistor shunt loop. This departs from a plan with no
+feedback in any block, so its stability is on the pending list; the calibrate
+bench shows only that vcm settles after the supply ramp at every corner.
 
 Slow vcm start-up
 -----------------
