@@ -24,12 +24,8 @@ set nominal_code 25
 # Run one ngspice deck and return its log
 proc run_deck {name text} {
     global run_dir
-    set deck [file join $run_dir $name.sp]
-    set channel [open $deck w]
-    puts $channel $text
-    close $channel
     puts "calibrate: running $name"
-    if {[catch {figures::run_ngspice $deck [file join $run_dir $name.log]} output]} {
+    if {[catch {figures::run_deck $run_dir $name $text} output]} {
         puts stderr "calibrate: $output"
         exit 1
     }
@@ -55,6 +51,12 @@ XLP lp_load chip 0 nextstage
 VBP ibp bp_load 0
 XBP bp_load chip 0 nextstage"
 
+set control ".control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=9"
+
 set common "
 .include $env(SIGNOFF_HEADER)
 .include $env(SIGNOFF_NETLIST)
@@ -64,7 +66,7 @@ set common "
 
 # Transient from the supply ramp through calibration and the tone window
 set code_nodes {code0 code1 code2 code3 code4 code5}
-set transient [run_deck transient "* sesquad calibration transient
+run_deck transient "* sesquad calibration transient
 $common
 .include $root/spice/sesquad.spice
 .include $run_dir/logic.spice
@@ -92,16 +94,12 @@ XLOGIC clk rst_n cmp code0 code1 code2 code3 code4 code5 inj_en inj_pol s1 s3 st
 
 $loads
 
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option numdgt=9
+$control
 tran 2n $window_stop 0 5n
 wrdata $run_dir/transient.txt v(cal_done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) i(vdd) i(vlp) i(vbp)
 .endc
 .end
-"]
+"
 
 # Read calibration time, code and supply current
 set table [measure::read_table [file join $run_dir transient.txt]]
@@ -123,7 +121,7 @@ set tone [expr {0.1 * $ipd}]
 
 # Run AC of the core at a code
 proc core_ac {name code} {
-    global common loads run_dir
+    global common control loads run_dir
     set sources ""
     for {set bit 0} {$bit < 6} {incr bit} {
         set level [expr {($code >> $bit) & 1 ? "{vdd}" : "0"}]
@@ -149,11 +147,7 @@ XBQ in ilp ibp zr vref off vcm ib0 ib1 ib2 ib3 ibw2 ibw3 vdd 0 biquad
 XRL zr vref 0 rload
 $loads
 
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option numdgt=9
+$control
 ac dec 200 10k 10meg
 let h = i(vlp) / i(vin)
 let h_re = real(h)
@@ -167,7 +161,7 @@ wrdata $run_dir/$name.txt h_re h_im
 }
 
 lassign [core_ac ac_frozen $code] f0 q
-lassign [core_ac ac_nominal $nominal_code] f0_nominal q_nominal
+lassign [core_ac ac_nominal $nominal_code] f0_nominal
 
 # Report
 puts [format "code = %d" $code]

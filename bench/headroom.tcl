@@ -20,9 +20,7 @@ proc devices_at {code} {
         set level [expr {($code >> $bit) & 1 ? "{vdd}" : "0"}]
         append sources "VC$bit code$bit 0 $level\n"
     }
-    set deck [file join $run_dir code$code.sp]
-    set channel [open $deck w]
-    puts $channel "* sesquad core headroom at code $code
+    set text "* sesquad core headroom at code $code
 .include $env(SIGNOFF_HEADER)
 .include $env(SIGNOFF_NETLIST)
 .include $root/spice/biquad.spice
@@ -46,9 +44,8 @@ op
 show all : id vds vdsat
 .endc
 .end"
-    close $channel
     puts "headroom: running code $code"
-    if {[catch {figures::run_ngspice $deck [file join $run_dir code$code.log]} text]} {
+    if {[catch {figures::run_deck $run_dir code$code $text} text]} {
         puts stderr "headroom: $text"
         exit 1
     }

@@ -11,13 +11,9 @@ if {[catch {measure::bench_table noise_post noise.txt $argv} path]} {
 
 # Integrate the input-referred density from 1 kHz to 1 MHz
 if {[catch {
-    set table [measure::read_table $path]
-    foreach name {frequency inoise_spectrum} {
-        if {![dict exists $table $name]} {
-            error "$path has no column $name (found [dict keys $table])"
-        }
-    }
-    set rms [figures::band_rms [dict get $table frequency] [dict get $table inoise_spectrum] 1e3 1e6]
+    lassign [measure::columns [measure::read_table $path] $path {frequency inoise_spectrum}] \
+        frequency density
+    set rms [figures::band_rms $frequency $density 1e3 1e6]
 } message]} {
     puts stderr "noise_post: $message"
     exit 1

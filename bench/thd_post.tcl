@@ -15,14 +15,8 @@ if {[catch {measure::bench_table thd_post thd.txt $argv} path]} {
 
 # Measure the last periods of the low-pass current
 if {[catch {
-    set table [measure::read_table $path]
-    foreach name {time ilp} {
-        if {![dict exists $table $name]} {
-            error "$path has no column $name (found [dict keys $table])"
-        }
-    }
-    set thd [measure::thd [dict get $table time] [dict get $table ilp] \
-                 $frequency $harmonics $periods]
+    lassign [measure::columns [measure::read_table $path] $path {time ilp}] time ilp
+    set thd [measure::thd $time $ilp $frequency $harmonics $periods]
 } message]} {
     puts stderr "thd_post: $message"
     exit 1

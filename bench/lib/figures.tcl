@@ -179,3 +179,12 @@ proc figures::run_ngspice {deck log} {
     }
     return $output
 }
+
+# Write a deck into a folder, run it and return its log
+proc figures::run_deck {folder name text} {
+    set deck [file join $folder $name.sp]
+    set channel [open $deck w]
+    puts $channel $text
+    close $channel
+    return [run_ngspice $deck [file join $folder $name.log]]
+}

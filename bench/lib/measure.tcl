@@ -295,3 +295,15 @@ proc measure::bench_table {caller name arguments} {
     }
     error "$caller: SIGNOFF_DIR is not set and no table was given"
 }
+
+# Take named columns from a table, in the order given
+proc measure::columns {table path names} {
+    set result {}
+    foreach name $names {
+        if {![dict exists $table $name]} {
+            error "$path has no column $name (found [dict keys $table])"
+        }
+        lappend result [dict get $table $name]
+    }
+    return $result
+}
