@@ -81,6 +81,47 @@ ramped, which put 36 V on iref through the 10 MOhm and stopped the transient.
 The bench now ramps the reference current with the supply, as the chip's bias
 generator would.
 
+Bias DAC cascodes in triode at ff_hot
+-------------------------------------
+
+The first DAC had L = 0.5 cascodes, and the reference-side cascodes fell into
+triode at ff_hot, for 7.6% error against the ideal current and 3.8% between
+ib1 and ib2. The unit arrays are now L = 8 with L = 2 cascodes, biased from
+low-current replicas with a poly drop. The worst output error over compliance
+at ff_hot is 1.9%.
+
+Latch hysteresis and a floating tail
+------------------------------------
+
+The NAND hold stage loaded x and y unequally with the held state, which gave
+several mV of hysteresis, and a floating tail coupled the tracking of h3 into
+the held h1. Inverters now buffer x and y, and a PMOS pulls the tail to vdd
+while the clock is low. The ±2 mV strobes decide correctly at tt, ss_cold and
+ff_hot.
+
+Steering leakage in the photodiode mirror
+-----------------------------------------
+
+A PMOS half of the output pass gate leaked 38 nA into the filter at ff_hot
+while steered. The pass switch is now a single lvt NMOS, which still passes
+0.92 V at ss_cold.
+
+Injector asymmetry at low current
+---------------------------------
+
+With the cascode bias replicas at the cascodes' own density the +I and -I
+currents differed by 4.3% at 2.4 uA and ff_hot. The replicas now run at a
+quarter of the density, which adds a fixed 50 mV to the mirror Vds; the worst
+asymmetry is 0.7%.
+
+f0 read against the 10 kHz phase
+--------------------------------
+
+The first f0 measurement took the phase relative to its value at 10 kHz, so
+the small lag already present there moved f0 by 0.5%. f0 is now read where the
+lag reaches 90 degrees beyond the sign of the low-frequency gain, as defined,
+and a test with a known low-pass holds it to 0.2%.
+
 Input-referred noise
 --------------------
 

@@ -26,8 +26,9 @@ clock.
 ## Results
 
 Every figure below comes from the transistor schematic with estimated wire
-loads; no block is drawn yet. They were read from `signoff run
-signoff/sesquad.toml` on this revision (SIGNOFF OPEN) and its table in
+loads; no block is drawn yet, and none comes from a model. They were read
+from the `signoff run signoff/sesquad.toml` that `.ci/run` makes on a clean
+clone of this revision (SIGNOFF OPEN), in its table
 `build/signoff/sesquad/spec/table.md`.
 
 | Row | Limit | Worst figure | Corner | View |
