@@ -8,7 +8,7 @@ BENCH   ?=
 IVERILOG := iverilog -g2012 -Wall
 LOGIC    := rtl/sesquad_cal.sv
 
-.PHONY: all rtl test calibrate sim check clean
+.PHONY: all rtl layout test calibrate sim check clean
 
 all: rtl
 
@@ -22,6 +22,21 @@ build/rtl/sesquad_cal.vvp: $(LOGIC)
 build/rtl/sesquad_cal_cosim.vvp: $(LOGIC) rtl/sesquad_cal_cosim.sv
 	@mkdir -p $(dir $@)
 	$(IVERILOG) -s sesquad_cal_cosim -o $@ $^
+
+# Draw each cell in a folder of its own
+# Magic names the generated devices per session, so two cells drawn in one
+# folder could clash.
+LAYOUT_CELLS ?= $(basename $(notdir $(wildcard layout/*.tcl)))
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout:
+	@for cell in $(LAYOUT_CELLS); do \
+		echo "layout: drawing $$cell"; \
+		rm -rf build/layout/$$cell && mkdir -p build/layout/$$cell && \
+		( cd build/layout/$$cell && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/$$cell.tcl \
+			> magic.log 2>&1 < /dev/null ) || { echo "layout: magic failed on $$cell, see build/layout/$$cell/magic.log"; exit 1; }; \
+		test -s build/layout/$$cell/$$cell.gds || { echo "layout: no GDS for $$cell"; exit 1; }; \
+	done
 
 # Run the project's own tests
 test: rtl

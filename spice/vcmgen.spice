@@ -12,14 +12,16 @@ XMPS nt pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32
 * The cells' X sits one Vsg - Vgs away from Y, so vcm must sit at
 * vdd/2 - (Vsg - Vgs) to centre both windows. Two doubled replicas give
 * exactly that from vdd - 2 Vsg and 2 Vgs.
-XMPM pt gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ near the followers' 0.1 uA/um
+XMPM pt gpg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ near the followers' 0.1 uA/um
 XRP1 vdd gp vss sky130_fd_pr__res_high_po_0p35 l=1000 $ 1M, equal halves double Vsg
 XRP2 gp pt vss sky130_fd_pr__res_high_po_0p35 l=1000 $ matched to XRP1
+VPRBP gp gpg 0 $ loop probe, 0 V, where the vcm_loop bench breaks this loop
 
 * twice Vgs above vss
-XMNM nt gn vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ near the output pair's 0.15 uA/um
+XMNM nt gng vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ near the output pair's 0.15 uA/um
 XRN1 nt gn vss sky130_fd_pr__res_high_po_0p35 l=1000 $ 1M, equal halves double Vgs
 XRN2 gn vss vss sky130_fd_pr__res_high_po_0p35 l=1000 $ matched to XRN1
+VPRBN gn gng 0 $ loop probe, 0 V, where the vcm_loop bench breaks this loop
 
 * average of the two
 * The halves are as low as the doublers' 4 uA allows, so that vcm settles within

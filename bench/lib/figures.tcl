@@ -188,3 +188,76 @@ proc figures::run_deck {folder name text} {
     close $channel
     return [run_ngspice $deck [file join $folder $name.log]]
 }
+
+# Combine a double injection into the loop gain
+# Voltage injection gives Tv = -vy/vx; current injection gives Ti = -iy/ix,
+# where iy reaches the node through the probe and ix = 1 - (-iy) leaves it
+# into the forward side. T = (Tv Ti - 1) / (Tv + Ti + 2) is exact for any
+# loading at the break. Each argument is a list of {re im} pairs; the result
+# is a list of {re im} pairs of T.
+proc figures::loop_gain {vxs vys iys} {
+    if {[llength $vxs] == 0 || [llength $vys] != [llength $vxs] || [llength $iys] != [llength $vxs]} {
+        error "loop_gain: needs three equal, non-empty lists"
+    }
+    set result {}
+    foreach vx $vxs vy $vys iy $iys {
+        set tv [complex_divide [complex_scale $vy -1] $vx]
+        set ix [list [expr {1.0 + [lindex $iy 0]}] [lindex $iy 1]]
+        set ti [complex_divide [complex_scale $iy -1] $ix]
+        set numerator [complex_add [complex_multiply $tv $ti] {-1.0 0.0}]
+        set denominator [complex_add [complex_add $tv $ti] {2.0 0.0}]
+        lappend result [complex_divide $numerator $denominator]
+    }
+    return $result
+}
+
+# Find the phase margin of a loop gain
+# T is positive at low frequency for negative feedback, so the margin is 180
+# degrees plus its phase where its magnitude first falls through one.
+proc figures::phase_margin {frequencies gains} {
+    if {[llength $frequencies] < 2 || [llength $gains] != [llength $frequencies]} {
+        error "phase_margin: needs equal lists of two points or more"
+    }
+    set degrees [expr {180.0 / acos(-1)}]
+    set magnitudes {}
+    set phases {}
+    foreach gain $gains {
+        lassign $gain re im
+        lappend magnitudes [expr {20 * log10(hypot($re, $im))}]
+        lappend phases [expr {atan2($im, $re) * $degrees}]
+    }
+    if {[lindex $magnitudes 0] <= 0} {
+        error "phase_margin: the loop gain starts at [format %.1f [lindex $magnitudes 0]] dB, below one"
+    }
+    if {abs([lindex $phases 0]) > 45} {
+        error "phase_margin: the loop gain starts at [format %.0f [lindex $phases 0]] degrees, not as negative feedback"
+    }
+    set phases [unwrap $phases]
+    set crossover [measure::cross $frequencies $magnitudes 0.0 falling]
+    return [list [expr {180.0 + [measure::value_at $frequencies $phases $crossover]}] $crossover]
+}
+
+# Complex arithmetic on {re im} pairs
+proc figures::complex_add {a b} {
+    return [list [expr {[lindex $a 0] + [lindex $b 0]}] [expr {[lindex $a 1] + [lindex $b 1]}]]
+}
+
+proc figures::complex_scale {a factor} {
+    return [list [expr {[lindex $a 0] * $factor}] [expr {[lindex $a 1] * $factor}]]
+}
+
+proc figures::complex_multiply {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    return [list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]]
+}
+
+proc figures::complex_divide {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    set norm [expr {$br * $br + $bi * $bi}]
+    if {$norm == 0} {
+        error "complex_divide: division by zero"
+    }
+    return [list [expr {($ar * $br + $ai * $bi) / $norm}] [expr {($ai * $br - $ar * $bi) / $norm}]]
+}
