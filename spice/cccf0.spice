@@ -37,14 +37,4 @@ XMPT2C t2 vcp a2 vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.
 XMPT2 a2 t2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ turnaround diode
 XMPZ e2 t2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ 1:1 copy
 XMPZC zp vcp e2 vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.6 ps=80.6 $ cascode
-
-* wire estimates
-CW1 n1 vss 5f
-CW2 p1 vss 5f
-CW3 dn vss 8f
-CW4 dp vss 8f
-CW5 t1 vss 5f
-CW6 t2 vss 5f
-CW7 vcp vss 5f
-CW8 ib vss 5f
 .ends

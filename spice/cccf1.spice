@@ -36,11 +36,4 @@ XMPA2C zm2 vcp a2 vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80
 XMNA2 c2 dp vss vss sky130_fd_pr__nfet_01v8_lvt w=8.8 l=1 ad=2.55 as=2.55 pd=18.2 ps=18.2 $ 0.88 of the diode
 XMNA2C zm2 ib c2 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ cascode
 
-* wire estimates
-CW1 n1 vss 5f
-CW2 p1 vss 5f
-CW3 dn vss 8f
-CW4 dp vss 8f
-CW5 vcp vss 5f
-CW6 ib vss 5f
 .ends

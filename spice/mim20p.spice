@@ -15,7 +15,4 @@ XC10 top bot sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72 $ same unit
 XC11 top bot sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72 $ same unit
 XC12 top bot sky130_fd_pr__cap_mim_m3_1 w=28.72 l=28.72 $ same unit
 
-* Top-plate strap
-Cwire top bot 8f $ wire estimate
-
 .ends
