@@ -87,22 +87,4 @@ XMWP1 vss node wp1 wp1 sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=2
 XMWN2 vdd wp1 w w sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6 $ 4 x follower, Rw near Rx/5
 XMWP2 vss wn1 w w sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 ad=23.2 as=23.2 pd=160.6 ps=160.6 $ twice the nmos output width
 
-* wire estimates
-CW1 n1 vss 5f
-CW2 p1 vss 5f
-CW3 dn vss 8f
-CW4 dp vss 8f
-CW5 t1 vss 5f
-CW6 t2 vss 5f
-CW7 vcp vss 5f
-CW8 ib vss 5f
-CW13 t3 vss 5f
-CW14 t4 vss 5f
-CW15 calb vss 2f
-CW16 r6 vss 2f
-CW17 r7 vss 2f
-CW9 wn1 vss 5f
-CW10 wp1 vss 5f
-CW11 wpb vss 3f
-CW12 w vss 10f
 .ends

@@ -1,0 +1,198 @@
+# Unit rows and channel trunks for the follower cells
+
+set made {}
+array set unitcell {}
+array set trunk {}
+array set reach {}
+
+# Round to the 5 nm grid
+# Magic has a snap command of its own that the kit's generators call, so
+# this helper must not be named snap.
+proc on_grid {v} { return [expr {round($v * 200) / 200.0}] }
+
+# Paint a box given in um
+proc paint_um {layer x0 y0 x1 y1} {
+    box values [on_grid $x0]um [on_grid $y0]um [on_grid $x1]um [on_grid $y1]um
+    paint $layer
+}
+
+# Draw a kit via centred on a point
+proc drop_via {kind x y size} {
+    set s [expr {$size / 2.0}]
+    box values [on_grid [expr {$x - $s}]]um [on_grid [expr {$y - $s}]]um [on_grid [expr {$x + $s}]]um [on_grid [expr {$y + $s}]]um
+    sky130::${kind}_draw
+}
+
+# Note every point where a net meets its trunk
+proc note_reach {net y} {
+    global reach
+    if {[info exists reach($net)]} {
+        lassign $reach($net) lo hi
+        set reach($net) [list [expr {min($lo, $y)}] [expr {max($hi, $y)}]]
+    } else {
+        set reach($net) [list $y $y]
+    }
+}
+
+# Bring an m2 wire at height y from x to its trunk
+# Left-hand blocks stay on m2 into the channel. Right-hand blocks climb to
+# m4 at their own edge, so their wires never meet the left ones on m2.
+proc wire_out {side net x y} {
+    global trunk edge
+    set t $trunk($net)
+    if {$side eq "left"} {
+        paint_um metal2 [expr {min($x, $t) - 0.15}] [expr {$y - 0.15}] [expr {$t + 0.2}] [expr {$y + 0.15}]
+        drop_via via2 $t $y 0.28
+    } else {
+        set s [expr {$edge - 0.8}]
+        paint_um metal2 [expr {$s - 0.2}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+        drop_via via2 $s $y 0.28
+        drop_via via3 $s $y 0.32
+        # widen the stack's m3 to its minimum area
+        paint_um metal3 [expr {$s - 0.4}] [expr {$y - 0.165}] [expr {$s + 0.4}] [expr {$y + 0.165}]
+        paint_um metal4 [expr {$t - 0.15}] [expr {$y - 0.15}] [expr {$s + 0.15}] [expr {$y + 0.15}]
+        drop_via via3 $t $y 0.32
+    }
+    note_reach $net $y
+}
+
+# Make one unit finger, or its dummy with the gate contact below
+proc unit_cell {type w l kind} {
+    global unitcell made top
+    set key "$type/$w/$l/$kind"
+    if {![info exists unitcell($key)]} {
+        if {$kind eq "dummy"} {set tc 0; set bc 1} else {set tc 1; set bc 0}
+        set unitcell($key) [magic::gencell_makecell sky130::sky130_fd_pr__${type}fet_01v8_lvt \
+            w $w l $l nf 1 topc $tc botc $bc glc 0 grc 0 viagb 100]
+        lappend made $unitcell($key)
+        load $top
+    }
+    return $unitcell($key)
+}
+
+# Draw a row of unit fingers in one guard ring
+# Each unit is a pair of nets {left right}, with its own width as a third
+# item where it differs from the row's, or "-" for a dummy. Strips on the
+# rail net drop straight to the ring, the others rise to m2 tracks. Narrow
+# units stand on the common bottom ring and reach the gate bar by a jumper.
+proc draw_row {side type w l y0 units gate rail} {
+    global edge
+    if {$type eq "n"} {
+        set dy 0.155; set gl 0.005; set ring 0.715; set rlo 0.745; set rhi 0.515
+    } else {
+        set dy 0.18; set gl 0.025; set ring 0.74; set rlo 0.77; set rhi 0.54
+    }
+    set h [expr {$w / 2.0}]
+    set pitch [expr {$l + 1.6}]
+    set n [llength $units]
+    if {$side eq "left"} {
+        set x0 [expr {$edge - $n * $pitch}]
+    } else {
+        set x0 $edge
+    }
+    set x1 [expr {$x0 + $n * $pitch}]
+    set cy [expr {$y0 + $h + $ring}]
+    set strip [expr {$l / 2.0 + 0.145}]
+
+    # assign tracks
+    set tracks {}
+    foreach u $units {
+        foreach net [lrange $u 0 1] {
+            if {$net ne "-" && $net ne $rail && [lsearch $tracks $net] < 0} {lappend tracks $net}
+        }
+    }
+    array set ytrack {}
+    set k 0
+    foreach net $tracks {
+        set ytrack($net) [expr {$cy + $h - $dy - 0.45 - 0.8 * $k}]
+        incr k
+    }
+
+    # place units
+    set active {}
+    array set ends {}
+    set yg [expr {$cy + $h + $gl}]
+    for {set i 0} {$i < $n} {incr i} {
+        set u [lindex $units $i]
+        set cx [expr {$x0 + ($i + 0.5) * $pitch}]
+        box values 0 0 0 0
+        if {$u eq "-"} {
+            getcell [unit_cell $type $w $l dummy] child 0 0 parent [on_grid $cx]um [on_grid $cy]um
+            paint_um metal1 [expr {$cx - $strip - 0.115}] [expr {$cy - $h - $rlo}] \
+                [expr {$cx + $strip + 0.115}] [expr {$cy - $h + $dy + 0.2}]
+            continue
+        }
+        set uw [expr {[llength $u] > 2 ? [lindex $u 2] : $w}]
+        set uh [expr {$uw / 2.0}]
+        set ucy [expr {$y0 + $uh + $ring}]
+        getcell [unit_cell $type $uw $l active] child 0 0 parent [on_grid $cx]um [on_grid $ucy]um
+        lappend active $cx
+        if {$uw != $w} {
+            paint_um metal1 [expr {$cx - $l / 2.0 + 0.02}] [expr {$ucy + $uh + $gl}] \
+                [expr {$cx + $l / 2.0 - 0.02}] [expr {$yg + 0.1}]
+        }
+        foreach net [lrange $u 0 1] xs [list [expr {$cx - $strip}] [expr {$cx + $strip}]] {
+            if {$net eq $rail} {
+                paint_um metal1 [expr {$xs - 0.115}] [expr {$ucy - $uh - $rhi - 0.02}] \
+                    [expr {$xs + 0.115}] [expr {$ucy - $uh - $dy + 0.1}]
+            } else {
+                set yt $ytrack($net)
+                if {$yt > $ucy + $uh - $dy - 0.3 || $yt < $ucy - $uh - $dy + 0.3} {
+                    error "track $net misses a $uw um unit"
+                }
+                drop_via via1 $xs $yt 0.26
+                lappend ends($net) $xs
+            }
+        }
+    }
+
+    # join the gates
+    set ga [lindex $active 0]
+    set gb [lindex $active end]
+    paint_um metal1 [expr {$ga - $l / 2.0 + 0.02}] $yg [expr {$gb + $l / 2.0 - 0.02}] [expr {$yg + 0.295}]
+    if {$side eq "left"} {set gx $gb} else {set gx $ga}
+    drop_via via1 $gx [expr {$yg + 0.165}] 0.26
+    wire_out $side $gate $gx [expr {$yg + 0.165}]
+
+    # strap the ring and take it to the rail
+    set yr [expr {$y0 + $ring - ($rlo + $rhi) / 2.0}]
+    paint_um metal1 $x0 [expr {$y0 + $ring - $rlo}] $x1 [expr {$y0 + $ring - $rhi}]
+    if {$side eq "left"} {set rx [expr {$x1 - 0.4}]} else {set rx [expr {$x0 + 0.4}]}
+    drop_via via1 $rx $yr 0.26
+    wire_out $side $rail $rx $yr
+
+    # take the tracks out
+    foreach net $tracks {
+        set xs [lsort -real $ends($net)]
+        if {$side eq "left"} {set xe [lindex $xs 0]} else {set xe [lindex $xs end]}
+        wire_out $side $net $xe $ytrack($net)
+    }
+    return [list $x0 $x1 [expr {$cy + $h + $ring}]]
+}
+
+# Fold a poly resistor into two series halves laid on their sides
+# The kit draws each half upright with its ring strap on the left, which the
+# rotation turns to the top edge. The halves join at their left ends.
+proc draw_resistor {y a b body} {
+    global made top edge half
+    if {![info exists half]} {
+        set half [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 l 28.5 nx 1 viagl 100]
+        lappend made $half
+        load $top
+    }
+    set cx [expr {$edge - 17.0}]
+    set end 15.25
+    set ya [expr {$y + 2.0}]
+    set yb [expr {$y + 4.2}]
+    foreach net [list $a $b] cy [list $ya $yb] {
+        box values 0 0 0 0
+        getcell $half 90 child 0 0 parent [on_grid $cx]um [on_grid $cy]um
+        drop_via via1 [expr {$cx + $end}] $cy 0.26
+        wire_out left $net [expr {$cx + $end}] $cy
+        drop_via via1 [expr {$cx - $end}] $cy 0.26
+        drop_via via1 [expr {$cx + 10}] [expr {$cy + 0.74}] 0.26
+        wire_out left $body [expr {$cx + 10}] [expr {$cy + 0.74}]
+    }
+    paint_um metal2 [expr {$cx - $end - 0.15}] $ya [expr {$cx - $end + 0.15}] $yb
+    return [expr {$yb + 1.1}]
+}
