@@ -51,7 +51,7 @@ sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # Run every sign-off configuration
-check: rtl
+check: rtl layout
 	@test -n "$(CONFIGS)" || { echo "make check: no configuration in signoff/"; exit 1; }
 	@status=0; for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
@@ -60,3 +60,20 @@ check: rtl
 
 clean:
 	rm -rf build
+
+# Run each block and cell bench once at the crossings of the specification's ranges
+# The configuration lives outside signoff/, so CI and make check leave it out.
+CROSSINGS        := bench/crossings.toml
+CROSSING_CORNERS := ss_cold_low,ff_hot_low,ss_rc_low,ff_rc_high
+CROSSING_BENCHES := biasdac ifbuf injector mim20p pdmirror rload samplehold strongarm vcmgen \
+                    cccf0 cccf1 cccfb2 cccfb3 mim20p_array
+
+.PHONY: crossings
+
+crossings:
+	@status=0; for bench in $(CROSSING_BENCHES); do \
+		echo "crossings: $$bench at $(CROSSING_CORNERS)"; \
+		signoff sim $(CROSSINGS) $$bench --corner $(CROSSING_CORNERS) -j 1 --out build/crossings/$$bench || status=1; \
+	done; \
+	grep -H -E '^[a-z][a-z0-9_]* = ' build/crossings/*/spec/*/*/run.log | sed 's|build/crossings/[^/]*/spec/||; s|/run.log:| |'; \
+	exit $$status

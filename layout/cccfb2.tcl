@@ -261,54 +261,46 @@ set yvdd 66.8
 
 set pitch 2.2
 set xmirror 2.0
-set xturn [expr {$xmirror + 13*$pitch}]
-set xchannel 62.0
-set xright 78.0
-set xchannel2 119.6
+set xturn [expr {$xmirror + 11*$pitch}]
+set xchannel 50.8
+set xright 66.0
+set xchannel2 107.6
 
 set pdummy {vdd vdd vdd top}
 set ndummy {vss vss vss bot}
 
 # Draw the PMOS mirror of MN2 and its copies, gate dn
-# Units: A XMPA1, N XMPN1, C XMPC1, R XMPR1, D XMPD. The ilp copy (C) and the
-# calibration copy (R) stand side by side about the centre.
+# Units: A XMPA1, N XMPN1, C XMPC1, D XMPD. The ilp copy (C) stands beside
+# the diode.
 
-levels pmirror [expr {$ypmirror-4.0}] 1.0 {t4 t2 dn vdd local1 local2 local3 local4 local5}
-foreach {local net} {local1 a5 local2 a6 local3 ad local4 a1 local5 a3 local1 a2 local2 e2 local3 a4 local4 e4} {
+levels pmirror [expr {$ypmirror-4.0}] 1.0 {t2 dn vdd local1 local2 local3 local4}
+foreach {local net} {local1 a5 local2 a6 local3 ad local4 a1 local1 a2 local2 e2} {
     set level(pmirror,$net) $level(pmirror,$local)
 }
 
 set pattern [list $pdummy \
-    {vdd a5 dn bot} {vdd a6 dn bot} {vdd a1 dn bot} {vdd a3 dn bot} {vdd ad dn bot} \
-    {vdd ad dn bot} {vdd a3 dn bot} {vdd a1 dn bot} {vdd a6 dn bot} {vdd a5 dn bot} $pdummy]
+    {vdd a5 dn bot} {vdd a6 dn bot} {vdd a1 dn bot} {vdd ad dn bot} \
+    {vdd ad dn bot} {vdd a1 dn bot} {vdd a6 dn bot} {vdd a5 dn bot} $pdummy]
 set xs [matched_row pmirror pfet_01v8_lvt p 10 1 $xmirror $pitch $ypmirror $pattern vdd $yvdd]
-set ybar [gate_bar p 10 1 $ypmirror bot [lindex $xs 1] [lindex $xs 10]]
-stub pmirror dn [lindex $xs 4] $ybar
+set ybar [gate_bar p 10 1 $ypmirror bot [lindex $xs 1] [lindex $xs 8]]
+stub pmirror dn [lindex $xs 2] $ybar
 stub pmirror dn [lindex $xs 7] $ybar
 
-# Draw the PMOS turnarounds, t2 gates below and t4 gates above
-set pattern [list $pdummy \
-    {vdd a2 t2 bot} {vdd e2 t2 bot} {vdd e4 t4 top} {vdd a4 t4 top} \
-    {vdd a4 t4 top} {vdd e4 t4 top} {vdd e2 t2 bot} {vdd a2 t2 bot} $pdummy]
+# Draw the PMOS turnaround XMPT2 (T) and its copy XMPZ (Z), gate t2
+set pattern [list $pdummy {vdd a2 t2 bot} {vdd e2 t2 bot} {vdd e2 t2 bot} {vdd a2 t2 bot} $pdummy]
 set xs [matched_row pmirror pfet_01v8_lvt p 10 1 $xturn $pitch $ypmirror $pattern vdd $yvdd]
-set ybar [gate_bar p 10 1 $ypmirror bot [lindex $xs 1] [lindex $xs 8]]
+set ybar [gate_bar p 10 1 $ypmirror bot [lindex $xs 1] [lindex $xs 4]]
 stub pmirror t2 [lindex $xs 1] $ybar
-set ybar [gate_bar p 10 1 $ypmirror top [lindex $xs 3] [lindex $xs 6]]
-stub pmirror t4 [lindex $xs 3] $ybar
 
-rail_ties pmirror vdd $yvdd [list [expr {$xmirror+2.9*$pitch}] [expr {$xmirror+10.1*$pitch}] \
-    [expr {$xturn+5.1*$pitch}] [expr {$xturn+8.1*$pitch}]]
+rail_ties pmirror vdd $yvdd {9.0 14.0 29.0 33.8}
 
 # Draw the PMOS cascodes, gate vcp, each below its units
+# The cascodes stand where their source columns clear the mirror's gate stubs
+# and rail ties.
 
-levels pcascode [expr {$ypcascode-7.0}] 1.1 {vcp cal calb vdd t3 zn r3 r6 t4 zr zp t2 t1 zm dn local}
+levels pcascode [expr {$ypcascode-7.0}] 1.1 {vcp cal calb vdd zn r6 zr zp zo t2 t1 zm dn local}
 set xs {}
-foreach {source drain slot} {a5 zm 0 a6 r6 1 ad dn 2 a1 t1 3 a3 r3 4 a2 t2 5 e2 zp 6 a4 t4 7 e4 zr 8} {
-    if {$slot < 5} {
-        set xc [expr {$xmirror + 5.5*$pitch + ($slot-2)*5.4}]
-    } else {
-        set xc [expr {$xturn + 4.5*$pitch + ($slot-6.5)*5.4}]
-    }
+foreach {source drain xc} {a5 zm 3.8 a6 r6 9.2 ad dn 14.6 a1 t1 20.0 a2 t2 29.0 e2 zo 34.4} {
     lappend xs $xc
     place pfet_01v8_lvt $xc [expr {$ypcascode - 0.18}] w 20 l 2 nf 2 guard 0 topc 0 botc 1
     set level(pcascode,$source) $level(pcascode,local)
@@ -321,26 +313,24 @@ set ybar [gate_bar p 20 2 $ypcascode bot [expr {[lindex $xs 0]-1.145}] [expr {[l
 stub pcascode vcp [expr {[lindex $xs 0]-1.145}] $ybar
 stub pcascode vcp [expr {[lindex $xs end]-1.145}] $ybar
 
-# Draw the PMOS calibration switches and the inverter's PMOS
+# Draw the PMOS switches and the inverter's PMOS
 set yswitch [expr {$ypcascode - 8.6}]
-small_switch pcascode pfet_01v8 p 2 54.0 $yswitch r3 t3 calb
-small_switch pcascode pfet_01v8 p 2 56.4 $yswitch r6 zn calb
-small_switch pcascode pfet_01v8 p 1 58.8 [expr {$yswitch-0.5}] vdd calb cal
+small_switch pcascode pfet_01v8 p 2 40.4 $yswitch r6 zn calb
+small_switch pcascode pfet_01v8 p 2 42.8 $yswitch zo zp cal
+small_switch pcascode pfet_01v8 p 2 45.2 $yswitch zo zr calb
+small_switch pcascode pfet_01v8 p 1 47.6 [expr {$yswitch-0.5}] vdd calb cal
 
 # Draw the NMOS cascodes, gate ib, each above its units
+# The cascodes stand where their source columns clear the mirror's gate stubs
+# and rail ties.
 
-levels nmirror [expr {$ynmirror-2.0}] 0.5 {t3 vss local1 local2 local3 local4 local5 dp t1}
-foreach {local net} {local1 c5 local2 c7 local3 cd local4 c2 local5 c4 local1 c1 local2 e1 local3 c3 local4 e3} {
+levels nmirror [expr {$ynmirror-2.0}] 0.5 {vss local1 local2 local3 local4 dp t1}
+foreach {local net} {local1 c5 local2 c7 local3 cd local4 c2 local1 c1 local2 e1} {
     set level(nmirror,$net) $level(nmirror,$local)
 }
-levels ncascode [expr {$yncascode-9.5}] 1.1 {local dp zm t2 t1 zp t3 zr r4 r7 t4 zn vss calb cal ib}
+levels ncascode [expr {$yncascode-9.5}] 1.1 {local dp zm t2 t1 zo zp zr r7 zn vss calb cal ib}
 set xs {}
-foreach {source drain slot} {c5 zm 0 c7 r7 1 cd dp 2 c2 t2 3 c4 r4 4 c1 t1 5 e1 zp 6 c3 t3 7 e3 zr 8} {
-    if {$slot < 5} {
-        set xc [expr {$xmirror + 5.5*$pitch + ($slot-2)*4.4}]
-    } else {
-        set xc [expr {$xturn + 4.5*$pitch + ($slot-6.5)*4.4}]
-    }
+foreach {source drain xc} {c5 zm 4.9 c7 r7 9.3 cd dp 13.7 c2 t2 18.1 c1 t1 29.5 e1 zo 33.9} {
     lappend xs $xc
     place nfet_01v8_lvt $xc [expr {$yncascode + 0.155}] w 20 l 2 nf 1 guard 0 topc 1 botc 0
     set level(ncascode,$source) $level(ncascode,local)
@@ -352,45 +342,39 @@ set ybar [gate_bar n 20 2 $yncascode top [lindex $xs 0] [lindex $xs end]]
 stub ncascode ib [lindex $xs 0] $ybar
 stub ncascode ib [lindex $xs end] $ybar
 
-# Draw the NMOS calibration switches and the inverter's NMOS
+# Draw the NMOS switches and the inverter's NMOS
 set yswitch [expr {$yncascode + 8.6}]
-small_switch ncascode nfet_01v8 n 1 54.0 $yswitch r4 t4 cal
-small_switch ncascode nfet_01v8 n 1 56.4 $yswitch r7 zn cal
-small_switch ncascode nfet_01v8 n 0.5 58.8 [expr {$yswitch+0.25}] vss calb cal
+small_switch ncascode nfet_01v8 n 1 40.4 $yswitch r7 zn cal
+small_switch ncascode nfet_01v8 n 2 42.8 $yswitch zo zp calb
+small_switch ncascode nfet_01v8 n 2 45.2 $yswitch zo zr cal
+small_switch ncascode nfet_01v8 n 0.5 47.6 [expr {$yswitch+0.25}] vss calb cal
 
 # Draw the NMOS mirror of MP2 and its copies, gate dp
-# Units: A XMNA1, N XMNN1, C XMNC2, R XMNR2, D XMND, in the PMOS order.
+# Units: A XMNA1, N XMNN1, C XMNC2, D XMND, in the PMOS order.
 
 set pattern [list $ndummy \
-    {vss c5 dp top} {vss c7 dp top} {vss c2 dp top} {vss c4 dp top} {vss cd dp top} \
-    {vss cd dp top} {vss c4 dp top} {vss c2 dp top} {vss c7 dp top} {vss c5 dp top} $ndummy]
+    {vss c5 dp top} {vss c7 dp top} {vss c2 dp top} {vss cd dp top} \
+    {vss cd dp top} {vss c2 dp top} {vss c7 dp top} {vss c5 dp top} $ndummy]
 set xs [matched_row nmirror nfet_01v8_lvt n 5 1 $xmirror $pitch $ynmirror $pattern vss $yvss]
-set ybar [gate_bar n 5 1 $ynmirror top [lindex $xs 1] [lindex $xs 10]]
-stub nmirror dp [lindex $xs 4] $ybar
+set ybar [gate_bar n 5 1 $ynmirror top [lindex $xs 1] [lindex $xs 8]]
+stub nmirror dp [lindex $xs 2] $ybar
 stub nmirror dp [lindex $xs 7] $ybar
 
-# Draw the NMOS turnarounds, t1 gates above and t3 gates below
-set pattern [list $ndummy \
-    {vss c1 t1 top} {vss e1 t1 top} {vss e3 t3 bot} {vss c3 t3 bot} \
-    {vss c3 t3 bot} {vss e3 t3 bot} {vss e1 t1 top} {vss c1 t1 top} $ndummy]
+# Draw the NMOS turnaround XMNT1 (T) and its copy XMNZ (Z), gate t1
+set pattern [list $ndummy {vss c1 t1 top} {vss e1 t1 top} {vss e1 t1 top} {vss c1 t1 top} $ndummy]
 set xs [matched_row nmirror nfet_01v8_lvt n 5 1 $xturn $pitch $ynmirror $pattern vss $yvss]
-set ybar [gate_bar n 5 1 $ynmirror top [lindex $xs 1] [lindex $xs 8]]
-stub nmirror t1 [lindex $xs 1] $ybar
-set ybar [gate_bar n 5 1 $ynmirror bot [lindex $xs 3] [lindex $xs 6]]
-stub nmirror t3 [lindex $xs 4] $ybar
+stub nmirror t1 [lindex $xs 4] [gate_bar n 5 1 $ynmirror top [lindex $xs 1] [lindex $xs 4]]
 
-rail_ties nmirror vss $yvss [list [expr {$xmirror+2.9*$pitch}] [expr {$xmirror+10.1*$pitch}] \
-    [expr {$xturn+5.1*$pitch}] [expr {$xturn+8.1*$pitch}]]
+rail_ties nmirror vss $yvss {9.0 14.0 29.0 33.8}
 
 # Draw the first channel
 
 set k 0
 foreach {net rows} {
     dn {pmirror pcascode} zm {pcascode ncascode} t1 {pcascode ncascode nmirror}
-    t2 {pmirror pcascode ncascode} zp {pcascode ncascode} t3 {pcascode ncascode nmirror}
-    t4 {pmirror pcascode ncascode} zr {pcascode ncascode} zn {pcascode ncascode}
-    cal {pcascode ncascode} calb {pcascode ncascode} vcp {pcascode} ib {ncascode}
-    dp {ncascode nmirror}
+    t2 {pmirror pcascode ncascode} zo {pcascode ncascode} zp {pcascode ncascode}
+    zr {pcascode ncascode} zn {pcascode ncascode} cal {pcascode ncascode}
+    calb {pcascode ncascode} vcp {pcascode} ib {ncascode} dp {ncascode nmirror}
 } {
     set column1($net) [expr {$xchannel + $k*0.8}]
     column $net $column1($net) $rows
@@ -431,10 +415,10 @@ rail_ties pbias vdd $yvdd $ties
 
 set ypbody 43.7
 levels pbody [expr {$ypbody-4.7}] 1.0 {vss p1 x dp wp1 w y n1 node wn1}
-body_tied pbody pfet_01v8_lvt p 10 1 80.5 $ypbody {p1 vss p1} y
-body_tied pbody pfet_01v8_lvt p 15.5 1 89.0 $ypbody {x x dp x dp x x} n1
-body_tied pbody pfet_01v8_lvt p 10 0.5 96.6 $ypbody {wp1 vss} node
-body_tied pbody pfet_01v8_lvt p 10 0.5 103.5 $ypbody {w vss w vss w vss w vss w} wn1
+body_tied pbody pfet_01v8_lvt p 10 1 68.5 $ypbody {p1 vss p1} y
+body_tied pbody pfet_01v8_lvt p 15.5 1 77.0 $ypbody {x x dp x dp x x} n1
+body_tied pbody pfet_01v8_lvt p 10 0.5 84.6 $ypbody {wp1 vss} node
+body_tied pbody pfet_01v8_lvt p 10 0.5 91.5 $ypbody {w vss w vss w vss w vss w} wn1
 
 # Draw the body-tied lvt NMOS in one deep n-well
 # XMN1 (body n1), XMN2 (body x, dummy finger at each end), XMWN1 (body wn1),
@@ -443,17 +427,17 @@ body_tied pbody pfet_01v8_lvt p 10 0.5 103.5 $ypbody {w vss w vss w vss w vss w}
 
 set ynbody 20.3
 levels nbody [expr {$ynbody-4.7}] 1.0 {vdd n1 x dn wn1 w y p1 node wp1}
-set deep {79.0 10.15 103.5 30.45}
+set deep {67.0 10.15 91.5 30.45}
 box_um {*}$deep
 sky130::deep_nwell_draw
 paint_um nwell {*}$deep
 
 set islands {}
 foreach {w l xc strips gate} {
-    10 1 82.0 {n1 vdd} y
-    15.5 1 88.3 {x x dn x x} p1
-    10 0.5 94.4 {wn1 vdd} node
-    10 0.5 99.5 {w vdd w vdd w} wp1
+    10 1 70.0 {n1 vdd} y
+    15.5 1 76.3 {x x dn x x} p1
+    10 0.5 82.4 {wn1 vdd} node
+    10 0.5 87.5 {w vdd w vdd w} wp1
 } {
     set cell [body_tied nbody nfet_01v8_lvt n $w $l $xc $ynbody $strips $gate]
     lassign [layer_bbox $cell pwell] px1 py1 px2 py2
@@ -495,7 +479,7 @@ rail_ties nbias vss $yvss $ties
 # Draw the second channel and join it to the first in metal4
 
 set k 0
-set links [dict create dn 54.0 dp 8.0 vcp 36.0 ib 26.8]
+set links [dict create dn 54.0 dp 8.0 vcp 36.0 ib 24.6]
 set ends [dict create pb 30.85 vcp 32.35 ib 31.6 nb 10.6]
 foreach {net rows} {
     p1 {pbias pbody nbody} wp1 {pbias pbody nbody} wpb {pbias nbias} pb {pbias}
@@ -532,7 +516,7 @@ set ytop [expr {$yresistor + 10.5}]
 set ybottom [expr {$yresistor - 10.5}]
 set xs {}
 for {set bar 0} {$bar < 9} {incr bar} {
-    lappend xs [expr {119.9 + $bar*1.5}]
+    lappend xs [expr {107.9 + $bar*1.5}]
     place res_high_po_0p35 [lindex $xs end] $yresistor l 19 guard 0
 }
 foreach {from to y} [list 0 1 $ybottom 1 2 $ytop 2 3 $ybottom 3 4 $ytop 4 5 $ybottom 6 7 $ybottom 7 8 $ytop] {
@@ -548,20 +532,20 @@ foreach {net bar} {pb 0 vcp 5 ib 6 nb 8} {
 
 # Draw the wells, taps and rails
 
-paint_um nwell -0.5 31.5 61.0 [expr {$yvdd+0.8}]
-paint_um nwell 77.0 54.0 106.0 [expr {$yvdd+0.8}]
-tap_strip n 0.5 60.0 $yvdd
-tap_strip n 77.5 105.5 $yvdd
-tap_strip n 0.5 60.0 $yntap
-tap_strip n 0.5 60.0 $yntap2
-tap_strip p 0.5 60.0 $yptap
-tap_strip p 0.5 60.0 $yptap2
-tap_strip p 0.5 134.0 $yvss
-paint_um m1 0.5 [expr {$yvdd-0.2}] 134.0 [expr {$yvdd+0.2}]
-paint_um m1 60.0 [expr {$yntap-0.2}] $column1(vdd) [expr {$yntap+0.2}]
-paint_um m1 60.0 [expr {$yntap2-0.2}] $column1(vdd) [expr {$yntap2+0.2}]
-paint_um m1 60.0 [expr {$yptap-0.2}] $column1(vss) [expr {$yptap+0.2}]
-paint_um m1 60.0 [expr {$yptap2-0.2}] $column1(vss) [expr {$yptap2+0.2}]
+paint_um nwell -0.5 31.5 49.8 [expr {$yvdd+0.8}]
+paint_um nwell 65.0 54.0 94.0 [expr {$yvdd+0.8}]
+tap_strip n 0.5 48.8 $yvdd
+tap_strip n 65.5 93.5 $yvdd
+tap_strip n 0.5 48.8 $yntap
+tap_strip n 0.5 48.8 $yntap2
+tap_strip p 0.5 48.8 $yptap
+tap_strip p 0.5 48.8 $yptap2
+tap_strip p 0.5 122.0 $yvss
+paint_um m1 0.5 [expr {$yvdd-0.2}] 122.0 [expr {$yvdd+0.2}]
+paint_um m1 48.8 [expr {$yntap-0.2}] $column1(vdd) [expr {$yntap+0.2}]
+paint_um m1 48.8 [expr {$yntap2-0.2}] $column1(vdd) [expr {$yntap2+0.2}]
+paint_um m1 48.8 [expr {$yptap-0.2}] $column1(vss) [expr {$yptap+0.2}]
+paint_um m1 48.8 [expr {$yptap2-0.2}] $column1(vss) [expr {$yptap2+0.2}]
 
 tracks
 
@@ -579,8 +563,8 @@ foreach net {y x node w} {
     port_label $net metal3 $column2($net) $level(nbody,$net)
 }
 port_label ibw metal3 $column2(ibw) $level(nbias,ibw)
-port_label vdd metal1 100.0 $yvdd
-port_label vss metal1 100.0 $yvss
+port_label vdd metal1 88.0 $yvdd
+port_label vss metal1 88.0 $yvss
 
 # Save the cells and write GDS
 select clear

@@ -1,5 +1,5 @@
 * biquad core
-.subckt biquad in ilp ibp zr zn cal vcm ib0 ib1 ib2 ib3 ibw2 ibw3 vdd vss
+.subckt biquad in a ilp ibp zr zn cal vcm ib0 ib1 ib2 ib3 ibw2 ibw3 vdd vss
 
 * cells
 XC0 vcm in a ib0 vdd vss cccf0

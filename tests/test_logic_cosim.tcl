@@ -26,7 +26,7 @@ report [expr {!$status}] "code walks to 63 and cal_done rises" $last
 
 puts "broken set-ups that must fail"
 
-# Compile the bare sequencer, whose eleven ports the co-simulator cannot map
+# Compile the bare sequencer, whose fifteen ports the co-simulator cannot map
 set folder [file join $work bare]
 file mkdir $folder
 set bare [file join $folder sesquad_cal.vvp]

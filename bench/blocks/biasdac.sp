@@ -22,7 +22,7 @@ Rc3 c3_src code3 1k
 Rc4 c4_src code4 1k
 Rc5 c5_src code5 1k
 
-XDUT iref code0 code1 code2 code3 code4 code5 ib0 ibpd ibcm ib1 ib2 ib3 ibw2 ibw3 ibinj vdd_dut 0 biasdac
+XDUT iref code0 code1 code2 code3 code4 code5 ib0 ibpd ibcm ib1 ib2 ib3 ibw2 ibw3 ibinj ibtrim vdd_dut 0 biasdac
 
 * Receiving diodes, each behind a level shift for the compliance sweep
 Vsh_ib0 ib0 ib0_ld 0
@@ -43,6 +43,8 @@ Xld_ib3 ib3_ld ib3_ld 0 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=
 Xld_ibw2 ibw2_ld ibw2_ld 0 0 sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 Xld_ibw3 ibw3_ld ibw3_ld 0 0 sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 Xld_ibinj ibinj_ld ibinj_ld 0 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* trim DAC reference diode, eleven units as in trimdac
+Xld_ibtrim ibtrim ibtrim 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=4 m=11 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .control
 set num_threads=1

@@ -26,10 +26,13 @@ Xb3 s3in s3 vdd 0 ifbuf
 Xbc clkin clk vdd 0 ifbuf
 
 * Each hold pair loaded by its latch
-X1 a s1 s3 h1 h3 vdd 0 samplehold
-X2 alow s1 s3 h1low h3low vdd 0 samplehold
-X3 amid s1 s3 h1mid h3mid vdd 0 samplehold
-X4 ahigh s1 s3 h1high h3high vdd 0 samplehold
+* Reference input held at vref and its switch off, as in the f0 search
+Vr r 0 {vdd/2}
+Vsref sref 0 0
+X1 a r s1 s3 sref h1 h3 vdd 0 samplehold
+X2 alow r s1 s3 sref h1low h3low vdd 0 samplehold
+X3 amid r s1 s3 sref h1mid h3mid vdd 0 samplehold
+X4 ahigh r s1 s3 sref h1high h3high vdd 0 samplehold
 XL1 clk h1 h3 q1 qb1 vdd 0 strongarm
 XL2 clk h1low h3low q2 qb2 vdd 0 strongarm
 XL3 clk h1mid h3mid q3 qb3 vdd 0 strongarm

@@ -117,7 +117,7 @@ foreach time $times {
 }
 puts "code walk: $walk"
 if {$walk ne {32 48 56 60 62 63}} {
-    fail "code walked $walk, expected 32 48 56 60 62 63"
+    fail "code walked [lrange $walk 0 11][expr {[llength $walk] > 12 ? " ..." : ""}], expected 32 48 56 60 62 63"
 }
 
 # Check cal_done, steer, inj_en and the strobes
@@ -127,10 +127,10 @@ if {[catch {measure::cross $times $cal_done $threshold rising $release} done]} {
 }
 set elapsed [expr {($done - $release) * 1e6}]
 puts [format "cal_done rose %.3f us after reset release" $elapsed]
-if {$elapsed < 27.0 || $elapsed > 29.0} {
+if {$elapsed < 35.0 || $elapsed > 36.5} {
     fail "calibration took $elapsed us"
 }
-foreach {name before after} {steer 1 0 inj_en 1 0 cal_done 0 1} {
+foreach {name before after} {steer 1 0 cal 1 0 inj_en 1 0 cal_done 0 1} {
     set wave [dict get $columns $name]
     set early [expr {[measure::value_at $times $wave [expr {$done - 0.5e-6}]] > $threshold}]
     set late [expr {[lindex $wave end] > $threshold}]
@@ -146,8 +146,22 @@ while {![catch {measure::cross $times $strobe $threshold rising $start} edge]} {
     set start [expr {$edge + 10e-9}]
 }
 puts "$strobes strobes"
-if {$strobes != 27} {
-    fail "$strobes strobes, expected 27"
+if {$strobes != 32} {
+    fail "$strobes strobes, expected 32"
+}
+
+# Check the trim
+# A low latch output reads a negative offset, so the trim sources and keeps
+# every magnitude bit.
+set trim 0
+for {set bit 0} {$bit < 5} {incr bit} {
+    if {[lindex [dict get $columns trim$bit] end] > $threshold} {
+        incr trim [expr {1 << $bit}]
+    }
+}
+puts "trim: $trim"
+if {$trim != 15} {
+    fail "trim ended at $trim, expected 15"
 }
 
 puts "cosim_smoke: passed"

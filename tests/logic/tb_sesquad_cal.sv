@@ -5,24 +5,33 @@ module tb_sesquad_cal;
 
     localparam real CLOCK_PERIOD = 250.0;
     localparam real DONE_LIMIT   = 40000.0;
-    localparam real DONE_EARLY   = 27000.0;
-    localparam real DONE_LATE    = 29000.0;
+    localparam real DONE_EARLY   = 35000.0;
+    localparam real DONE_LATE    = 36500.0;
     localparam real SETTLE_TIME  = 2000.0;
+    localparam real TRIM_SETTLE  = 1000.0;
+    localparam real TRIM_TIME    = 8250.0;
     localparam real RESOLVE_TIME = 20.0;
     localparam real QUIET_TIME   = 10000.0;
     localparam int  PERIODS      = 27;
+    localparam int  TRIM_STEPS   = 5;
 
     typedef enum {CLEAN, ONE_FIRST, ZERO_FIRST, NOISY} vote_mode_t;
 
     logic       clk = 1'b0;
     logic       rst_n;
     logic       cmp = 1'bx;
+    logic       zero = 1'b0;
     logic [5:0] code;
-    logic       inj_en, inj_pol, s1, s3, strobe, steer, cal_done;
-    wire [12:0] outputs = {cal_done, steer, strobe, s3, s1, inj_pol, inj_en, code};
+    logic [4:0] trim;
+    logic       inj_en, inj_pol, s1, s3, sref, strobe, steer, cal, cal_done;
+    wire [19:0] outputs = {cal_done, cal, steer, strobe, sref, s3, s1, inj_pol, inj_en,
+                           trim, code};
+    wire [19:0] reset_state = {1'b0, 1'b1, 1'b1, 1'b0, 1'b1, 1'b0, 1'b1, 2'b00, 5'b00000, 6'd32};
 
     int         targets[11] = '{0, 1, 2, 25, 31, 32, 33, 42, 61, 62, 63};
+    real        offsets[11] = '{0.0, 0.5, -0.5, 7.3, -7.3, 14.6, -14.6, 20.0, -20.0, 3.9, -12.2};
     int         target;
+    real        offset;
     vote_mode_t mode;
     bit         tie_state;
     bit         decision;
@@ -38,6 +47,7 @@ module tb_sesquad_cal;
     real        release_time;
     real        done_time;
     real        code_time;
+    real        trim_time;
     real        pol_rise, pol_fall, s1_rise, s3_rise, strobe_rise;
 
     sesquad_cal dut (.*);
@@ -48,12 +58,20 @@ module tb_sesquad_cal;
     // The decision is unknown until the filter has settled for two periods after
     // a code change, and while the latch resolves, so a vote taken at the wrong
     // time shows up as an unknown code.
+    // The trim model takes the offset in trim steps; trim[4] pulls the
+    // residual down, and the rload node sits above vref for a positive one.
     always @(code) code_time = $realtime;
+    always @(trim) trim_time = $realtime;
 
     always @(posedge strobe) begin
         cmp = 1'bx;
         #(RESOLVE_TIME);
-        if ($realtime - code_time < SETTLE_TIME) begin
+        if (!inj_en) begin
+            if ($realtime - trim_time < TRIM_SETTLE)
+                cmp = 1'bx;
+            else
+                cmp = offset - (trim[4] ? 1.0 : -1.0) * trim[3:0] > 0.0;
+        end else if ($realtime - code_time < SETTLE_TIME) begin
             cmp = 1'bx;
         end else begin
             case (mode)
@@ -79,10 +97,10 @@ module tb_sesquad_cal;
             $display("  unknown output %b at %0.3f us", outputs, $realtime / 1000.0);
         end
 
-    // Check the two-flop reset synchroniser
+    // Check the two-flop reset synchroniser and the trim's length
     always @(posedge inj_en)
-        if ($realtime - release_time <= 2 * CLOCK_PERIOD
-            || $realtime - release_time > 3 * CLOCK_PERIOD) begin
+        if ($realtime - release_time <= 2 * CLOCK_PERIOD + TRIM_TIME
+            || $realtime - release_time > 3 * CLOCK_PERIOD + TRIM_TIME) begin
             failures++;
             $display("  FAIL: inj_en rose %0.3f ns after reset release",
                      $realtime - release_time);
@@ -95,8 +113,20 @@ module tb_sesquad_cal;
     always @(posedge s1) s1_rise = $realtime;
     always @(posedge s3) s3_rise = $realtime;
 
+    // Check the trim's sampling
+    // sref follows s1 through the trim and stays low in the f0 search.
+    always @(negedge clk)
+        if (checking && rst_n && !cal_done && sref !== (inj_en ? 1'b0 : s1)) begin
+            failures++;
+            $display("  FAIL: sref=%b with s1=%b inj_en=%b", sref, s1, inj_en);
+        end
+
     always @(negedge s1)
-        if (rst_n) begin
+        if (rst_n && !inj_en && $realtime - release_time > 4000.0)
+            check_width("s1 in a trim step", s1_rise, 1000.0);
+
+    always @(negedge s1)
+        if (rst_n && inj_en) begin
             check_width("s1", s1_rise, 250.0);
             check_width("s1 after inj_pol rise", pol_rise, 250.0);
         end
@@ -110,12 +140,24 @@ module tb_sesquad_cal;
     always @(posedge strobe) begin
         strobe_rise = $realtime;
         strobes++;
-        check_width("strobe after inj_pol fall", pol_fall, 375.0);
         if (clk !== 1'b0) begin
             failures++;
             $display("  FAIL: strobe rose with clk=%b", clk);
         end
-        if (!steer || !inj_en || inj_pol || s1 || s3) begin
+        if (!inj_en) begin
+            if (!steer || !cal || s1 || s3 || sref) begin
+                failures++;
+                $display("  FAIL: trim strobe with steer=%b cal=%b s1=%b s3=%b sref=%b",
+                         steer, cal, s1, s3, sref);
+            end
+            if ($realtime - trim_time < 1125.0 - 0.01) begin
+                failures++;
+                $display("  FAIL: trim changed %0.3f ns before the strobe",
+                         $realtime - trim_time);
+            end
+        end else begin
+        check_width("strobe after inj_pol fall", pol_fall, 375.0);
+        if (!steer || !cal || !inj_en || inj_pol || s1 || s3 || sref) begin
             failures++;
             $display("  FAIL: strobe with steer=%b inj_en=%b inj_pol=%b s1=%b s3=%b",
                      steer, inj_en, inj_pol, s1, s3);
@@ -124,6 +166,7 @@ module tb_sesquad_cal;
             failures++;
             $display("  FAIL: code changed %0.3f ns before the strobe",
                      $realtime - code_time);
+        end
         end
     end
 
@@ -157,7 +200,7 @@ module tb_sesquad_cal;
         if (^outputs === 1'bx) begin
             unknown_outputs++;
             $display("  unknown output %b right after reset", outputs);
-        end else if (outputs !== {1'b0, 1'b1, 5'b00000, 6'd32}) begin
+        end else if (outputs !== reset_state) begin
             failures++;
             $display("  FAIL: reset state %b", outputs);
         end
@@ -169,6 +212,7 @@ module tb_sesquad_cal;
         release_time = $realtime;
         code_time    = $realtime;
         tie_state    = mode == ZERO_FIRST;
+        trim_time    = $realtime;
         strobes      = 0;
         late_toggles = 0;
         late_clocks  = 0;
@@ -178,6 +222,16 @@ module tb_sesquad_cal;
     task automatic finish_case(input int lowest, input int highest);
         real limit = release_time + DONE_LIMIT + 5000.0;
         real elapsed;
+        logic [4:0] expected_trim;
+        logic [19:0] frozen;
+
+        int magnitude;
+
+        if (offset > 0.0)
+            magnitude = $rtoi($ceil(offset)) - 1;
+        else
+            magnitude = $rtoi($floor(-offset));
+        expected_trim = {offset > 0.0, magnitude > 15 ? 4'd15 : 4'(magnitude)};
         while (!cal_done && $realtime < limit) #50;
 
         if (!cal_done) begin
@@ -201,28 +255,51 @@ module tb_sesquad_cal;
             failures++;
             $display("  FAIL: code %0d, expected %0d to %0d", code, lowest, highest);
         end
-        if ({inj_en, s1, s3, strobe, steer, cal_done} !== 6'b000001) begin
+        if (trim !== expected_trim) begin
+            failures++;
+            $display("  FAIL: trim %b for an offset of %0.1f steps, expected %b",
+                     trim, offset, expected_trim);
+        end
+        if ({inj_en, s1, s3, sref, strobe, steer, cal, cal_done} !== 8'b00000001) begin
             failures++;
             $display("  FAIL: frozen state %b", outputs);
         end
-        if (strobes != PERIODS) begin
+        if (strobes != PERIODS + TRIM_STEPS) begin
             failures++;
-            $display("  FAIL: %0d strobes, expected %0d", strobes, PERIODS);
+            $display("  FAIL: %0d strobes, expected %0d", strobes, PERIODS + TRIM_STEPS);
         end
         if (late_toggles != 0 || late_clocks != 0) begin
             failures++;
             $display("  FAIL: %0d output changes and %0d clocks after cal_done",
                      late_toggles, late_clocks);
         end
-        $display("case %0d: target %0d, %0s votes, code %0d, done %0.3f us after release",
-                 cases, target, mode.name(), code, elapsed / 1000.0);
+
+        // Read zero with the clock stopped
+        // Only steer may move, and it must follow zero both ways.
+        frozen = outputs;
+        zero = 1'b1;
+        #(100.0);
+        if (outputs !== (frozen | 20'h20000)) begin
+            failures++;
+            $display("  FAIL: zero read gave %b from %b", outputs, frozen);
+        end
+        zero = 1'b0;
+        #(100.0);
+        if (outputs !== frozen) begin
+            failures++;
+            $display("  FAIL: zero released to %b from %b", outputs, frozen);
+        end
+
+        $display("case %0d: target %0d, %0s votes, offset %0.1f, code %0d, trim %b, done %0.3f us after release",
+                 cases, target, mode.name(), offset, code, trim, elapsed / 1000.0);
         cases++;
     endtask
 
     task automatic run_case(input int new_target, input vote_mode_t new_mode,
-                            input int lowest, input int highest);
+                            input real new_offset, input int lowest, input int highest);
         target = new_target;
         mode   = new_mode;
+        offset = new_offset;
         assert_reset($realtime + 613.0);
         release_reset($realtime + 1137.3);
         finish_case(lowest, highest);
@@ -236,32 +313,46 @@ module tb_sesquad_cal;
 
         // Search for each target
         foreach (targets[i])
-            run_case(targets[i], CLEAN, targets[i], targets[i]);
+            run_case(targets[i], CLEAN, offsets[i], targets[i], targets[i]);
 
         // Keep every bit when the two votes disagree
         // Alternate from both starting values, so that a sequencer heeding
         // only one of the two votes misses its code in one of these runs.
-        run_case(0, ONE_FIRST, 63, 63);
-        run_case(0, ZERO_FIRST, 63, 63);
+        run_case(0, ONE_FIRST, 2.2, 63, 63);
+        run_case(0, ZERO_FIRST, -2.2, 63, 63);
 
         // Land on either side of a noisy decision
-        run_case(0, NOISY, 0, 1);
-        run_case(25, NOISY, 25, 26);
-        run_case(62, NOISY, 62, 63);
+        run_case(0, NOISY, 1.5, 0, 1);
+        run_case(25, NOISY, -1.5, 25, 26);
+        run_case(62, NOISY, 9.9, 62, 63);
 
         // Restart from a reset asserted halfway
         target = 17;
         mode   = CLEAN;
+        offset = -5.6;
         assert_reset($realtime + 500.0);
         release_reset($realtime + 800.0);
         assert_reset($realtime + 12345.6);
         release_reset($realtime + 431.0);
         finish_case(17, 17);
 
+        // Restart from a reset asserted during a zero read and during the trim
+        // Reset must take the steering back and clear the trim.
+        zero = 1'b1;
+        #(500.0);
+        assert_reset($realtime + 100.0);
+        zero = 1'b0;
+        target = 40;
+        offset = 6.6;
+        release_reset($realtime + 900.0);
+        assert_reset($realtime + 4321.0);
+        release_reset($realtime + 777.0);
+        finish_case(40, 40);
+
         // Hold reset for a while with the clock running
         assert_reset($realtime + 700.0);
         #(5000.0);
-        if (outputs !== {1'b0, 1'b1, 5'b00000, 6'd32}) begin
+        if (outputs !== reset_state) begin
             failures++;
             $display("  FAIL: state %b after a long reset", outputs);
         end

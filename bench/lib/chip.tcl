@@ -1,0 +1,194 @@
+# Whole-chip decks shared by the command benches
+
+source [file join [file dirname [file normalize [info script]]] figures.tcl]
+
+namespace eval chip {
+    variable root [file normalize [file join [file dirname [info script]] .. ..]]
+}
+
+# Check the environment that signoff gives a command bench
+proc chip::require {caller names} {
+    global env
+    foreach name $names {
+        if {![info exists env($name)]} {
+            puts stderr "$caller: $name is not set"
+            exit 2
+        }
+    }
+}
+
+# Write one deck, run it and return its log, or stop the bench
+proc chip::run {caller folder name text} {
+    puts "$caller: running $name"
+    if {[catch {figures::run_deck $folder $name $text} output]} {
+        puts stderr "$caller: $output"
+        exit 1
+    }
+    return $output
+}
+
+# Compile the calibration logic and write its d_cosim subcircuit
+proc chip::compile_logic {caller folder} {
+    variable root
+    set vvp [file join $folder sesquad_cal.vvp]
+    if {[catch {exec iverilog -g2012 -s sesquad_cal_cosim -o $vvp [file join $root rtl sesquad_cal.sv] \
+            [file join $root rtl sesquad_cal_cosim.sv] 2>@1} message]} {
+        puts stderr "$caller: iverilog failed ($message)"
+        exit 1
+    }
+    set channel [open [file join $root bench lib logic_cosim.spice] r]
+    set logic [string map [list @VVP@ $vvp] [read $channel]]
+    close $channel
+    set channel [open [file join $folder logic.spice] w]
+    puts $channel $logic
+    close $channel
+    return [file join $folder logic.spice]
+}
+
+# Include the kit, the cells and the wiring levels
+proc chip::includes {} {
+    global env
+    variable root
+    return "
+.include $env(SIGNOFF_HEADER)
+.include $env(SIGNOFF_NETLIST)
+.include $root/spice/biquad.spice
+.include $root/spice/sesquad.spice
+.include $root/bench/lib/nextstage.spice
+"
+}
+
+# Load both outputs with the next stage's diode, sensed by 0 V sources
+proc chip::loads {} {
+    return "* next-stage loads
+VLP ilp lp_load 0
+XLP lp_load chip 0 nextstage
+VBP ibp bp_load 0
+XBP bp_load chip 0 nextstage"
+}
+
+# Start a control block
+proc chip::control {} {
+    return ".control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=9"
+}
+
+# Supplies, reference, clock and reset of the chip
+# The reference current follows the supply up, as the chip's bias generator
+# would. The clock and reset come through kit buffers.
+proc chip::supplies {reset_release} {
+    return "VDD vdd 0 pwl(0 0 2u {vdd})
+VCHIP chip 0 pwl(0 0 2u {vdd})
+IREF chip iref pwl(0 0 0.5u 0 2.5u 4u)
+RREF chip iref 10meg
+VCLK clk_source 0 pulse(0 {vdd} 0 1n 1n 124n 250n)
+XCLK clk_source clk chip 0 ifbuf
+VRST rst_source 0 pwl(0 0 [expr {$reset_release - 1e-9}] 0 $reset_release {vdd})
+XRST rst_source rst_n chip 0 ifbuf"
+}
+
+# The chip and its logic
+proc chip::instances {} {
+    return "XIP ipd ilp ibp iref code0 code1 code2 code3 code4 code5 trim0 trim1 trim2 trim3 trim4
++ inj_en inj_pol s1 s3 sref strobe steer cal cmp vdd 0 sesquad
+XLOGIC clk rst_n cmp zero code0 code1 code2 code3 code4 code5 trim0 trim1 trim2 trim3 trim4
++ inj_en inj_pol s1 s3 sref strobe steer cal cal_done vdd 0 sesquad_logic"
+}
+
+# Read a bus from a transient table at one time
+proc chip::bus {table prefix width at threshold} {
+    set levels {}
+    for {set bit 0} {$bit < $width} {incr bit} {
+        lappend levels [measure::value_at [dict get $table time] [dict get $table v($prefix$bit)] $at]
+    }
+    return [figures::code $levels $threshold]
+}
+
+# Run the calibration and return the frozen code and trim
+# Benches share no results, so each bench that works at the calibrated code
+# runs the calibration itself, from the supply ramp to cal_done.
+proc chip::calibrated_code {caller folder} {
+    global env
+    set reset_release 5e-6
+    set stop 43e-6
+    set vdd $env(SIGNOFF_VDD)
+    set ipd 0
+    if {[info exists env(SIGNOFF_IPD)]} {
+        set ipd $env(SIGNOFF_IPD)
+    }
+    compile_logic $caller $folder
+    run $caller $folder calibration "* sesquad calibration for the code
+[includes]
+.include $folder/logic.spice
+
+[supplies $reset_release]
+IPD chip ipd dc $ipd
+CPD ipd 0 10p
+VZERO zero 0 0
+[instances]
+
+[loads]
+
+[control]
+tran 2n $stop 0 5n
+wrdata $folder/calibration.txt v(cal_done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)
+.endc
+.end
+"
+    set table [measure::read_table [file join $folder calibration.txt]]
+    if {[catch {measure::cross [dict get $table time] [dict get $table v(cal_done)] [expr {$vdd / 2}] rising $reset_release}]} {
+        puts stderr "$caller: the calibration did not finish within [expr {$stop * 1e6}] us"
+        exit 1
+    }
+    return [list [bus $table code 6 $stop [expr {$vdd / 2}]] [bus $table trim 5 $stop [expr {$vdd / 2}]]]
+}
+
+# Write the core with its calibration controls held at a code and trim
+proc chip::fixed_core {code trim} {
+    set sources ""
+    foreach {prefix width value} [list code 6 $code trim 5 $trim] {
+        for {set bit 0} {$bit < $width} {incr bit} {
+            set level [expr {($value >> $bit) & 1 ? "{vdd}" : "0"}]
+            append sources "V$prefix$bit $prefix$bit vss $level\n"
+        }
+    }
+    return "* Core at code $code and trim $trim
+.subckt core_fixed ipd ilp ibp vdd chip vss
+IREF chip iref 4u
+RREF chip iref 10meg
+${sources}VOFF off vss 0
+XIP ipd ilp ibp iref code0 code1 code2 code3 code4 code5 trim0 trim1 trim2 trim3 trim4
++ off off off off off off off off cmp vdd vss sesquad
+.ends
+"
+}
+
+# Take the "name = number" lines of a log, in order
+# Other lines are passed over; a name given twice keeps its last value.
+proc chip::figures_in {log} {
+    set result [dict create]
+    foreach line [split $log \n] {
+        if {[regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> name value] && [measure::number $value] ne ""} {
+            dict set result $name $value
+        }
+    }
+    return $result
+}
+
+# Read the one value that ngspice's print wrote into a file
+proc chip::printed {path name} {
+    if {![file exists $path]} {
+        error "printed: $path does not exist"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set figures [figures_in [string map [list "$name " "value "] $text]]
+    if {![dict exists $figures value]} {
+        error "printed: $path holds no value of $name"
+    }
+    return [dict get $figures value]
+}

@@ -1,0 +1,315 @@
+Crossing runs
+=============
+
+The locked corners tie the process to the supply and the passives: slow
+transistors run with high resistance and capacitance at 1.62 V, fast ones with
+low resistance and capacitance at 1.98 V. The specification's ranges allow other
+combinations, so every block and cell bench is also run once at four crossings
+of those ranges. These runs judge nothing in sign-off. They show where a block
+moves outside its budget when the corners cross, and they are repeated by hand
+when a block changes.
+
+Corners
+-------
+
+===============  =======  ======  =====  ==========================
+Corner           Process  Supply  Temp   Resistance and capacitance
+===============  =======  ======  =====  ==========================
+``ss_cold_low``  ss       1.62 V  -40 C  high
+``ff_hot_low``   ff       1.62 V  85 C   low
+``ss_rc_low``    ss       1.8 V   27 C   low
+``ff_rc_high``   ff       1.8 V   27 C   high
+===============  =======  ======  =====  ==========================
+
+``ss_cold_low`` is the locked ``ss_cold`` corner. It is repeated here because
+the block benches carry no rows in ``signoff/sesquad.toml``, so CI never runs
+them. The cccf0 bench holds Y at a ``vcm`` parameter. Each crossing corner sets
+it to what the vcmgen bench reads there (0.651, 0.881, 0.804 and 0.914 V).
+
+Running
+-------
+
+The corners and benches are declared in ``bench/crossings.toml``, which lies
+outside ``signoff/`` so that CI and ``make check`` leave it out. Run them with::
+
+    make crossings
+
+The target runs ``signoff sim`` on one bench at a time, one corner at a time,
+and writes each run to ``build/crossings/BENCH/spec/CORNER/run.log``. It then
+prints every figure as ``BENCH/CORNER name = value``. The whole set takes about
+6.5 minutes of one core.
+
+The figures below come from one such run on the schematics with estimated
+wire loads, on the working tree on top of commit 74898d0 (with the samplehold
+ports that carry ``r`` and ``sref``). The cccfb2 bench was run again after the
+cell's output steering changed, and read the same. No run failed to simulate.
+The block benches have no limits of their own, so each block is compared with
+its budget in the plan of the architecture, and each cell with the rows of its
+own configuration.
+
+Results
+-------
+
+Every figure that a bench prints is listed, with the name that it prints.
+
+biasdac
+~~~~~~~
+
+========================  ===========  ==========  =========  ==========
+Figure                    ss_cold_low  ff_hot_low  ss_rc_low  ff_rc_high
+========================  ===========  ==========  =========  ==========
+``settle_up_ns``          388.4        551.3       485.6      421.4
+``settle_down_ns``        433.6        617.9       518.0      537.4
+``iref_ua``               4.110        4.123       4.133      4.138
+``ib2_code0_ua``          2.465        2.488       2.484      2.490
+``ib2_code63_ua``         6.576        6.641       6.630      6.638
+``dnl_max_lsb``           7.11e-04     9.07e-03    4.44e-03   3.71e-03
+``min_step_lsb``          0.9995       1.004       1.002      1.001
+``ideal_err_pct``         0.0835       1.495       0.6985     0.6938
+``copy_err_pct``          0.1146       0.8182      0.4247     0.3790
+``ib1_ib2_mismatch_pct``  0.1146       0.8182      0.4247     0.3790
+``fixed_err_pct``         0.0820       0.6038      0.2844     0.2866
+``compliance_err_pct``    0.0934       1.583       0.7750     0.6974
+``idd_ua``                16.68        16.93       16.88      16.89
+========================  ===========  ==========  =========  ==========
+
+The DAC stays monotonic (least step 0.9995 LSB). Ib2 reads 2.465 to 2.490 uA
+at code 0 and 6.576 to 6.641 uA at code 63 across the crossings. The largest
+errors are at ``ff_hot_low``: 1.5% against the ideal law and 1.6% over the
+output compliance range. A code step settles within 618 ns.
+
+ifbuf
+~~~~~
+
+=================  ===========  ==========  =========  ==========
+Figure             ss_cold_low  ff_hot_low  ss_rc_low  ff_rc_high
+=================  ===========  ==========  =========  ==========
+``rise_20f_ns``    0.1599       0.1344      0.1375     0.1196
+``fall_20f_ns``    0.1188       0.1173      0.1218     0.1012
+``delay_20f_ns``   0.4673       0.2655      0.3569     0.2346
+``rise_100f_ns``   0.6577       0.4542      0.5029     0.4126
+``fall_100f_ns``   0.3905       0.3491      0.3843     0.2860
+``delay_100f_ns``  0.6759       0.4185      0.5293     0.3693
+``idd_ua``         0.4552       0.5120      0.5097     0.5283
+``idd_static_na``  5.21e-03     10.65       0.0201     1.060
+=================  ===========  ==========  =========  ==========
+
+Every edge stays under 1 ns with 100 fF of load.
+
+injector
+~~~~~~~~
+
+===============  ===========  ==========  =========  ==========
+Figure           ss_cold_low  ff_hot_low  ss_rc_low  ff_rc_high
+===============  ===========  ==========  =========  ==========
+``i_high_ua``    4.396        4.413       4.404      4.406
+``i_low_ua``     -4.400       -4.401      -4.401     -4.401
+``asym_pct``     -0.4582      0.4550      0.3121     0.2022
+``off_leak_na``  -2.24e-04    -1.01e-04   -3.34e-05  -3.05e-05
+``edge_ns``      1.057        0.4360      0.5670     0.5360
+``idd_on_ua``    12.73        13.17       12.85      13.08
+``idd_off_ua``   7.74e-03     0.0522      9.31e-03   0.0147
+===============  ===========  ==========  =========  ==========
+
+pdmirror
+~~~~~~~~
+
+=========================  ===========  ==========  =========  ==========
+Figure                     ss_cold_low  ff_hot_low  ss_rc_low  ff_rc_high
+=========================  ===========  ==========  =========  ==========
+``offset_na``              0.7548       0.9884      0.8252     0.9008
+``ratio_error_1u_pct``     7.767        10.04       8.447      9.143
+``ratio_error_25u_pct``    0.4842       0.5656      0.5036     0.5122
+``ratio_error_50u_pct``    0.3106       0.3666      0.3304     0.3213
+``gain_error_pct``         0.1597       0.1689      0.1654     0.1412
+``compliance_low_pct``     -0.5241      -0.4301     -0.4771    -0.4196
+``compliance_high_pct``    0.2673       0.2533      0.2323     0.2018
+``steered_leak_na``        0.7548       0.9894      0.8253     0.9009
+``idd_ua``                 24.45        26.85       26.05      27.46
+``ac_gain_at_0``           1.002        1.002       1.002      1.001
+``input_pole_mhz_at_0``    5.772        4.596       5.481      5.546
+``ac_gain_at_25u``         1.002        1.002       1.002      1.001
+``input_pole_mhz_at_25u``  8.637        7.508       8.770      9.481
+=========================  ===========  ==========  =========  ==========
+
+The ratio error at 1 uA of photocurrent is 7.8 to 10.0%. No budget is set for
+it, but the ``lp_gain`` row at 1 uA allows 1 dB (about 11%) for the whole
+path.
+
+rload
+~~~~~
+
+==========  ===========  ==========  =========  ==========
+Figure      ss_cold_low  ff_hot_low  ss_rc_low  ff_rc_high
+==========  ===========  ==========  =========  ==========
+``r_kohm``  78.21        64.27       60.28      83.05
+==========  ===========  ==========  =========  ==========
+
+**Fails the plan's 65 to 80 kOhm at three crossings.** The resistor reads
+60.3 kOhm at ``ss_rc_low``, 64.3 kOhm at ``ff_hot_low`` and 83.0 kOhm at
+``ff_rc_high``. The spread of ``res_high_po`` between its low and high corners
+moves it out of the range, and the locked corners show the same when the bench
+is run there (71.8 kOhm at tt, 60.5 at ff_cold, 64.3 at ff_hot and 83.1 at
+ss_hot), but no row reads it. The latch's signal and the common mode of the
+offset trim both scale with it.
+
+samplehold
+~~~~~~~~~~
+
+=======================  ===========  ==========  =========  ==========
+Figure                   ss_cold_low  ff_hot_low  ss_rc_low  ff_rc_high
+=======================  ===========  ==========  =========  ==========
+``in1_zero``             0.8100       0.8100      0.9000     0.9000
+``h1_zero``              0.7869       0.7942      0.8811     0.8815
+``in3_zero``             0.8100       0.8100      0.9000     0.9000
+``h3_zero``              0.8294       0.8241      0.9111     0.9172
+``in1_crest``            1.110        1.110       1.200      1.200
+``h1_crest``             1.109        1.115       1.200      1.204
+``in3_crest``            0.5100       0.5100      0.6000     0.6000
+``h3_crest``             0.5062       0.5048      0.5942     0.5963
+``held_error_mv``        23.05        15.77       18.87      18.54
+``diff_error_zero_mv``   -42.42       -29.89      -30.02     -35.79
+``diff_error_crest_mv``  2.269        10.10       6.188      7.243
+``track_lag_ns``         12.16        8.005       8.182      9.560
+``pedestal_mv``          0.0550       0.0631      0.0749     0.0412
+``pedestal_vref_mv``     -3.405       -0.9618     -4.150     -0.7691
+``droop_mv``             2.00e-04     -2.90e-03   0          0
+=======================  ===========  ==========  =========  ==========
+
+The hold capacitors lag the source by 8.0 to 12.2 ns while tracking, which is
+2.9 to 4.4 degrees at 1 MHz. The plan allows 2 degrees for the whole path from
+the injector to the sampling instants, and the lag alone is over that at every
+crossing. The same bench reads 8.8 ns at tt, so this is not special to the
+crossings. The errors at the zero crossings (``held_error_mv``,
+``diff_error_zero_mv``) follow from the same lag on the sine's slope.
+
+strongarm
+~~~~~~~~~
+
+===================  ===========  ==========  =========  ==========
+Figure               ss_cold_low  ff_hot_low  ss_rc_low  ff_rc_high
+===================  ===========  ==========  =========  ==========
+``q_p900``           1            1           1          1
+``q_m900``           0            0           0          0
+``q_p600``           1            1           1          1
+``q_m600``           0            0           0          0
+``q_p1200``          1            1           1          1
+``q_m1200``          0            0           0          0
+``wrong_decisions``  0            0           0          0
+``decision_ns``      48.88        12.99       34.94      16.01
+``kick_cm_mv``       378.6        498.2       462.6      428.2
+``kick_diff_mv``     4.919        1.465       3.659      2.120
+``idd_ua``           0.4054       0.6097      0.4853     0.5193
+``offset_mv``        0.0195       -0.0195     -0.0195    -0.0195
+===================  ===========  ==========  =========  ==========
+
+The bench's inputs sit behind 500 kOhm, so the strobe's kickback decays
+during the decision. The latch decides right at every crossing, taking
+48.9 ns at 0.6 V common mode at ``ss_cold_low``.
+
+vcmgen
+~~~~~~
+
+===================  ===========  ==========  =========  ==========
+Figure               ss_cold_low  ff_hot_low  ss_rc_low  ff_rc_high
+===================  ===========  ==========  =========  ==========
+``vcm``              0.6510       0.8814      0.8035     0.9140
+``vref``             0.8100       0.8100      0.9000     0.9000
+``vcm_window_low``   0.1308       0.4857      0.3298     0.4822
+``vcm_window_high``  0.3010       0.4716      0.4567     0.5164
+``idd_ua``           11.95        14.90       13.95      14.41
+===================  ===========  ==========  =========  ==========
+
+``vcm_window_low`` and ``vcm_window_high`` are the room that the replica
+followers leave to ground and to the supply. The least is 0.131 V at
+``ss_cold_low``, above the 0.1 V that the cells need.
+
+cccf0
+~~~~~
+
+===========  ===========  ==========  =========  ==========
+Figure       ss_cold_low  ff_hot_low  ss_rc_low  ff_rc_high
+===========  ===========  ==========  =========  ==========
+``vx``       0.7961       0.7617      0.8738     0.8593
+``iz_ua``    3.25e-03     6.81e-03    9.34e-03   1.89e-03
+``rx_kohm``  6.212        4.884       5.270      4.686
+===========  ===========  ==========  =========  ==========
+
+cccf1
+~~~~~
+
+===========  ===========  ==========  =========  ==========
+Figure       ss_cold_low  ff_hot_low  ss_rc_low  ff_rc_high
+===========  ===========  ==========  =========  ==========
+``y_v``      0.7030       0.8324      0.8256     0.8902
+``x_v``      0.8430       0.7140      0.8939     0.8356
+``iz1_ua``   1.56e-03     -0.0503     -9.45e-03  -0.0109
+``iz2_ua``   -0.0157      -0.1421     -0.0737    -0.0379
+``rx_kohm``  5.222        4.047       4.151      3.758
+===========  ===========  ==========  =========  ==========
+
+cccfb2
+~~~~~~
+
+===========  ===========  ==========  =========  ==========
+Figure       ss_cold_low  ff_hot_low  ss_rc_low  ff_rc_high
+===========  ===========  ==========  =========  ==========
+``y_v``      0.7030       0.8324      0.8256     0.8902
+``x_v``      0.8441       0.7153      0.8944     0.8365
+``rx_kohm``  6.574        4.903       5.272      4.686
+===========  ===========  ==========  =========  ==========
+
+cccfb3
+~~~~~~
+
+===========  ===========  ==========  =========  ==========
+Figure       ss_cold_low  ff_hot_low  ss_rc_low  ff_rc_high
+===========  ===========  ==========  =========  ==========
+``y_v``      0.7030       0.8324      0.8256     0.8902
+``x_v``      0.8443       0.7139      0.8939     0.8356
+``w_v``      0.7849       0.6422      0.8284     0.7652
+``iz_ua``    2.83e-03     8.66e-03    9.34e-03   2.28e-03
+``rx_kohm``  6.285        5.172       5.325      4.821
+``rw_kohm``  1.302        1.278       1.255      1.162
+===========  ===========  ==========  =========  ==========
+
+mim20p
+~~~~~~
+
+The block bench (``mim20p``) and the cell bench (``mim20p_array``) both run.
+
+========  ===========  ==========  =========  ==========
+Figure    ss_cold_low  ff_hot_low  ss_rc_low  ff_rc_high
+========  ===========  ==========  =========  ==========
+``c_pf``  22.45        17.69       17.69      22.45
+========  ===========  ==========  =========  ==========
+
+================  ===========  ==========  =========  ==========
+Figure            ss_cold_low  ff_hot_low  ss_rc_low  ff_rc_high
+================  ===========  ==========  =========  ==========
+``c_pf``          22.45        17.69       17.69      22.45
+``unit_pf``       1.871        1.474       1.474      1.871
+``c_typical_pf``  20.00        20.00       20.00      20.00
+================  ===========  ==========  =========  ==========
+
+Rx of every cell stays inside its own row (cccf0 4.0 to 7.0, cccf1 3.4 to 6.0,
+cccfb2 3.8 to 8.5 and cccfb3 4.4 to 7.2 kOhm), and the array reads 20.00 pF
+at typical density against 19.4 to 21.4 pF.
+
+Summary
+-------
+
+===============  ==============================================================
+Block            Result at the crossings
+===============  ==============================================================
+biasdac          within budget
+ifbuf            within budget
+injector         within budget
+pdmirror         no budget, 10.0% ratio error at 1 uA and ``ff_hot_low``
+rload            **fails** at ``ss_rc_low``, ``ff_hot_low`` and ``ff_rc_high``
+samplehold       track lag of 8.0 to 12.2 ns, over the plan's 2 degrees
+strongarm        within budget
+vcmgen           within budget
+cccf0 to cccfb3  inside their own Rx rows
+mim20p           inside its own row
+===============  ==============================================================

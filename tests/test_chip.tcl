@@ -1,0 +1,53 @@
+#!/usr/bin/env tclsh
+# Whole-chip bench helper tests
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tests lib check.tcl]
+source [file join $root bench lib chip.tcl]
+set work [file join $root build tests chip]
+file mkdir $work
+
+# Write a file and return its path
+proc write {name text} {
+    global work
+    set path [file join $work $name]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+puts "figures in a log"
+set figures [chip::figures_in "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\nlp_gain_db = -3.990451e+01\n  thd_db = -49.4\nbad = nan\nword = abc\nlp_gain_db = -40.2\n"]
+check "two figures found" {[dict size $figures] == 2}
+near "last value of a repeated name" [dict get $figures lp_gain_db] -40.2 1e-12
+near "indented figure" [dict get $figures thd_db] -49.4 1e-12
+check "analysis line passed over" {![dict exists $figures TEMP]}
+
+puts "printed values"
+near "negative current" [chip::printed [write good.txt "i(vlp) = -8.349000e-07\n"] i(vlp)] -8.349e-7 1e-15
+near "other name beside it" [chip::printed [write two.txt "i(vbp) = 1.0e-06\ni(vlp) = 2.5e-07\n"] i(vlp)] 2.5e-7 1e-15
+must_fail "missing file" {chip::printed [file join $work none.txt] i(vlp)}
+must_fail "empty file" {chip::printed [write empty.txt ""] i(vlp)}
+must_fail "other name only" {chip::printed [write other.txt "i(vbp) = 1.0e-06\n"] i(vlp)}
+must_fail "garbled value" {chip::printed [write garbled.txt "i(vlp) = 1.0e-0x6\n"] i(vlp)}
+
+puts "bus at a time"
+# bit 0 and bit 2 rise at 1 us; bit 1 falls at 1 us
+set table [dict create time {0 0.9e-6 1.1e-6 2e-6} \
+    v(code0) {0 0 1.8 1.8} v(code1) {1.8 1.8 0 0} v(code2) {0 0 1.8 1.8}]
+check "before the edges" {[chip::bus $table code 3 0.5e-6 0.9] == 2}
+check "after the edges" {[chip::bus $table code 3 1.5e-6 0.9] == 5}
+must_fail "missing bit" {chip::bus $table code 4 1.5e-6 0.9}
+
+puts "core at a code"
+set text [chip::fixed_core 25 18]
+foreach {bit level} {0 {{vdd}} 1 0 2 0 3 {{vdd}} 4 {{vdd}} 5 0} {
+    check "code bit $bit" {[string first "Vcode$bit code$bit vss $level\n" $text] >= 0}
+}
+foreach {bit level} {0 0 1 {{vdd}} 2 0 3 0 4 {{vdd}}} {
+    check "trim bit $bit" {[string first "Vtrim$bit trim$bit vss $level\n" $text] >= 0}
+}
+
+puts "failures = $failures"
+exit [expr {$failures != 0}]
