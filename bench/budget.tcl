@@ -53,7 +53,7 @@ close $channel
 # A transient from the supply ramp settles the latch, which an operating
 # point can leave half way between its states.
 set sources ""
-foreach {prefix width value} {code 6 23 trim 5 0} {
+foreach {prefix width value} {code 6 23 trim 6 0} {
     for {set bit 0} {$bit < $width} {incr bit} {
         set level [expr {($value >> $bit) & 1 ? "{vdd}" : "0"}]
         append sources "V$prefix$bit $prefix$bit 0 $level\n"
@@ -80,7 +80,7 @@ IPD chip ipd 0
 CPD ipd 0 10p
 VOFF off 0 0
 $sources
-XIP ipd ilp ibp iref code0 code1 code2 code3 code4 code5 trim0 trim1 trim2 trim3 trim4
+XIP ipd ilp ibp iref code0 code1 code2 code3 code4 code5 trim0 trim1 trim2 trim3 trim4 trim5
 + off off off off off off off off cmp vdd 0 sesquad_sensed
 [chip::loads]
 .control

@@ -62,7 +62,7 @@ $loads
 
 $control
 tran 2n $window_stop 0 5n
-wrdata $run_dir/transient.txt v(cal_done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) i(vdd) i(vlp) i(vbp)
+wrdata $run_dir/transient.txt v(cal_done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) i(vdd) i(vlp) i(vbp)
 .endc
 .end
 "
@@ -76,7 +76,7 @@ if {$done_at > $window_start - 2e-6} {
     exit 1
 }
 set code [chip::bus $table code 6 $window_stop [expr {$vdd / 2}]]
-set trim [chip::bus $table trim 5 $window_stop [expr {$vdd / 2}]]
+set trim [chip::bus $table trim 6 $window_stop [expr {$vdd / 2}]]
 set supply [measure::mean $time [dict get $table i(vdd)] $window_start $window_stop]
 set lowpass [measure::mean $time [dict get $table i(vlp)] $window_start $window_stop]
 set periods [expr {round(($window_stop - $window_start) * $tone_frequency)}]
@@ -85,13 +85,16 @@ set tone [expr {0.1 * $ipd}]
 
 # Run AC of the core at a code and trim
 proc core_ac {name code trim} {
-    global common control loads run_dir
+    global common control loads run_dir offset
     set sources ""
+    if {$offset != 0} {
+        set sources "* offset forced into node A, as in the transient\nIOFF 0 a dc $offset\n"
+    }
     for {set bit 0} {$bit < 6} {incr bit} {
         set level [expr {($code >> $bit) & 1 ? "{vdd}" : "0"}]
         append sources "VC$bit c$bit 0 $level\nXBC$bit c$bit code${bit}_buf vdd 0 ifbuf\n"
     }
-    for {set bit 0} {$bit < 5} {incr bit} {
+    for {set bit 0} {$bit < 6} {incr bit} {
         set level [expr {($trim >> $bit) & 1 ? "{vdd}" : "0"}]
         append sources "VT$bit t$bit 0 $level\nXBT$bit t$bit trim${bit}_buf vdd 0 ifbuf\n"
     }
@@ -112,7 +115,7 @@ CPD ipd 0 10p
 XPD ipd mirror_out off ibpd vdd 0 pdmirror
 VIN mirror_out in 0
 XINJ off off in ibinj vdd 0 injector
-XTRIM trim0_buf trim1_buf trim2_buf trim3_buf trim4_buf a ibtrim off vdd 0 trimdac
+XTRIM trim0_buf trim1_buf trim2_buf trim3_buf trim4_buf trim5_buf a ibtrim off vdd 0 trimdac
 XBQ in a ilp ibp zr vref off vcm ib0 ib1 ib2 ib3 ibw2 ibw3 vdd 0 biquad
 XRL zr vref 0 rload
 $loads

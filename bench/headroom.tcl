@@ -34,7 +34,7 @@ VOFF off 0 0
 $sources
 IPD chip ipd 25u
 CPD ipd 0 10p
-XIP ipd ilp ibp iref code0 code1 code2 code3 code4 code5 off off off off off
+XIP ipd ilp ibp iref code0 code1 code2 code3 code4 code5 off off off off off off
 + off off off off off off off off cmp vdd 0 sesquad
 XLP ilp chip 0 nextstage
 XBP ibp chip 0 nextstage

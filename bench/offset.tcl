@@ -47,7 +47,7 @@ VZERO zero 0 pwl(0 0 54u 0 54.001u {vdd} 64u {vdd} 64.001u 0)
 
 [chip::control]
 tran 2n $stop 0 20n
-wrdata $run_dir/transient.txt v(cal_done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) i(vlp) i(vbp)
+wrdata $run_dir/transient.txt v(cal_done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) i(vlp) i(vbp)
 .endc
 .end
 "
@@ -65,7 +65,7 @@ foreach {name start end} $windows {
     set bandpass($name) [measure::mean $time [dict get $table i(vbp)] $start $end]
 }
 set code [chip::bus $table code 6 $stop $threshold]
-set trim [chip::bus $table trim 5 $stop $threshold]
+set trim [chip::bus $table trim 6 $stop $threshold]
 
 # Read the dark output at frozen codes over temperature
 # The same draws must reach this deck, so it keeps the transient deck's
@@ -74,13 +74,13 @@ set trim [chip::bus $table trim 5 $stop $threshold]
 # here too, at code 32 with the trim at zero and the photodiode steered, as
 # the trim starts.
 set sources ""
-foreach {prefix width} {code 6 trim 5} {
+foreach {prefix width} {code 6 trim 6} {
     for {set bit 0} {$bit < $width} {incr bit} {
         append sources "V$prefix$bit $prefix$bit 0 0\n"
     }
 }
 set frozen ""
-foreach {prefix width value} [list code 6 $code trim 5 $trim] {
+foreach {prefix width value} [list code 6 $code trim 6 $trim] {
     for {set bit 0} {$bit < $width} {incr bit} {
         append frozen "alter v$prefix$bit dc = [expr {($value >> $bit) & 1 ? $vdd : 0}]\n"
     }
@@ -99,7 +99,7 @@ XRST rst_source rst_n chip 0 ifbuf
 IPD chip ipd 0
 CPD ipd 0 10p
 VZERO zero 0 0
-XIP ipd ilp ibp iref code0 code1 code2 code3 code4 code5 trim0 trim1 trim2 trim3 trim4
+XIP ipd ilp ibp iref code0 code1 code2 code3 code4 code5 trim0 trim1 trim2 trim3 trim4 trim5
 + off off off off off off steer cal cmp vdd 0 sesquad
 VOFF off 0 0
 VSTEER steer 0 {vdd}

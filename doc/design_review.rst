@@ -126,3 +126,123 @@ Second review
        the follower current. The DAC range of 0.6 to 1.6 times nominal then
        covers the corners with codes 6 to 47.
      - ``f0_calibrated`` at every corner; the ``headroom`` row.
+
+Review of the first landing
+---------------------------
+
+The landed circuit was read device by device and simulated again: the
+calibration at ss_cold as waveforms, a 30-sample mismatch run of the dark
+outputs at tt, THD and gain at the codes each corner calibrates to, and a
+.noise run with a summary by device. The figures in the last column are from
+the runs named there, on the extracted core unless marked schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix taken
+     - Covered by
+   * - R3-1
+     - tt, 30 mismatch samples at code 25 and zero photocurrent: the dark
+       low-pass output, referred to the photodiode, has a sigma of 139 uA,
+       the band-pass DC 113 uA, and the draws move by up to 10 uA between
+       27 C and either end of the temperature range.
+     - serious
+     - A signed trim DAC into node A, searched before the f0 search, and a
+       ``zero`` input for the remainder (R4-1, R4-2). The trim takes its
+       reference from the bias DAC, so it scales with the code as the cells'
+       offset does, and a half step against the sign during calibration makes
+       the search round to the nearest step.
+     - ``offset`` bench, 30 samples: raw dark offset (printed), trimmed
+       offset ``offset_trimmed``, ``zero_dark``, drift to -40 C and 85 C
+       (printed), band-pass DC ``bp_offset`` (printed).
+   * - R3-2
+     - gain, THD and noise ran at code 25 while the corners calibrate to
+       codes 6 to 47.
+     - serious
+     - Each of these benches runs the chip's own calibration first and
+       measures at the code that it reaches.
+     - ``lp_gain``, ``lp_thd`` and ``input_noise``.
+   * - R3-3
+     - The two Vgs doublers of vcmgen are shunt loops with no stability
+       figure.
+     - serious
+     - Each loop carries a 0 V probe at its gate. The ``vcm_loop`` bench
+       breaks it there by voltage and by current injection, which gives the
+       loop gain with the real loading on both sides. A test holds the method
+       to 0.5 degrees against an opened copy of a loaded two-pole loop. The
+       doublers' resistor noise is not changed.
+     - ``vcm_loop_margin``, at least 60 degrees at every corner.
+   * - R3-4
+     - An ``m=`` array draws mismatch as one unit.
+     - serious
+     - Every ``m=`` array of a kit device carries ``mult`` equal to ``m``,
+       in the photodiode mirror, the bias DAC and the trim DAC. The drawn
+       cells use no ``m=``.
+     - The mismatch benches.
+   * - R3-5
+     - The margin of the calibrated code to 0 and 63 is not shown.
+     - serious
+     - The calibrate and offset benches print ``code_margin``.
+     - ``code_margin`` at every corner, ``code_margin_mismatch`` over 30
+       samples (both printed).
+
+Review of the revision
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix taken
+     - Covered by
+   * - R4-1
+     - The mirror's own dark error, pedestal times copy and image mismatch,
+       about 7 uA at 3 sigma at the photodiode, is invisible to a zero read
+       taken after the mirror.
+     - serious
+     - The photodiode is steered to a dummy diode at the mirror input, with
+       the pedestal kept on, so the trim and the zero read include the
+       mirror's error.
+     - ``zero_dark``.
+   * - R4-2
+     - The raw offset, 4.2 uA at ilp at 3 sigma, clips the next stage's
+       4 uA standing current, and the zero read then returns the clip.
+     - serious
+     - The trim runs before the f0 search. A separate calibration copy for
+       rload left the ilp copy off by its own class-AB copy mismatch
+       (0.45 uA sigma), so the ilp copy itself is switched to rload while
+       calibrating.
+     - ``offset_trimmed``, ``zero_reading_1u`` and ``zero_reading_5u``
+       (the last is unmet, see the pending list).
+   * - R4-3
+     - The untrimmed offset puts the sampled nodes at vref +- 0.3 V during
+       the f0 search, where the latch slows down at ss_cold.
+     - serious
+     - The trim runs first. During the trim the latch compares the rload
+       node with vref, so a large common-mode shift always comes with a
+       large difference.
+     - ``latch_cm`` and ``latch_cm_time`` at ss_cold and ff_hot (unmet at
+       ss_cold and vref - 0.35 V); ``f0_offset_crossing`` with 4.2 uA forced
+       into and out of node A at ss_cold.
+   * - R4-4
+     - The supply table of the plan was 95 uA low.
+     - serious
+     - The budget is kept from a transient of the chip after calibration,
+       block by block, by the ``budget`` bench (see the design notes in the
+       README).
+     - ``supply_current``.
+   * - R4-5
+     - A zero read of 10 us averages too little noise.
+     - serious
+     - The zero read is 10 us of settling and at least 100 us of averaging.
+       Transient runs are noiseless, so ``zero_dark`` holds only the
+       mismatch and steering part. The noise of a 100 us average has not
+       been computed from the ``.noise`` density yet.
+     - ``zero_dark``; ``input_noise``.

@@ -141,3 +141,100 @@ The noise row (1 uA rms) is not met. The attempts are recorded here.
 After the output pairs were narrowed to centre the code range over the
 corners, the figure is 1.43 uA. The remaining white floor is shot noise of
 the cells' mirrors and followers, at about 12 pA/rtHz at the low-pass output.
+
+Trim residual of one sign
+-------------------------
+
+The first trim search kept a magnitude bit while the residual kept its sign,
+so it always ended with up to a whole step left of the offset's own sign, and
+the residual spread over two steps across the mismatch draws. During
+calibration the trim DAC now adds half a step against the sign, so each
+decision compares at half a step short of the trial, and the search rounds.
+The half step is cut when calibration ends.
+
+Trimmed offset left by a second copy
+------------------------------------
+
+With a calibration-only copy of cccfb2 feeding rload, the offset bench at tt
+read the trimmed dark output at ilp with a sigma of 0.454 uA (3 sigma
+1.43 uA against 0.5 uA). The trim nulled the rload copy, and the ilp copy
+differs from it by the mismatch of two class-AB copies with their turnarounds,
+about 0.45 uA at 1 sigma. The rload copy is removed, and the ilp copy itself
+is switched to rload while calibrating. The same bench then read a sigma of
+0.15 uA (3 sigma 0.49 uA, met) on the schematic.
+
+Output slewing with vcm after the supply ramp
+---------------------------------------------
+
+The first offset bench read the raw offset 3 us after the supply ramp and
+found it 0.4 uA away from the same draw's operating point. vcm was still
+settling, and its slew across the grounded 20 pF capacitors reaches the
+output. The raw offset is now read at an operating point, and the bench
+releases reset 12 us after the ramp. The calibrate bench still releases reset
+3 us after the ramp, so its trim runs on a settling circuit. Release reset at
+least 10 us after the supply is up.
+
+Gain spread under mismatch
+--------------------------
+
+The readings at 1 and 5 uA after a zero read spread with a sigma of about 9%
+of the reading, so ``zero_reading_5u`` reads 1.45 uA at 3 sigma against
+1 uA. Operating points over 16 draws at code 25 split the spread between
+the photodiode mirror (about 5% sigma, its single output unit of 3 um2) and
+the filter's class-AB copies (about 4%).
+
+1. Mirror units of w = 3 um, l = 1 um: 3 sigma 1.45 uA at 5 uA.
+2. Mirror units of w = 6 um, l = 2 um, four times the area at the same
+   density: the mirror's part falls to about 2.5% sigma over the same 16
+   draws. The offset bench result is in the pending list.
+
+The filter's part needs larger copy mirrors in the drawn cells.
+
+Latch at a low common mode
+--------------------------
+
+At ss_cold with both hold capacitors at vref - 0.35 V (0.46 V) and 2 mV
+apart, the strobe's kickback takes them down to 0.36 V, where the lvt input
+pair barely conducts at -40 C, and the latch makes no decision within 1 us.
+During the trim this case cannot arise, because a common-mode shift on h1
+comes with twice that difference against vref on h3, and after the trim the
+f0 search sees the trimmed offset. The row stays unmet, with the current latch
+as its first attempt.
+
+Supply current after the core was extracted
+-------------------------------------------
+
+With the drawn core extracted, tt calibrated to code 29 instead of 23, because
+the extracted capacitance lowers the untrimmed f0 by about 7%, and the supply
+current read 301.5 uA against 300 uA. The photodiode mirror's pedestal is now
+12 uA instead of 16 uA (its PMOS diode at 3 uA), which saves 5 uA and stays
+inside the 10 to 25 uA that the input's distortion needs.
+
+Offset crossing read with the offset left out of the AC deck
+------------------------------------------------------------
+
+With 4.2 uA forced into node A, the calibrate bench read f0 5.2% high and Q
+1.09 at tt. The forced current was in the transient but not in the AC deck
+that reads f0 at the frozen code and trim, so there the trim's 4.2 uA flowed
+through the cells unbalanced. The AC deck now forces the same current.
+
+Layout slips
+------------
+
+- The PMOS units from the kit's generator bring their n-well only 0.18 um past
+  the tap ring, which left 0.04 um gaps between neighbours (nwell.2a). One
+  n-well is painted over each PMOS group, or the rows stand 0.3 um apart so
+  that the wells merge.
+- Script procedures named ``snap`` and ``switch`` replaced Magic's and Tcl's
+  own commands, which the kit's generators call. The devices came out empty
+  or Magic stopped. The procedures were renamed.
+- Devices whose body sits on a signal net got no route from their source to
+  its track, and LVS found the wells floating. The source is now always
+  routed when the body is not a supply.
+- Cascode rows more than 15 um from a tap failed Magic's latch-up rules
+  (LU.2, LU.3). Tap strips stand between the rows.
+- Via stacks and single-via metal3 columns were below the metal3 minimum area.
+  They are widened.
+- After the zr copy was removed from cccfb2, the ib link to the second channel
+  stayed at the old track height and missed the ib column, so LVS failed and
+  Rx read 651 MOhm. The link follows the track now.

@@ -35,41 +35,12 @@ lassign [draw_row left n 10 1 [expr {$y + 0.5}] {- {vss ibw} {vss wn1} {vss wpb}
 
 # Draw the body-tied NMOS in one deep n-well
 set edge [expr {$channel - 2.5}]
-set dbot [expr {$y + 2.5}]
-set y [expr {$dbot + 1.51}]
-set xmin $edge
-set strips {}
-foreach spec {
+draw_isolated_rows $y {
     {n 5 1 {{n1 vdd} {vdd n1} {n1 vdd} {vdd n1}} y n1}
     {n 7.75 1 {- {x dn} {dn x} {x dn} {dn x} -} p1 x}
     {n 5 0.5 {{wn1 vdd} {vdd wn1}} node wn1}
     {n 10 0.5 {{w vdd} {vdd w} {w vdd} {vdd w}} wp1 w}
-} {
-    lassign $spec type w l units gate rail
-    lassign [draw_row left $type $w $l $y $units $gate $rail] a b y
-    set xmin [expr {min($xmin, $a)}]
-    lappend strips [expr {$y + 0.48}]
-    set y [expr {$y + 2.16}]
 }
-set strips [lrange $strips 0 end-1]
-set dtop [expr {$y - 2.16 + 1.51}]
-set dleft [expr {$xmin - 1.51}]
-set dright [expr {$edge + 1.51}]
-box values [on_grid $dleft]um [on_grid $dbot]um [on_grid $dright]um [on_grid $dtop]um
-sky130::deep_nwell_draw
-
-# split the p-well between rows
-# Each n-well strip must reach the ring at both ends, or the sources of
-# neighbouring rows stay joined through the p-well.
-foreach ys $strips {
-    paint_um nwell $dleft $ys $dright [expr {$ys + 1.2}]
-}
-
-# tie the deep n-well ring to vdd
-set ytap [expr {[lindex $strips 0] + 0.6}]
-drop_via mcon $dright $ytap 0.17
-drop_via via1 $dright $ytap 0.26
-wire_out left vdd $dright $ytap
 
 # Draw the PMOS mirrors and cascodes on vdd
 # Rows stand 0.3 um apart so that their n-wells merge.

@@ -196,3 +196,38 @@ proc draw_resistor {y a b body} {
     paint_um metal2 [expr {$cx - $end - 0.15}] $ya [expr {$cx - $end + 0.15}] $yb
     return [expr {$yb + 1.1}]
 }
+
+# Draw rows of body-tied NMOS in one deep n-well above height y
+# Each row is {type w l units gate rail}. N-well strips split the p-well
+# between rows and must reach the ring at both ends, or the sources of
+# neighbouring rows stay joined through the p-well. Returns the well's top.
+proc draw_isolated_rows {y rows} {
+    global edge
+    set dbot [expr {$y + 2.5}]
+    set y [expr {$dbot + 1.51}]
+    set xmin $edge
+    set strips {}
+    foreach spec $rows {
+        lassign $spec type w l units gate rail
+        lassign [draw_row left $type $w $l $y $units $gate $rail] a b y
+        set xmin [expr {min($xmin, $a)}]
+        lappend strips [expr {$y + 0.48}]
+        set y [expr {$y + 2.16}]
+    }
+    set strips [lrange $strips 0 end-1]
+    set dtop [expr {$y - 2.16 + 1.51}]
+    set dleft [expr {$xmin - 1.51}]
+    set dright [expr {$edge + 1.51}]
+    box values [on_grid $dleft]um [on_grid $dbot]um [on_grid $dright]um [on_grid $dtop]um
+    sky130::deep_nwell_draw
+    foreach ys $strips {
+        paint_um nwell $dleft $ys $dright [expr {$ys + 1.2}]
+    }
+
+    # tie the deep n-well ring to vdd
+    set ytap [expr {[lindex $strips 0] + 0.6}]
+    drop_via mcon $dright $ytap 0.17
+    drop_via via1 $dright $ytap 0.26
+    wire_out left vdd $dright $ytap
+    return $dtop
+}

@@ -7,7 +7,7 @@ module sesquad_cal (
     input  logic       cmp,
     input  logic       zero,
     output logic [5:0] code,
-    output logic [4:0] trim,
+    output logic [5:0] trim,
     output logic       inj_en,
     output logic       inj_pol,
     output logic       s1,
@@ -28,9 +28,9 @@ module sesquad_cal (
     logic       run_rst_n;
     logic       trimming;
     logic [3:0] trim_count;
-    logic [4:0] trim_bit;
+    logic [5:0] trim_bit;
     logic       trim_end;
-    logic [4:0] trim_kept;
+    logic [5:0] trim_kept;
     logic [1:0] phase;
     logic [1:0] next_phase;
     logic       first_settle;
@@ -71,8 +71,8 @@ module sesquad_cal (
     // points the trim against it. Each magnitude bit is then kept while the
     // residual keeps that sign.
     assign trim_end  = trimming && trim_count == 4'd1;
-    assign trim_kept = trim_bit[4] ? {cmp, 4'b0000}
-                     : (cmp == trim[4]) ? trim : trim & ~trim_bit;
+    assign trim_kept = trim_bit[5] ? {cmp, 5'b00000}
+                     : (cmp == trim[5]) ? trim : trim & ~trim_bit;
 
     // Decode period boundary and vote
     assign next_phase = phase + 2'd1;
@@ -88,8 +88,8 @@ module sesquad_cal (
         if (!run_rst_n) begin
             trimming     <= 1'b1;
             trim_count   <= TRIM_FIRST_CLOCKS;
-            trim_bit     <= 5'b10000;
-            trim         <= 5'b00000;
+            trim_bit     <= 6'b100000;
+            trim         <= 6'b000000;
             phase        <= 2'd3;
             code         <= 6'd32;
             trial_bit    <= 6'b100000;

@@ -5,7 +5,7 @@
 // ports by position and bit count only.
 module sesquad_cal_cosim (
     input  wire [3:0]  din,
-    output wire [19:0] dout
+    output wire [20:0] dout
 );
 
     sesquad_cal core (
@@ -14,16 +14,16 @@ module sesquad_cal_cosim (
         .cmp      (din[2]),
         .zero     (din[3]),
         .code     (dout[5:0]),
-        .trim     (dout[10:6]),
-        .inj_en   (dout[11]),
-        .inj_pol  (dout[12]),
-        .s1       (dout[13]),
-        .s3       (dout[14]),
-        .sref     (dout[15]),
-        .strobe   (dout[16]),
-        .steer    (dout[17]),
-        .cal      (dout[18]),
-        .cal_done (dout[19])
+        .trim     (dout[11:6]),
+        .inj_en   (dout[12]),
+        .inj_pol  (dout[13]),
+        .s1       (dout[14]),
+        .s3       (dout[15]),
+        .sref     (dout[16]),
+        .strobe   (dout[17]),
+        .steer    (dout[18]),
+        .cal      (dout[19]),
+        .cal_done (dout[20])
     );
 
 endmodule

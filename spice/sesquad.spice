@@ -1,5 +1,5 @@
 * SESQUAD analog top
-.subckt sesquad ipd ilp ibp iref code0 code1 code2 code3 code4 code5 trim0 trim1 trim2 trim3 trim4
+.subckt sesquad ipd ilp ibp iref code0 code1 code2 code3 code4 code5 trim0 trim1 trim2 trim3 trim4 trim5
 + inj_en inj_pol s1 s3 sref strobe steer cal cmp vdd vss
 
 * logic interface buffers
@@ -14,6 +14,7 @@ XBT1 trim1 trim1_buf vdd vss ifbuf
 XBT2 trim2 trim2_buf vdd vss ifbuf
 XBT3 trim3 trim3_buf vdd vss ifbuf
 XBT4 trim4 trim4_buf vdd vss ifbuf
+XBT5 trim5 trim5_buf vdd vss ifbuf
 XBEN inj_en inj_en_buf vdd vss ifbuf
 XBPOL inj_pol inj_pol_buf vdd vss ifbuf
 XBS1 s1 s1_buf vdd vss ifbuf
@@ -31,7 +32,7 @@ XVCM vcm vref ibcm vdd vss vcmgen
 * photodiode path, test current and offset trim
 XPD ipd in steer_buf ibpd vdd vss pdmirror
 XINJ inj_en_buf inj_pol_buf in ibinj vdd vss injector
-XTRIM trim0_buf trim1_buf trim2_buf trim3_buf trim4_buf a ibtrim cal_buf vdd vss trimdac
+XTRIM trim0_buf trim1_buf trim2_buf trim3_buf trim4_buf trim5_buf a ibtrim cal_buf vdd vss trimdac
 
 * filter
 XBQ in a ilp ibp zr vref cal_buf vcm ib0 ib1 ib2 ib3 ibw2 ibw3 vdd vss biquad

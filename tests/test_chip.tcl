@@ -41,11 +41,11 @@ check "after the edges" {[chip::bus $table code 3 1.5e-6 0.9] == 5}
 must_fail "missing bit" {chip::bus $table code 4 1.5e-6 0.9}
 
 puts "core at a code"
-set text [chip::fixed_core 25 18]
+set text [chip::fixed_core 25 34]
 foreach {bit level} {0 {{vdd}} 1 0 2 0 3 {{vdd}} 4 {{vdd}} 5 0} {
     check "code bit $bit" {[string first "Vcode$bit code$bit vss $level\n" $text] >= 0}
 }
-foreach {bit level} {0 0 1 {{vdd}} 2 0 3 0 4 {{vdd}}} {
+foreach {bit level} {0 0 1 {{vdd}} 2 0 3 0 4 0 5 {{vdd}}} {
     check "trim bit $bit" {[string first "Vtrim$bit trim$bit vss $level\n" $text] >= 0}
 }
 

@@ -69,8 +69,8 @@ echo "compliance_low_pct = $&compliance_low_pct"
 echo "compliance_high_pct = $&compliance_high_pct"
 alter vout dc = 0.9
 
-* Steer to vdd at full photocurrent
-echo "steering to vdd"
+* Steer the photodiode to its dummy diode at full photocurrent
+echo "steering the photodiode away"
 alter ipd dc = 50u
 alter vsteer dc = $vsup
 op

@@ -92,9 +92,9 @@ XRST rst_source rst_n chip 0 ifbuf"
 
 # The chip and its logic
 proc chip::instances {} {
-    return "XIP ipd ilp ibp iref code0 code1 code2 code3 code4 code5 trim0 trim1 trim2 trim3 trim4
+    return "XIP ipd ilp ibp iref code0 code1 code2 code3 code4 code5 trim0 trim1 trim2 trim3 trim4 trim5
 + inj_en inj_pol s1 s3 sref strobe steer cal cmp vdd 0 sesquad
-XLOGIC clk rst_n cmp zero code0 code1 code2 code3 code4 code5 trim0 trim1 trim2 trim3 trim4
+XLOGIC clk rst_n cmp zero code0 code1 code2 code3 code4 code5 trim0 trim1 trim2 trim3 trim4 trim5
 + inj_en inj_pol s1 s3 sref strobe steer cal cal_done vdd 0 sesquad_logic"
 }
 
@@ -134,7 +134,7 @@ VZERO zero 0 0
 
 [control]
 tran 2n $stop 0 5n
-wrdata $folder/calibration.txt v(cal_done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)
+wrdata $folder/calibration.txt v(cal_done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
 .endc
 .end
 "
@@ -143,13 +143,13 @@ wrdata $folder/calibration.txt v(cal_done) v(code0) v(code1) v(code2) v(code3) v
         puts stderr "$caller: the calibration did not finish within [expr {$stop * 1e6}] us"
         exit 1
     }
-    return [list [bus $table code 6 $stop [expr {$vdd / 2}]] [bus $table trim 5 $stop [expr {$vdd / 2}]]]
+    return [list [bus $table code 6 $stop [expr {$vdd / 2}]] [bus $table trim 6 $stop [expr {$vdd / 2}]]]
 }
 
 # Write the core with its calibration controls held at a code and trim
 proc chip::fixed_core {code trim} {
     set sources ""
-    foreach {prefix width value} [list code 6 $code trim 5 $trim] {
+    foreach {prefix width value} [list code 6 $code trim 6 $trim] {
         for {set bit 0} {$bit < $width} {incr bit} {
             set level [expr {($value >> $bit) & 1 ? "{vdd}" : "0"}]
             append sources "V$prefix$bit $prefix$bit vss $level\n"
@@ -160,7 +160,7 @@ proc chip::fixed_core {code trim} {
 IREF chip iref 4u
 RREF chip iref 10meg
 ${sources}VOFF off vss 0
-XIP ipd ilp ibp iref code0 code1 code2 code3 code4 code5 trim0 trim1 trim2 trim3 trim4
+XIP ipd ilp ibp iref code0 code1 code2 code3 code4 code5 trim0 trim1 trim2 trim3 trim4 trim5
 + off off off off off off off off cmp vdd vss sesquad
 .ends
 "

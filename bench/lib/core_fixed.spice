@@ -14,6 +14,6 @@ VC4 code4 vss {vdd}
 VC5 code5 vss 0
 VOFF off vss 0
 
-XIP ipd ilp ibp iref code0 code1 code2 code3 code4 code5 off off off off off
+XIP ipd ilp ibp iref code0 code1 code2 code3 code4 code5 off off off off off off
 + off off off off off off off off cmp vdd vss sesquad
 .ends

@@ -16,15 +16,15 @@ rcmp cmp 0 1k
 rzero zero 0 1k
 
 xlogic clk rst_n cmp zero code0 code1 code2 code3 code4 code5
-+ trim0 trim1 trim2 trim3 trim4 inj_en inj_pol s1 s3 sref strobe steer cal cal_done vdd 0 sesquad_logic
++ trim0 trim1 trim2 trim3 trim4 trim5 inj_en inj_pol s1 s3 sref strobe steer cal cal_done vdd 0 sesquad_logic
 
 .control
 set num_threads=1
-save code0 code1 code2 code3 code4 code5 trim0 trim1 trim2 trim3 trim4 inj_en steer strobe cal cal_done
+save code0 code1 code2 code3 code4 code5 trim0 trim1 trim2 trim3 trim4 trim5 inj_en steer strobe cal cal_done
 tran 2n 40u
 set wr_singlescale
 set wr_vecnames
-wrdata cosim_smoke.txt code0 code1 code2 code3 code4 code5 trim0 trim1 trim2 trim3 trim4 inj_en steer strobe cal cal_done
+wrdata cosim_smoke.txt code0 code1 code2 code3 code4 code5 trim0 trim1 trim2 trim3 trim4 trim5 inj_en steer strobe cal cal_done
 .endc
 
 .end

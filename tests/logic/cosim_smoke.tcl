@@ -127,7 +127,7 @@ if {[catch {measure::cross $times $cal_done $threshold rising $release} done]} {
 }
 set elapsed [expr {($done - $release) * 1e6}]
 puts [format "cal_done rose %.3f us after reset release" $elapsed]
-if {$elapsed < 35.0 || $elapsed > 36.5} {
+if {$elapsed < 36.25 || $elapsed > 37.75} {
     fail "calibration took $elapsed us"
 }
 foreach {name before after} {steer 1 0 cal 1 0 inj_en 1 0 cal_done 0 1} {
@@ -146,22 +146,22 @@ while {![catch {measure::cross $times $strobe $threshold rising $start} edge]} {
     set start [expr {$edge + 10e-9}]
 }
 puts "$strobes strobes"
-if {$strobes != 32} {
-    fail "$strobes strobes, expected 32"
+if {$strobes != 33} {
+    fail "$strobes strobes, expected 33"
 }
 
 # Check the trim
 # A low latch output reads a negative offset, so the trim sources and keeps
 # every magnitude bit.
 set trim 0
-for {set bit 0} {$bit < 5} {incr bit} {
+for {set bit 0} {$bit < 6} {incr bit} {
     if {[lindex [dict get $columns trim$bit] end] > $threshold} {
         incr trim [expr {1 << $bit}]
     }
 }
 puts "trim: $trim"
-if {$trim != 15} {
-    fail "trim ended at $trim, expected 15"
+if {$trim != 31} {
+    fail "trim ended at $trim, expected 31"
 }
 
 puts "cosim_smoke: passed"

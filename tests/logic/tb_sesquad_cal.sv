@@ -5,15 +5,15 @@ module tb_sesquad_cal;
 
     localparam real CLOCK_PERIOD = 250.0;
     localparam real DONE_LIMIT   = 40000.0;
-    localparam real DONE_EARLY   = 35000.0;
-    localparam real DONE_LATE    = 36500.0;
+    localparam real DONE_EARLY   = 36250.0;
+    localparam real DONE_LATE    = 37750.0;
     localparam real SETTLE_TIME  = 2000.0;
     localparam real TRIM_SETTLE  = 1000.0;
-    localparam real TRIM_TIME    = 8250.0;
+    localparam real TRIM_TIME    = 9500.0;
     localparam real RESOLVE_TIME = 20.0;
     localparam real QUIET_TIME   = 10000.0;
     localparam int  PERIODS      = 27;
-    localparam int  TRIM_STEPS   = 5;
+    localparam int  TRIM_STEPS   = 6;
 
     typedef enum {CLEAN, ONE_FIRST, ZERO_FIRST, NOISY} vote_mode_t;
 
@@ -22,14 +22,14 @@ module tb_sesquad_cal;
     logic       cmp = 1'bx;
     logic       zero = 1'b0;
     logic [5:0] code;
-    logic [4:0] trim;
+    logic [5:0] trim;
     logic       inj_en, inj_pol, s1, s3, sref, strobe, steer, cal, cal_done;
-    wire [19:0] outputs = {cal_done, cal, steer, strobe, sref, s3, s1, inj_pol, inj_en,
+    wire [20:0] outputs = {cal_done, cal, steer, strobe, sref, s3, s1, inj_pol, inj_en,
                            trim, code};
-    wire [19:0] reset_state = {1'b0, 1'b1, 1'b1, 1'b0, 1'b1, 1'b0, 1'b1, 2'b00, 5'b00000, 6'd32};
+    wire [20:0] reset_state = {1'b0, 1'b1, 1'b1, 1'b0, 1'b1, 1'b0, 1'b1, 2'b00, 6'b000000, 6'd32};
 
     int         targets[11] = '{0, 1, 2, 25, 31, 32, 33, 42, 61, 62, 63};
-    real        offsets[11] = '{0.0, 0.5, -0.5, 7.3, -7.3, 14.6, -14.6, 20.0, -20.0, 3.9, -12.2};
+    real        offsets[11] = '{0.0, 0.5, -0.5, 14.6, -14.6, 29.2, -29.2, 40.0, -40.0, 7.8, -24.4};
     int         target;
     real        offset;
     vote_mode_t mode;
@@ -70,7 +70,7 @@ module tb_sesquad_cal;
             if ($realtime - trim_time < TRIM_SETTLE)
                 cmp = 1'bx;
             else
-                cmp = offset - (trim[4] ? 1.0 : -1.0) * trim[3:0] > 0.0;
+                cmp = offset - (trim[5] ? 1.0 : -1.0) * trim[4:0] > 0.0;
         end else if ($realtime - code_time < SETTLE_TIME) begin
             cmp = 1'bx;
         end else begin
@@ -222,8 +222,8 @@ module tb_sesquad_cal;
     task automatic finish_case(input int lowest, input int highest);
         real limit = release_time + DONE_LIMIT + 5000.0;
         real elapsed;
-        logic [4:0] expected_trim;
-        logic [19:0] frozen;
+        logic [5:0] expected_trim;
+        logic [20:0] frozen;
 
         int magnitude;
 
@@ -231,7 +231,7 @@ module tb_sesquad_cal;
             magnitude = $rtoi($ceil(offset)) - 1;
         else
             magnitude = $rtoi($floor(-offset));
-        expected_trim = {offset > 0.0, magnitude > 15 ? 4'd15 : 4'(magnitude)};
+        expected_trim = {offset > 0.0, magnitude > 31 ? 5'd31 : 5'(magnitude)};
         while (!cal_done && $realtime < limit) #50;
 
         if (!cal_done) begin
@@ -279,7 +279,7 @@ module tb_sesquad_cal;
         frozen = outputs;
         zero = 1'b1;
         #(100.0);
-        if (outputs !== (frozen | 20'h20000)) begin
+        if (outputs !== (frozen | 21'h40000)) begin
             failures++;
             $display("  FAIL: zero read gave %b from %b", outputs, frozen);
         end
