@@ -49,11 +49,13 @@ puts $channel [sensed [file join $root spice biquad.spice] biquad]
 puts $channel [sensed [file join $root spice sesquad.spice] sesquad]
 close $channel
 
-# Hold the chip as calibration leaves it at tt, code 23 and trim 0
+# Hold the chip at the code and trim that its calibration reaches
 # A transient from the supply ramp settles the latch, which an operating
 # point can leave half way between its states.
+lassign [chip::calibrated_code budget $run_dir] code trim
+puts "budget: calibrated to code $code, trim $trim"
 set sources ""
-foreach {prefix width value} {code 6 23 trim 6 0} {
+foreach {prefix width value} [list code 6 $code trim 6 $trim] {
     for {set bit 0} {$bit < $width} {incr bit} {
         set level [expr {($value >> $bit) & 1 ? "{vdd}" : "0"}]
         append sources "V$prefix$bit $prefix$bit 0 $level\n"

@@ -16,13 +16,13 @@ set threshold [expr {$vdd / 2}]
 # again, and at 1 and 5 uA.
 set reset_release 14e-6
 set windows {
-    dark    52e-6   54e-6
-    zero    62e-6   64e-6
-    again   70e-6   72e-6
-    one     76e-6   78e-6
-    five    82e-6   84e-6
+    dark    54e-6   56e-6
+    zero    64e-6   66e-6
+    again   72e-6   74e-6
+    one     78e-6   80e-6
+    five    84e-6   86e-6
 }
-set stop 84e-6
+set stop 86e-6
 set gain -0.01
 
 chip::compile_logic offset $run_dir
@@ -35,11 +35,11 @@ chip::run offset $run_dir transient "* sesquad dark offset and zero read
 [chip::supplies $reset_release]
 
 * photodiode dark, then 1 and 5 uA
-IPD chip ipd pwl(0 0 72u 0 72.01u 1u 78u 1u 78.01u 5u)
+IPD chip ipd pwl(0 0 74u 0 74.01u 1u 80u 1u 80.01u 5u)
 CPD ipd 0 10p
 
-* zero read from 54 to 64 us
-VZERO zero 0 pwl(0 0 54u 0 54.001u {vdd} 64u {vdd} 64.001u 0)
+* zero read from 56 to 66 us
+VZERO zero 0 pwl(0 0 56u 0 56.001u {vdd} 66u {vdd} 66.001u 0)
 
 [chip::instances]
 
@@ -56,7 +56,7 @@ wrdata $run_dir/transient.txt v(cal_done) v(code0) v(code1) v(code2) v(code3) v(
 set table [measure::read_table [file join $run_dir transient.txt]]
 set time [dict get $table time]
 if {[catch {measure::cross $time [dict get $table v(cal_done)] $threshold rising $reset_release} done_at]
-        || $done_at > 51e-6} {
+        || $done_at > 53e-6} {
     puts stderr "offset: calibration did not end before the dark window"
     exit 1
 }

@@ -113,7 +113,7 @@ proc chip::bus {table prefix width at threshold} {
 proc chip::calibrated_code {caller folder} {
     global env
     set reset_release 5e-6
-    set stop 43e-6
+    set stop 44e-6
     set vdd $env(SIGNOFF_VDD)
     set ipd 0
     if {[info exists env(SIGNOFF_IPD)]} {
