@@ -23,10 +23,10 @@ build/rtl/sesquad_cal_cosim.vvp: $(LOGIC) rtl/sesquad_cal_cosim.sv
 	@mkdir -p $(dir $@)
 	$(IVERILOG) -s sesquad_cal_cosim -o $@ $^
 
-# Draw each cell in a folder of its own
+# Draw each cell in a folder of its own, rows.tcl being shared procedures
 # Magic names the generated devices per session, so two cells drawn in one
 # folder could clash.
-LAYOUT_CELLS ?= $(basename $(notdir $(wildcard layout/*.tcl)))
+LAYOUT_CELLS ?= $(filter-out rows,$(basename $(notdir $(wildcard layout/*.tcl))))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout:
