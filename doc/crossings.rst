@@ -117,24 +117,28 @@ pdmirror
 =========================  ===========  ==========  =========  ==========
 Figure                     ss_cold_low  ff_hot_low  ss_rc_low  ff_rc_high
 =========================  ===========  ==========  =========  ==========
-``offset_na``              0.7548       0.9884      0.8252     0.9008
-``ratio_error_1u_pct``     7.767        10.04       8.447      9.143
-``ratio_error_25u_pct``    0.4842       0.5656      0.5036     0.5122
-``ratio_error_50u_pct``    0.3106       0.3666      0.3304     0.3213
-``gain_error_pct``         0.1597       0.1689      0.1654     0.1412
-``compliance_low_pct``     -0.5241      -0.4301     -0.4771    -0.4196
-``compliance_high_pct``    0.2673       0.2533      0.2323     0.2018
-``steered_leak_na``        0.7548       0.9894      0.8253     0.9009
-``idd_ua``                 24.45        26.85       26.05      27.46
-``ac_gain_at_0``           1.002        1.002       1.002      1.001
-``input_pole_mhz_at_0``    5.772        4.596       5.481      5.546
-``ac_gain_at_25u``         1.002        1.002       1.002      1.001
-``input_pole_mhz_at_25u``  8.637        7.508       8.770      9.481
+``offset_na``              0.5165       0.8018      0.5486     0.8774
+``ratio_error_1u_pct``     5.348        7.938       5.646      8.595
+``ratio_error_25u_pct``    0.3580       0.4047      0.3631     0.3808
+``ratio_error_50u_pct``    0.2359       0.2680      0.2471     0.2379
+``gain_error_pct``         0.1326       0.1077      0.1374     0.0625
+``compliance_low_pct``     -0.3519      -0.2814     -0.3149    -0.2766
+``compliance_high_pct``    0.1827       0.1682      0.1535     0.1344
+``steered_leak_na``        0.5166       0.8027      0.5486     0.8774
+``idd_ua``                 18.96        20.89       20.21      21.34
+``ac_gain_at_0``           1.002        0.9990      1.002      0.9980
+``input_pole_mhz_at_0``    4.419        3.238       4.110      3.839
+``ac_gain_at_25u``         1.001        1.001       1.001      1.001
+``input_pole_mhz_at_25u``  8.279        6.758       8.089      8.192
 =========================  ===========  ==========  =========  ==========
 
-The ratio error at 1 uA of photocurrent is 7.8 to 10.0%. No budget is set for
-it, but the ``lp_gain`` row at 1 uA allows 1 dB (about 11%) for the whole
-path.
+This table was run again after the mirror changed (a 12 uA pedestal, units of
+12 um2, and steering at the input), with ``make crossings
+CROSSING_BENCHES=pdmirror``. The ratio error at 1 uA of photocurrent is 5.3 to
+8.6%, the pedestal's residue of 0.5 to 0.9 nA at the output. It is a fixed
+offset that the trim and the zero read remove. The ``lp_gain`` row at 1 uA
+allows 1 dB (about 11%) for the whole path. ``steered_leak_na`` now reads the
+dark output with the photodiode on its dummy diode, which is the same residue.
 
 rload
 ~~~~~
@@ -305,7 +309,7 @@ Block            Result at the crossings
 biasdac          within budget
 ifbuf            within budget
 injector         within budget
-pdmirror         no budget, 10.0% ratio error at 1 uA and ``ff_hot_low``
+pdmirror         no budget, 8.6% ratio error at 1 uA and ``ff_rc_high``
 rload            **fails** at ``ss_rc_low``, ``ff_hot_low`` and ``ff_rc_high``
 samplehold       track lag of 8.0 to 12.2 ns, over the plan's 2 degrees
 strongarm        within budget

@@ -156,9 +156,10 @@ the runs named there, on the extracted core unless marked schematic.
        reference from the bias DAC, so it scales with the code as the cells'
        offset does, and a half step against the sign during calibration makes
        the search round to the nearest step.
-     - ``offset`` bench, 30 samples: raw dark offset (printed), trimmed
-       offset ``offset_trimmed``, ``zero_dark``, drift to -40 C and 85 C
-       (printed), band-pass DC ``bp_offset`` (printed).
+     - ``offset`` bench, 30 samples: raw dark offset (-389 to +316 uA,
+       printed), trimmed offset ``offset_trimmed``, ``zero_dark``, drift to
+       -40 C and 85 C (up to 25 uA at the photodiode, printed), band-pass DC
+       ``bp_offset`` (-1.9 to +2.8 uA at ibp, printed).
    * - R3-2
      - gain, THD and noise ran at code 25 while the corners calibrate to
        codes 6 to 47.
@@ -175,7 +176,7 @@ the runs named there, on the extracted core unless marked schematic.
        loop gain with the real loading on both sides. A test holds the method
        to 0.5 degrees against an opened copy of a loaded two-pole loop. The
        doublers' resistor noise is not changed.
-     - ``vcm_loop_margin``, at least 60 degrees at every corner.
+     - ``vcm_loop_margin``: 86.3 to 91.5 degrees over the corners.
    * - R3-4
      - An ``m=`` array draws mismatch as one unit.
      - serious
@@ -219,8 +220,8 @@ Review of the revision
        rload left the ilp copy off by its own class-AB copy mismatch
        (0.45 uA sigma), so the ilp copy itself is switched to rload while
        calibrating.
-     - ``offset_trimmed``, ``zero_reading_1u`` and ``zero_reading_5u``
-       (the last is unmet, see the pending list).
+     - ``offset_trimmed`` (-0.24 to +0.35 uA), ``zero_reading_1u`` and
+       ``zero_reading_5u`` (-0.74 to +0.86 uA), 3 sigma over 30 samples.
    * - R4-3
      - The untrimmed offset puts the sampled nodes at vref +- 0.3 V during
        the f0 search, where the latch slows down at ss_cold.

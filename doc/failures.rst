@@ -161,7 +161,10 @@ read the trimmed dark output at ilp with a sigma of 0.454 uA (3 sigma
 differs from it by the mismatch of two class-AB copies with their turnarounds,
 about 0.45 uA at 1 sigma. The rload copy is removed, and the ilp copy itself
 is switched to rload while calibrating. The same bench then read a sigma of
-0.15 uA (3 sigma 0.49 uA, met) on the schematic.
+0.15 uA (3 sigma 0.49 uA) on the schematic, met by a hair. Half of that sigma
+was the rounding of a 5-bit trim of 0.4 uA steps, so the trim now has a sign
+and five magnitude bits of Ib/22 (0.18 uA at nominal, 5.6 uA full scale). The
+calibration grows by one trim step to 37.0 us.
 
 Output slewing with vcm after the supply ramp
 ---------------------------------------------
@@ -177,18 +180,20 @@ least 10 us after the supply is up.
 Gain spread under mismatch
 --------------------------
 
-The readings at 1 and 5 uA after a zero read spread with a sigma of about 9%
-of the reading, so ``zero_reading_5u`` reads 1.45 uA at 3 sigma against
-1 uA. Operating points over 16 draws at code 25 split the spread between
+With the first mirror, the readings at 1 and 5 uA after a zero read spread
+with a sigma of about 9% of the reading, and ``zero_reading_5u`` read 1.45 uA
+at 3 sigma against 1 uA. Operating points over 16 draws at code 25 split the spread between
 the photodiode mirror (about 5% sigma, its single output unit of 3 um2) and
 the filter's class-AB copies (about 4%).
 
 1. Mirror units of w = 3 um, l = 1 um: 3 sigma 1.45 uA at 5 uA.
 2. Mirror units of w = 6 um, l = 2 um, four times the area at the same
    density: the mirror's part falls to about 2.5% sigma over the same 16
-   draws. The offset bench result is in the pending list.
+   draws, and the CI run of the offset bench reads -0.74 to +0.86 uA at
+   3 sigma, met. The margin is small, because the filter's copies still
+   spread by about 4%.
 
-The filter's part needs larger copy mirrors in the drawn cells.
+A wider margin needs larger copy mirrors in the drawn cells.
 
 Latch at a low common mode
 --------------------------
@@ -208,7 +213,8 @@ With the drawn core extracted, tt calibrated to code 29 instead of 23, because
 the extracted capacitance lowers the untrimmed f0 by about 7%, and the supply
 current read 301.5 uA against 300 uA. The photodiode mirror's pedestal is now
 12 uA instead of 16 uA (its PMOS diode at 3 uA), which saves 5 uA and stays
-inside the 10 to 25 uA that the input's distortion needs.
+inside the 10 to 25 uA that the input's distortion needs. The CI run reads
+295.3 uA at tt, and THD is -45.9 dB or better at every corner.
 
 Offset crossing read with the offset left out of the AC deck
 ------------------------------------------------------------

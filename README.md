@@ -5,61 +5,96 @@ of a laser driver, on SKY130 at 1.62 to 1.98 V and -40 to 85 C. It attenuates
 the photocurrent 100 times in a cascoded mirror and filters it in four
 class-AB translinear current followers with two grounded 20 pF MIM capacitors.
 The band-pass output recovers the 1 MHz dither tone, and the low-pass output
-carries the average power. After reset a successive-approximation loop sets the
-cells' bias so that f0 lands on 1 MHz, then freezes the code and stops its
-clock.
+carries the average power. After reset a successive-approximation loop first
+trims the low-pass offset with a signed current DAC into the first integrator,
+then sets the cells' bias so that f0 lands on 1 MHz, and freezes both codes and
+stops its clock. A `zero` input steers the photodiode away afterwards, so that
+the system can read and subtract the remaining dark output.
 
 ## Block diagram
 
 ```
- ipd ─► pdmirror 1:100 ──┬─► in ─► cccf0 ─► A ─┬─ C1          B ─┬─ C2
-        (pedestal, image) │                     │                 │
-        steer ─► vdd      │   cccfb2 W2 = V(A) ─┴─► X of cccf1, cccfb3 ─► B
- injector ±Ib ────────────┘   cccfb3 W3 = V(B) ───► X of cccfb2
- cccf1 Z- ─► A, ibp           cccfb2 Z- ─► A, Z+ ─► ilp
- cccfb2 Z+ (calibration) ─► rload ─► vref ◄─ cccfb2 Z- (calibration)
- rload node ─► samplehold (phase 1, phase 3) ─► strongarm ─► cmp ─► logic
- logic ─► code[5:0] ─► biasdac ─► Ib0..Ib3, buffer bias, injector, vcmgen
+ ipd ─► steer ─► pdmirror 1:100 (pedestal in, image out) ─► in ─► cccf0 ─► A
+        (steered: photodiode to a dummy diode, pedestal kept)
+ injector ±Ib ─► in        A: C1, cccf1 Z-, cccfb2 Z-, trimdac    B: C2, cccfb3 Z+
+ cccfb2 W2 = V(A) ─► X of cccf1, cccfb3        cccfb3 W3 = V(B) ─► X of cccfb2
+ cccf1 Z- ─► ibp           cccfb2 Z+ ─► ilp, or ─► rload ─► vref while calibrating
+ rload, vref ─► samplehold (s1, s3; sref puts vref on h3) ─► strongarm ─► cmp ─► logic
+ logic ─► trim[5:0] ─► trimdac;  code[5:0] ─► biasdac ─► Ib0..Ib3, buffer, injector and trim bias
  iref ─► biasdac          vcmgen ─► vcm (Y of every cell), vref
 ```
 
 ## Results
 
-Every figure below comes from the transistor schematic with estimated wire
-loads; no block is drawn yet, and none comes from a model. They were read
-from the `signoff run signoff/sesquad.toml` that `.ci/run` makes on a clean
-clone of this revision (SIGNOFF OPEN), in its table
-`build/signoff/sesquad/spec/table.md`.
+Every figure below comes from the `signoff run signoff/sesquad.toml` that
+`.ci/run` made on a clean clone of commit 246c5e5 (SIGNOFF FAIL only because
+`zero_reading_5u` was still listed as pending although it is met; that row was
+then removed), read from its table `build/signoff/sesquad/spec/table.md`. The
+drawn core (cccf0, cccf1, cccfb2, cccfb3 and both mim20p) is simulated from
+its extracted layout with capacitance; every other block is its schematic with
+estimated wire loads. signoff calls such a mix "on the schematic". No figure
+comes from a model. Mismatch rows take 30 fixed-seed samples at tt and report
+the mean plus or minus three sigma.
 
-| Row | Limit | Worst figure | Corner | View |
+| Row | Limit | Worst figure | Where | View |
 |---|---|---|---|---|
-| f0 after calibration (`f0_calibrated`) | ±6% | +2.65% | ss_hot, 50 uA | schematic |
-| f0 after calibration, stretch | ±3% | +2.65% | ss_hot, 50 uA | schematic |
-| f0 before calibration, code 25 (reported) | none | +34.1% | ff_cold, 50 uA | schematic |
-| Q at the calibrated code (`q_calibrated`) | 0.85 to 1.15 | 1.079 | ff_hot, 50 uA | schematic |
-| Low-pass gain at 10 kHz (`lp_gain`) | -40 ±1 dB | -39.75 dB | ff_hot, 50 uA | schematic |
-| Low-pass THD, 0 to 50 uA at 100 kHz (`lp_thd`) | < -40 dB | -49.4 dB | ss_hot | schematic |
-| Low-pass THD, stretch | < -50 dB | -49.4 dB (missed) | ss_hot | schematic |
-| Input noise, 1 kHz to 1 MHz (`input_noise`) | < 1 uA rms | 1.43 uA (missed) | tt, 25 uA | schematic, .noise |
-| Calibration time (`cal_time`) | < 40 us | 27.5 us | every corner | schematic |
-| Supply current after calibration (`supply_current`) | < 300 uA | 283 uA | tt | schematic |
-| Tone gain at 1 MHz (`function`, `function_tt`) | -40 ±1 dB | -39.46 dB | ff_hot | schematic |
-| Headroom, least Vds - Vdsat (own stretch row) | > 0 V | -63 mV (missed) | ff_hot | schematic |
+| f0 after calibration (`f0_calibrated`) | ±6% | +2.64% | ss_cold, 50 uA | extracted core |
+| f0 after calibration, stretch | ±3% | +2.64% | ss_cold, 50 uA | extracted core |
+| f0 before calibration, code 25 (reported) | none | -24.6% to +27.6% | ss_cold to ff_cold | extracted core |
+| Q at the calibrated code (`q_calibrated`) | 0.85 to 1.15 | 1.069 | ff_hot, 50 uA | extracted core |
+| Low-pass gain at 10 kHz (`lp_gain`) | -40 ±1 dB | -39.71 dB | ff_hot, 50 uA | extracted core |
+| Low-pass THD, 0 to 50 uA at 100 kHz (`lp_thd`) | < -40 dB | -45.9 dB | ss_hot | extracted core |
+| Low-pass THD, stretch | < -50 dB | -45.9 dB (missed) | ss_hot | extracted core |
+| Input noise, 1 kHz to 1 MHz (`input_noise`) | < 1 uA rms | 1.46 uA (missed) | tt, 25 uA | extracted core, .noise |
+| Calibration time (`cal_time`) | < 40 us | 37.0 us | every corner | extracted core |
+| Supply current after calibration (`supply_current`) | < 300 uA | 295.3 uA | tt | extracted core |
+| Tone gain at 1 MHz (`function`, `function_tt`) | -40 ±1 dB | -40.58 dB | ss_cold | extracted core |
+| vcmgen loop phase margin (`vcm_loop_margin`) | > 60 deg | 86.3 deg | ss_hot | extracted core |
+| Calibrated code and its margin to 0 or 63 | printed | 10 (codes 10 to 53) | ff_cold, ss_cold | extracted core |
+| Dark offset before the trim, at the photodiode | printed | -389 to +316 uA | tt, mismatch | extracted core |
+| Dark offset at ilp after calibration (`offset_trimmed`) | ±0.5 uA | -0.24 to +0.35 uA | tt, mismatch | extracted core |
+| Dark reading after the zero read (`zero_dark`) | ±1 uA | ±0.004 uA | tt, mismatch | extracted core |
+| Reading of 1 uA after the zero read (`zero_reading_1u`) | ±1 uA | -0.15 to +0.17 uA | tt, mismatch | extracted core |
+| Reading of 5 uA after the zero read (`zero_reading_5u`) | ±1 uA | -0.74 to +0.86 uA | tt, mismatch | extracted core |
+| Zeroed dark reading, change to -40 C and to 85 C | printed | -24.7 to +24.2 uA | tt, mismatch | extracted core |
+| Band-pass DC after calibration, at ibp | printed | -1.87 to +2.79 uA | tt, mismatch | extracted core |
+| Code margin under mismatch | printed | 19 | tt, mismatch | extracted core |
+| f0 with 4.2 uA forced into or out of node A (`f0_offset_crossing`) | ±6% | +2.12% | ss_cold | extracted core |
+| Latch offset with its hold pair (`latch_offset`) | ±10 mV | -2.7 to +8.9 mV | tt, mismatch | schematic |
+| Latch at vref ± 0.35 V, ±2 mV (`latch_cm`) | no wrong decision | 4 wrong (missed) | ss_cold, vref - 0.35 V | schematic |
+| Latch decision time there (`latch_cm_time`) | < 100 ns | no decision (missed) | ss_cold, vref - 0.35 V | schematic |
+| Photodiode mirror slope (`mirror_gain`) | ±2% | +0.15% | ff_cold | schematic |
+| Rx spread at code 25, sigma/mean | printed | 4.4% (cccf1) to 4.8% (cccfb3) | tt, mismatch | schematic |
+| Headroom, least Vds - Vdsat (own stretch row) | > 0 V | -0.33 V (missed) | ff_hot | extracted core |
 
-The headroom row is the project's own printed figure for the first design
-review finding. It is short at every corner but ss_cold, by 2 to 5 mV at tt,
-ss_hot and ff_cold and by 63 mV at ff_hot. The devices short of Vdsat are the
-diodes of the low-voltage cascode mirrors, which run at the same Vds as their
-copies. The calibrated codes are 6 (ff_cold), 9 (ff_hot), 23 (tt), 44
-(ss_hot) and 47 (ss_cold).
+The headroom figure now includes cccfb2's output steering switches, which
+carry the low-pass current in triode by design, so it no longer measures the
+cells' headroom; this is on the pending list.
+
+Each drawn cell also passes its own sign-off (zero DRC errors in KLayout's
+deck and Magic's rules, an LVS match, its row at tt, ss_cold and ff_hot).
+
+| Cell | Row | tt | ss_cold | ff_hot | Area |
+|---|---|---|---|---|---|
+| cccf0 | Rx at 4 uA, 4.0 to 7.0 kOhm | 5.12 kOhm | 5.90 kOhm | 4.88 kOhm | 10,945 um2 |
+| cccf1 | Rx at 4 uA, 3.4 to 6.0 kOhm | 3.99 kOhm | 5.26 kOhm | 3.81 kOhm | 6,211 um2 |
+| cccfb2 | Rx at 4 uA, 4.0 to 8.0 kOhm | 5.01 kOhm | 6.32 kOhm | 4.74 kOhm | 8,215 um2 |
+| cccfb3 | Rx at 4 uA, 4.4 to 7.2 kOhm | 5.14 kOhm | 6.36 kOhm | 4.89 kOhm | 11,379 um2 |
+| mim20p | capacitance at typical MIM density, 19.4 to 21.4 pF | 20.93 pF | 20.83 pF | 21.05 pF | 12,215 um2 |
+
+The cell figures come from each cell's `signoff run signoff/CELL.toml` on its
+extracted layout, in the same CI run; the tt and ss_cold columns of the worst
+corner agree with the runs made when the cells were drawn. The pictures are in `doc/layout/`. A planted fault in the
+mim20p script (one column's top plates left unstrapped) is caught by LVS.
 
 The rows still open, with their reasons, are in `signoff/pending`. The model,
-the drawn core, the mismatch benches and the logic flow are not built yet.
+the logic flow and two of the four planted faults are not built yet.
 
 ## Ports
 
 The analog top `sesquad` (`spice/sesquad.spice`) runs beside the calibration
-logic, which ngspice simulates through `d_cosim` on Icarus.
+logic `sesquad_cal` (`rtl/sesquad_cal.sv`), which ngspice simulates through
+`d_cosim` on Icarus.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -67,20 +102,76 @@ logic, which ngspice simulates through `d_cosim` on Icarus.
 | ilp, ibp | out | low-pass and band-pass currents, class AB, into the next stage's diode |
 | iref | in | 4 uA reference, sunk by the IP |
 | code0 to code5 | in | bias code from the logic |
+| trim0 to trim5 | in | offset trim from the logic, trim5 high sinks from node A |
 | inj_en, inj_pol | in | test current enable and polarity |
 | s1, s3 | in | sampling switches, high to track |
+| sref | in | samples vref onto the phase-3 capacitor during the trim |
 | strobe | in | latch clock |
-| steer | in | high during calibration: photocurrent to vdd, rload copies on |
+| steer | in | high to switch the photodiode to its dummy diode |
+| cal | in | high during calibration: the ilp copy feeds rload, its return copy runs |
 | cmp | out | latch decision, high when the phase-1 sample is above the phase-3 sample |
 | vdd, vss | supply | 1.62 to 1.98 V |
 
+The logic adds `clk` (4 MHz), `rst_n`, `zero` and `cal_done`. `steer` is high
+while calibrating and while `zero` is high after calibration.
+
+## Calibration and the zero read
+
+| Step | Time |
+|---|---|
+| reset synchroniser | 0.5 us |
+| offset trim: settling, then a sign and five magnitude decisions | 9.5 us |
+| first settle at code 32, injector on | 3 us |
+| six bits of the f0 search, 4 us each | 24 us |
+| total, from reset release to cal_done | 37.0 us |
+
+Release reset at least 10 us after the supply is up, because vcm settles for
+several microseconds after the supply ramp, and its slew across the grounded
+capacitors reaches the output while the trim decides.
+
+To read the remaining dark output, hold `zero` high. The photodiode is then
+switched to its dummy diode while the mirror's pedestal keeps flowing, so the
+low-pass output carries the chip's own dark error. Wait 10 us, average for at
+least 100 us, and subtract that reading afterwards. Repeat it as the
+temperature moves: the zeroed dark reading moves by the amounts in the table
+above between 27 C and the ends of the range.
+
+## Design notes
+
+Supply current by block at tt, after calibration, from the `budget` bench
+(`make sim BENCH=budget`), which runs the calibration and then a transient with
+each leaf block on its own supply sense:
+
+| Block | Current (uA) |
+|---|---|
+| cccfb2, low-pass cell with buffer | 74.9 |
+| cccfb3, integrator cell with buffer | 74.7 |
+| biasdac, with the trim reference | 47.3 |
+| cccf1, damping cell | 34.2 |
+| cccf0, input cell | 27.4 |
+| pdmirror, with its 12 uA pedestal | 21.4 |
+| vcmgen | 14.6 |
+| interface buffers, trim DAC switches, injector, latch, sample switches | 0.0 |
+| total | 294.4 |
+
+These figures come from the extracted core with the other blocks as
+schematics, at the code 29 that the calibration reaches at tt. Every cell runs
+its X pair at 1.55 to 2 times Ib and every copy follows it, so the cells' share
+grows with the code. The trim DAC draws its reference (Ib/2) through the bias
+DAC and its magnitude, under 5.6 uA, from node A.
+
 ## Use
 
-You need ngspice 45 with `d_cosim`, Icarus Verilog 13, Tcl 8.6, GNU make and
-the sky130A kit under `$PDK_ROOT`. Sign-off uses the `signoff` tool, whose
-last line gives the verdict; only SIGNOFF PASS is signed off.
+You need ngspice 45 with `d_cosim`, Icarus Verilog 13, Tcl 8.6, GNU make,
+Magic, Netgen, KLayout and the sky130A kit under `$PDK_ROOT`. Sign-off uses the
+`signoff` tool, whose last line gives the verdict; only SIGNOFF PASS is signed
+off.
 
-Run the calibration at the typical corner, which prints the code and the f0
+Draw the core cells into `build/layout/` (sign-off reads them from there):
+
+    make layout
+
+Run the calibration at the typical corner, which prints the codes and the f0
 error for 0 and 50 uA of photocurrent:
 
     make calibrate
@@ -92,10 +183,15 @@ Run the project's tests:
 `make sim BENCH=thd CORNER=ss_cold` runs one bench at one corner, and
 `make check` runs sign-off on every configuration. The block benches
 (`bench/blocks/`) run the same way, for example `make sim BENCH=biasdac`.
+`make crossings` runs every block and cell bench at the crossings of the
+specification's ranges, outside CI; `doc/crossings.rst` records the last such
+run.
 
-`.ci/run` installs what is missing, builds the logic, runs the tests and
-sign-off, and prints the pending list. On a clean clone with an empty home it
-takes about 3.5 minutes on 8 cores, most of it in the ten calibrate runs.
+`.ci/run` installs what is missing, builds the logic and the layouts, runs the
+tests and sign-off on every configuration, and prints the pending list.
+On a clean clone with an empty home it took 61 minutes on 8
+cores, most of it in the 30 offset calibrations and the calibrations that the
+gain, THD and noise benches run first.
 
 ## Layout of the repository
 
@@ -103,7 +199,8 @@ takes about 3.5 minutes on 8 cores, most of it in the ten calibrate runs.
 |---|---|
 | `spice/` | one leaf block a file, `biquad.spice` and `sesquad.spice` wire them |
 | `rtl/` | calibration logic and its co-simulation wrapper |
-| `bench/` | benches, their Tcl scripts and the block benches in `bench/blocks/` |
-| `signoff/` | configuration, locked limits and the pending list |
+| `layout/` | a Magic script for each drawn cell, and the PNG script |
+| `bench/` | benches and their Tcl scripts; block benches in `bench/blocks/`, cell benches in `bench/cells/`, mismatch decks in `bench/mismatch/` |
+| `signoff/` | configurations, locked limits and the pending list |
 | `tests/` | tests of the logic and the measurement scripts, planted faults |
-| `doc/` | design review and design failures |
+| `doc/` | design review, design failures, crossing runs and layout pictures |
