@@ -29,7 +29,8 @@ the system can read and subtract the remaining dark output.
 Every figure below comes from the `signoff run signoff/sesquad.toml` that
 `.ci/run` made on a clean clone of commit 246c5e5 (SIGNOFF FAIL only because
 `zero_reading_5u` was still listed as pending although it is met; that row was
-then removed), read from its table `build/signoff/sesquad/spec/table.md`. The
+then removed; a second clean-clone run of 2feea76 ended SIGNOFF OPEN with
+the same figures), read from its table `build/signoff/sesquad/spec/table.md`. The
 drawn core (cccf0, cccf1, cccfb2, cccfb3 and both mim20p) is simulated from
 its extracted layout with capacitance; every other block is its schematic with
 estimated wire loads. signoff calls such a mix "on the schematic". No figure
@@ -189,7 +190,7 @@ run.
 
 `.ci/run` installs what is missing, builds the logic and the layouts, runs the
 tests and sign-off on every configuration, and prints the pending list.
-On a clean clone with an empty home it took 61 minutes on 8
+On a clean clone with an empty home it took 49 minutes on 8
 cores, most of it in the 30 offset calibrations and the calibrations that the
 gain, THD and noise benches run first.
 
