@@ -29,8 +29,9 @@ the system can read and subtract the remaining dark output.
 Every figure below comes from the `signoff run signoff/sesquad.toml` that
 `.ci/run` made on a clean clone of commit 246c5e5 (SIGNOFF FAIL only because
 `zero_reading_5u` was still listed as pending although it is met; that row was
-then removed; a second clean-clone run of 2feea76 ended SIGNOFF OPEN with
-the same figures), read from its table `build/signoff/sesquad/spec/table.md`. The
+then removed; a second clean-clone run of 2feea76 ended SIGNOFF OPEN, and
+its f0, supply, trimmed offset and 5 uA reading rows read the same), read
+from its table `build/signoff/sesquad/spec/table.md`. The
 drawn core (cccf0, cccf1, cccfb2, cccfb3 and both mim20p) is simulated from
 its extracted layout with capacitance; every other block is its schematic with
 estimated wire loads. signoff calls such a mix "on the schematic". No figure
