@@ -244,3 +244,15 @@ Layout slips
 - After the zr copy was removed from cccfb2, the ib link to the second channel
   stayed at the old track height and missed the ib column, so LVS failed and
   Rx read 651 MOhm. The link follows the track now.
+
+Bench timelines behind the calibration
+--------------------------------------
+
+When the trim grew to six bits, the calibration ended at 51.0 us in the
+offset bench, just after its dark window opened, and all 30 samples stopped
+with "calibration did not end before the dark window". The windows of the
+offset bench and the end of the code-finding calibration (44 us) are fixed
+times, so they were moved by hand. They must move again whenever the
+sequence grows. The THD bench also first stopped on an undefined ``ipd``,
+because its row sets no photocurrent; the code-finding calibration now
+drives 0 uA when no ``ipd`` is given.
