@@ -54,13 +54,6 @@ close $channel
 # point can leave half way between its states.
 lassign [chip::calibrated_code budget $run_dir] code trim
 puts "budget: calibrated to code $code, trim $trim"
-set sources ""
-foreach {prefix width value} [list code 6 $code trim 6 $trim] {
-    for {set bit 0} {$bit < $width} {incr bit} {
-        set level [expr {($value >> $bit) & 1 ? "{vdd}" : "0"}]
-        append sources "V$prefix$bit $prefix$bit 0 $level\n"
-    }
-}
 set measures ""
 foreach name $names {
     if {$name eq "xbq"} {
@@ -81,7 +74,7 @@ RREF chip iref 10meg
 IPD chip ipd 0
 CPD ipd 0 10p
 VOFF off 0 0
-$sources
+[chip::held_sources $code $trim]
 XIP ipd ilp ibp iref code0 code1 code2 code3 code4 code5 trim0 trim1 trim2 trim3 trim4 trim5
 + off off off off off off off off cmp vdd 0 sesquad_sensed
 [chip::loads]

@@ -14,9 +14,11 @@ if {[info exists env(SIGNOFF_IOFFSET)]} {
 }
 
 # Timeline
-set reset_release 5e-6
-set window_start 46e-6
-set window_stop 56e-6
+# The supply ramps up over 2 us, and reset is released 10 us later, as the
+# datasheet asks. The tone window opens 2 us after the longest calibration.
+set reset_release 12e-6
+set window_start [expr {$reset_release + $chip::calibration_length + 2e-6}]
+set window_stop [expr {$window_start + 10e-6}]
 set tone_frequency 1e6
 set nominal_code 25
 
@@ -28,12 +30,7 @@ proc run_deck {name text} {
 chip::compile_logic calibrate $run_dir
 set loads [chip::loads]
 set control [chip::control]
-set common "
-.include $env(SIGNOFF_HEADER)
-.include $env(SIGNOFF_NETLIST)
-.include $root/spice/biquad.spice
-.include $root/bench/lib/nextstage.spice
-"
+set common [chip::includes]
 
 # Transient from the supply ramp through calibration and the tone window
 set forced ""
@@ -43,7 +40,6 @@ IOFF 0 xip.a dc $offset"
 }
 run_deck transient "* sesquad calibration transient
 $common
-.include $root/spice/sesquad.spice
 .include $run_dir/logic.spice
 
 * supplies, reference, clock and reset
@@ -90,13 +86,9 @@ proc core_ac {name code trim} {
     if {$offset != 0} {
         set sources "* offset forced into node A, as in the transient\nIOFF 0 a dc $offset\n"
     }
+    append sources [chip::held_sources $code $trim]
     for {set bit 0} {$bit < 6} {incr bit} {
-        set level [expr {($code >> $bit) & 1 ? "{vdd}" : "0"}]
-        append sources "VC$bit c$bit 0 $level\nXBC$bit c$bit code${bit}_buf vdd 0 ifbuf\n"
-    }
-    for {set bit 0} {$bit < 6} {incr bit} {
-        set level [expr {($trim >> $bit) & 1 ? "{vdd}" : "0"}]
-        append sources "VT$bit t$bit 0 $level\nXBT$bit t$bit trim${bit}_buf vdd 0 ifbuf\n"
+        append sources "XBC$bit code$bit code${bit}_buf vdd 0 ifbuf\nXBT$bit trim$bit trim${bit}_buf vdd 0 ifbuf\n"
     }
     run_deck $name "* sesquad core ac at code $code
 $common

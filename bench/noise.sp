@@ -27,7 +27,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-noise v(out) IPD dec 40 1k 1meg
+* from 10 Hz, for the average of the zero read, whose weight is flat below 10 kHz
+noise v(out) IPD dec 40 10 1meg
 setplot noise1
 wrdata noise.txt inoise_spectrum
 .endc

@@ -42,7 +42,11 @@ prints every figure as ``BENCH/CORNER name = value``. The whole set takes about
 The figures below come from one such run on the schematics with estimated
 wire loads, on the working tree on top of commit 74898d0 (with the samplehold
 ports that carry ``r`` and ``sref``). The cccfb2 bench was run again after the
-cell's output steering changed, and read the same. No run failed to simulate.
+cell's output steering changed, and read the same. The samplehold and
+strongarm benches were run again (``make crossings CROSSING_BENCHES="samplehold
+strongarm"``) on the working tree on top of commit 5db8ad9, after the latch got
+its lift capacitors and the hold capacitors were made smaller; their tables
+are from that run. No run failed to simulate.
 The block benches have no limits of their own, so each block is compared with
 its budget in the plan of the architecture, and each cell with the rows of its
 own configuration.
@@ -164,26 +168,26 @@ samplehold
 Figure                   ss_cold_low  ff_hot_low  ss_rc_low  ff_rc_high
 =======================  ===========  ==========  =========  ==========
 ``in1_zero``             0.8100       0.8100      0.9000     0.9000
-``h1_zero``              0.7869       0.7942      0.8811     0.8815
+``h1_zero``              0.7866       0.7941      0.8811     0.8811
 ``in3_zero``             0.8100       0.8100      0.9000     0.9000
-``h3_zero``              0.8294       0.8241      0.9111     0.9172
+``h3_zero``              0.8299       0.8242      0.9113     0.9176
 ``in1_crest``            1.110        1.110       1.200      1.200
-``h1_crest``             1.109        1.115       1.200      1.204
+``h1_crest``             1.108        1.115       1.200      1.203
 ``in3_crest``            0.5100       0.5100      0.6000     0.6000
-``h3_crest``             0.5062       0.5048      0.5942     0.5963
-``held_error_mv``        23.05        15.77       18.87      18.54
-``diff_error_zero_mv``   -42.42       -29.89      -30.02     -35.79
-``diff_error_crest_mv``  2.269        10.10       6.188      7.243
-``track_lag_ns``         12.16        8.005       8.182      9.560
-``pedestal_mv``          0.0550       0.0631      0.0749     0.0412
-``pedestal_vref_mv``     -3.405       -0.9618     -4.150     -0.7691
-``droop_mv``             2.00e-04     -2.90e-03   0          0
+``h3_crest``             0.5064       0.5049      0.5943     0.5964
+``held_error_mv``        23.36        15.86       18.94      18.88
+``diff_error_zero_mv``   -43.26       -30.08      -30.21     -36.49
+``diff_error_crest_mv``  2.084        10.00       6.122      6.961
+``track_lag_ns``         12.41        8.054       8.234      9.747
+``pedestal_mv``          0.0578       0.0651      0.0770     0.0361
+``pedestal_vref_mv``     -3.337       -0.9539     -4.121     -0.7545
+``droop_mv``             2.00e-04     -2.80e-03   1.00e-04   0
 =======================  ===========  ==========  =========  ==========
 
-The hold capacitors lag the source by 8.0 to 12.2 ns while tracking, which is
-2.9 to 4.4 degrees at 1 MHz. The plan allows 2 degrees for the whole path from
+The hold capacitors lag the source by 8.1 to 12.4 ns while tracking, which is
+2.9 to 4.5 degrees at 1 MHz. The plan allows 2 degrees for the whole path from
 the injector to the sampling instants, and the lag alone is over that at every
-crossing. The same bench reads 8.8 ns at tt, so this is not special to the
+crossing. The same bench reads 8.9 ns at tt, so this is not special to the
 crossings. The errors at the zero crossings (``held_error_mv``,
 ``diff_error_zero_mv``) follow from the same lag on the sine's slope.
 
@@ -200,16 +204,18 @@ Figure               ss_cold_low  ff_hot_low  ss_rc_low  ff_rc_high
 ``q_p1200``          1            1           1          1
 ``q_m1200``          0            0           0          0
 ``wrong_decisions``  0            0           0          0
-``decision_ns``      48.88        12.99       34.94      16.01
-``kick_cm_mv``       378.6        498.2       462.6      428.2
-``kick_diff_mv``     4.919        1.465       3.659      2.120
-``idd_ua``           0.4054       0.6097      0.4853     0.5193
+``decision_ns``      5.156        2.541       5.646      1.559
+``kick_cm_mv``       237.3        378.3       335.4      272.7
+``kick_diff_mv``     3.674        1.011       1.730      0.7365
+``idd_ua``           0.4727       0.6424      0.5199     0.5718
 ``offset_mv``        0.0195       -0.0195     -0.0195    -0.0195
 ===================  ===========  ==========  =========  ==========
 
 The bench's inputs sit behind 500 kOhm, so the strobe's kickback decays
-during the decision. The latch decides right at every crossing, taking
-48.9 ns at 0.6 V common mode at ``ss_cold_low``.
+during the decision. The latch decides right at every crossing, taking at most
+5.6 ns at ``ss_rc_low``; before the lift capacitors from the clock to its
+inputs were added, it took 48.9 ns at 0.6 V common mode at ``ss_cold_low``,
+with a common-mode kick of 379 mV against 237 mV now.
 
 vcmgen
 ~~~~~~
@@ -311,7 +317,7 @@ ifbuf            within budget
 injector         within budget
 pdmirror         no budget, 8.6% ratio error at 1 uA and ``ff_rc_high``
 rload            **fails** at ``ss_rc_low``, ``ff_hot_low`` and ``ff_rc_high``
-samplehold       track lag of 8.0 to 12.2 ns, over the plan's 2 degrees
+samplehold       track lag of 8.1 to 12.4 ns, over the plan's 2 degrees
 strongarm        within budget
 vcmgen           within budget
 cccf0 to cccfb3  inside their own Rx rows

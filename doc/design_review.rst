@@ -157,7 +157,8 @@ the runs named there, on the extracted core unless marked schematic.
        offset does, and a half step against the sign during calibration makes
        the search round to the nearest step.
      - ``offset`` bench, 30 samples: raw dark offset (-389 to +316 uA,
-       printed), trimmed offset ``offset_trimmed``, ``zero_dark``, drift to
+       printed), trimmed offset ``offset_trimmed``, ``zero_reading_1u`` and
+       ``zero_reading_5u``, drift to
        -40 C and 85 C (up to 25 uA at the photodiode, printed), band-pass DC
        ``bp_offset`` (-1.9 to +2.8 uA at ibp, printed).
    * - R3-2
@@ -211,7 +212,8 @@ Review of the revision
      - The photodiode is steered to a dummy diode at the mirror input, with
        the pedestal kept on, so the trim and the zero read include the
        mirror's error.
-     - ``zero_dark``.
+     - ``offset_trimmed``, ``zero_reading_1u`` and ``zero_reading_5u``
+       over 30 samples, whose draws include the mirror's.
    * - R4-2
      - The raw offset, 4.2 uA at ilp at 3 sigma, clips the next stage's
        4 uA standing current, and the zero read then returns the clip.
@@ -228,10 +230,13 @@ Review of the revision
      - serious
      - The trim runs first. During the trim the latch compares the rload
        node with vref, so a large common-mode shift always comes with a
-       large difference.
-     - ``latch_cm`` and ``latch_cm_time`` at ss_cold and ff_hot (unmet at
-       ss_cold and vref - 0.35 V); ``f0_offset_crossing`` with 4.2 uA forced
-       into and out of node A at ss_cold.
+       large difference. A 12 fF capacitor from the latch clock to each
+       input lifts the hold nodes back by about the strobe's kickback, so
+       that the lvt pair decides at vref - 0.35 V at ss_cold.
+     - ``latch_cm`` and ``latch_cm_time`` at ss_cold and ff_hot (73.8 ns at
+       ss_cold and vref - 0.35 V in a ``signoff sim`` run, schematic);
+       ``latch_offset``; ``f0_offset_crossing`` with 4.2 uA forced into and
+       out of node A at ss_cold.
    * - R4-4
      - The supply table of the plan was 95 uA low.
      - serious
@@ -243,7 +248,15 @@ Review of the revision
      - A zero read of 10 us averages too little noise.
      - serious
      - The zero read is 10 us of settling and at least 100 us of averaging.
-       Transient runs are noiseless, so ``zero_dark`` holds only the
-       mismatch and steering part. The noise of a 100 us average has not
-       been computed from the ``.noise`` density yet.
-     - ``zero_dark``; ``input_noise``.
+       Transient and operating-point runs are noiseless. The noise bench
+       weights the ``.noise``
+       density at tt from 10 Hz with the averages' own transfer: one 10 us
+       average carries 0.55 uA rms at the photodiode and one of 100 us still
+       0.44 uA, because flicker noise dominates below about 30 kHz. The
+       zeroed reading, a second 100 us average after zero falls less the
+       zero read, rejects the part below about 10 kHz: 0.29 uA rms, 0.87 uA
+       at 3 sigma (``signoff sim`` run of the noise bench at tt, extracted
+       core). A longer average gains little (0.28 uA for 1 ms).
+     - ``zero_dark``, now 3 sigma of that noise (at most 1 uA); at dark the
+       zero read steers no current, so the offset bench finds no static part
+       at any draw; ``input_noise``.

@@ -203,8 +203,32 @@ apart, the strobe's kickback takes them down to 0.36 V, where the lvt input
 pair barely conducts at -40 C, and the latch makes no decision within 1 us.
 During the trim this case cannot arise, because a common-mode shift on h1
 comes with twice that difference against vref on h3, and after the trim the
-f0 search sees the trimmed offset. The row stays unmet, with the current latch
-as its first attempt.
+f0 search sees the trimmed offset; the row still stands.
+
+1. The latch as first built (`latch_cm` bench at ss_cold, vref - 0.35 V):
+   four strobes of four without a decision.
+2. A MIM capacitor from the latch clock to each input lifts both hold nodes
+   as the clock rises, by about what the kickback takes (tail and pair drains
+   falling by the supply), with the hold capacitors made smaller so that each
+   node keeps about 80 fF and its track lag. The lift is common mode, but the
+   pair then decides at a higher common mode with less gain over the
+   regenerative pairs' mismatch. Runs of `latch_cm` at ss_cold, vref - 0.35 V,
+   and of `latch_offset` at tt over 30 samples, on the schematic:
+
+   ===========  ===================  ================================
+   lift         slowest decision     latch offset, mean ± 3 sigma
+   ===========  ===================  ================================
+   none         no decision          -2.7 to +8.9 mV
+   12 fF        73.8 ns              -6.6 to +9.5 mV
+   13.5 fF      46.5 ns              -7.3 to +9.9 mV
+   15 fF        29.5 ns              -8.2 to +10.5 mV (missed)
+   ===========  ===================  ================================
+
+   12 fF meets both rows, each with a small margin.
+
+The first run of the lift read a mean offset of 12 mV with no mismatch at all:
+only the phase-1 hold capacitor had been made smaller, so the two nodes took
+unequal shares of the lift. Both capacitors now have the same size.
 
 Supply current after the core was extracted
 -------------------------------------------
@@ -255,4 +279,21 @@ offset bench and the end of the code-finding calibration (44 us) are fixed
 times, so they were moved by hand. They must move again whenever the
 sequence grows. The THD bench also first stopped on an undefined ``ipd``,
 because its row sets no photocurrent; the code-finding calibration now
-drives 0 uA when no ``ipd`` is given.
+drives 0 uA when no ``ipd`` is given. The benches now take their windows from
+one calibration length in ``bench/lib/chip.tcl`` (39 us, against the
+sequencer's 37.0 us), so a longer sequence stops them with "did not finish"
+instead of reading a code that is still moving.
+
+Noise of the zero read
+----------------------
+
+The plan gave a 10 us zero read 0.3 uA rms at the photodiode and asked for
+100 us of averaging to bring it down. Weighted with the averages' transfer,
+the ``.noise`` density at tt reads 0.55 uA rms for 10 us and still 0.44 uA for
+100 us: the density is flicker noise up to about 30 kHz (67 nA per root Hz at
+10 Hz, 1.3 nA above 30 kHz), so a longer average removes little of it. What
+saves the zero read is that the reading it corrects is an average of the same
+length taken right after it, which cancels the slow part: their difference
+carries 0.29 uA rms, 0.87 uA at 3 sigma, within the 1 uA of the dark reading
+after the zero read. A reading taken long after the zero read carries the
+flicker noise and drift in between.

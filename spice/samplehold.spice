@@ -24,8 +24,8 @@ XM9 r sref h3 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd
 XM10 r srefb h3 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to XM6
 
 * Hold capacitors, bottom plate to vss
-XC1 h1 vss sky130_fd_pr__cap_mim_m3_1 w=6.18 l=6.18 $ 80 fF, room for the latch gates within a 10 ns lag
-XC2 h3 vss sky130_fd_pr__cap_mim_m3_1 w=6.18 l=6.18 $ matched to XC1
+XC1 h1 vss sky130_fd_pr__cap_mim_m3_1 w=5.75 l=5.75 $ 70 fF, so that with the latch's 12 fF lift capacitor the node keeps about 80 fF and its lag
+XC2 h3 vss sky130_fd_pr__cap_mim_m3_1 w=5.75 l=5.75 $ matched to XC1
 
 Cw1 s1b vss 1f $ wire estimate
 Cw2 s3b vss 1f $ wire estimate

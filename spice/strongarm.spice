@@ -14,6 +14,17 @@ XM1 tail clk vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=
 XM2 p inp tail vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16 $ 12 um2 sets the offset, two fingers
 XM3 n inn tail vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16 $ matched to XM2
 
+* Kickback compensation
+* When clk rises, the tail and the pair's drains fall by the supply and pull both hold capacitors
+* down through the pair's overlap and channel charge, by 0.1 V at 0.46 V common mode and ss_cold,
+* where the lvt pair then makes no decision within 1 us. A capacitor from clk to each input lifts
+* both back by about as much. The lift is common mode, and the two capacitors' own mismatch adds
+* well under 1 mV, but a higher common mode during the decision gives the pair less gain over the
+* regenerative pairs' mismatch: at tt the 3-sigma offset grows from 8.9 to 9.5 mV with 12 fF, and to
+* 10.5 mV with 15 fF, while the slowest decision at ss_cold is 74 ns with 12 fF and 29 ns with 15 fF.
+XCKP inp clk sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3 $ 12 fF, top plate on the held input, bottom plate driven by clk
+XCKN inn clk sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3 $ matched to XCKP
+
 * Regenerative pairs
 XM4 x y p vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 um2, standard vt for the lower mismatch
 XM5 y x n vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to XM4

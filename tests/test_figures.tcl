@@ -70,6 +70,28 @@ near "twice the density" [figures::band_rms $frequencies $double 1e3 1e6] [expr 
 near "part of the band" [figures::band_rms $frequencies $flat 1e3 1e4] [expr {1e-9 * sqrt(9e3)}] 1e-12
 must_fail "band beyond the sweep" {figures::band_rms $frequencies $flat 1e3 1e7}
 
+puts "averaged noise"
+set log_frequencies {}
+set white {}
+for {set k 0} {$k <= 240} {incr k} {
+    lappend log_frequencies [expr {10.0 * pow(10, $k / 40.0)}]
+    lappend white 1e-9
+}
+near "white noise averaged over 100 us" [figures::averaged_rms $log_frequencies $white 100e-6 10 1e7] [expr {1e-9 * sqrt(4990.0)}] 7e-11
+near "white noise averaged over 25 us" [figures::averaged_rms $log_frequencies $white 25e-6 10 1e7] [expr {1e-9 * sqrt(19990.0)}] 1.4e-10
+set falling {}
+foreach f $log_frequencies {
+    lappend falling [expr {1e-9 * sqrt(1e3 / $f)}]
+}
+check "more noise below the corner than white above it" {[figures::averaged_rms $log_frequencies $falling 100e-6 10 1e7] > [figures::averaged_rms $log_frequencies $white 100e-6 10 1e7]}
+near "difference of two white averages is sqrt 2 times one" [figures::averaged_rms $log_frequencies $white 100e-6 10 1e7 110e-6] [expr {1e-9 * sqrt(2 * 5000.0)}] 1.5e-10
+check "a difference rejects noise that falls with frequency" {[figures::averaged_rms $log_frequencies $falling 100e-6 10 1e7 110e-6] < [figures::averaged_rms $log_frequencies $falling 100e-6 10 1e7]}
+check "and passes more of it the further apart" {[figures::averaged_rms $log_frequencies $falling 100e-6 10 1e7 1e-3] > [figures::averaged_rms $log_frequencies $falling 100e-6 10 1e7 110e-6]}
+must_fail "band below the sweep" {figures::averaged_rms $log_frequencies $white 100e-6 1 1e7}
+must_fail "band above the sweep" {figures::averaged_rms $log_frequencies $white 100e-6 10 1e8}
+must_fail "unequal lists" {figures::averaged_rms $log_frequencies [lrange $white 1 end] 100e-6 10 1e7}
+must_fail "no averaging time" {figures::averaged_rms $log_frequencies $white 0 10 1e7}
+
 puts "SPICE values"
 near "50u" [figures::spice_value 50u] 50e-6 1e-18
 near "1.5meg" [figures::spice_value 1.5meg] 1.5e6 1e-6
@@ -90,17 +112,43 @@ check "off device left out" {[lindex [figures::least_headroom $devices {m.*} 2.5
 check "negative vds of a pmos counts by size" {[lindex [figures::least_headroom [figures::parse_show "     device m.p\n id -1e-6\n vds -0.3\n vdsat -0.1\n"] {m.*} 1e-9] 0] > 0.19}
 must_fail "no device matches" {figures::least_headroom $devices {m.z.*} 1e-9}
 must_fail "missing vdsat" {figures::least_headroom [figures::parse_show "     device m.x.xa\n id 1e-6\n vds 0.3\n"] {m.*} 1e-9}
+check "skipped device left out" {[lindex [figures::least_headroom $devices {m.x.*} 1e-9 {m.x.xb}] 1] eq "m.x.xa"}
+must_fail "every device skipped" {figures::least_headroom $devices {m.x.*} 1e-9 {m.x.*}}
+
+puts "gated devices"
+set netlist [file join $work gated.spice]
+set channel [open $netlist w]
+puts $channel ".subckt other a cal vss\nXN1 a cal vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.ends\n.subckt cell zo cal zp vdd vss\nXSW zo calb zp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15\nXCOPY zo bias\n+ vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=2\nXSP zp\n+ cal zo vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15\nXC1 zo vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2\n.ends"
+close $channel
+check "switches of the cell by their gates" {[figures::gated_devices $netlist CELL {cal calb}] eq {xsw xsp}}
+check "other cell's device left out" {[figures::gated_devices $netlist other {calb}] eq {}}
+must_fail "cell not in the netlist" {figures::gated_devices $netlist nocell {cal}}
+must_fail "missing netlist" {figures::gated_devices [file join $work none.spice] cell {cal}}
 
 puts "noise post script"
-set table [file join $work noise.txt]
-set channel [open $table w]
+set table_1k [file join $work noise_1k.txt]
+set channel [open $table_1k w]
 puts $channel " frequency inoise_spectrum"
 foreach f $frequencies {
     puts $channel " $f 1e-9"
 }
 close $channel
+set table [file join $work noise.txt]
+set channel [open $table w]
+puts $channel " frequency inoise_spectrum"
+foreach f $log_frequencies {
+    if {$f <= 1e6 * (1 + 1e-9)} {
+        puts $channel " $f 1e-9"
+    }
+}
+close $channel
 set printed [exec tclsh [file join $root bench noise_post.tcl] $table]
-check "flat noise prints about 0.9995 uA" {[regexp {^in_rms_ua = 0\.999[45]} $printed]}
+check "flat noise prints about 0.9995 uA" {[regexp {(^|\n)in_rms_ua = 0\.999[45]\n} $printed]}
+check "its 10 us average about 0.2225 uA, the weight above 1 MHz left out" {[regexp {\nzero_10us_rms_ua = 0\.222[45]\n} $printed]}
+check "its 100 us average about 0.0706 uA" {[regexp {\nzero_100us_rms_ua = 0\.070[56]\n} $printed]}
+check "two such averages apart about 0.0998 uA" {[regexp {\nzeroed_dark_rms_ua = 0\.099[789]\n} $printed]}
+check "and three times that" {[regexp {\nzeroed_dark_3sigma_ua = 0\.299[4-9]$} $printed]}
+must_fail "sweep that starts above 10 Hz" {exec tclsh [file join $root bench noise_post.tcl] $table_1k}
 must_fail "missing table" {exec tclsh [file join $root bench noise_post.tcl] [file join $work absent.txt]}
 must_fail "garbled table" {exec tclsh [file join $root bench noise_post.tcl] [file join $cases garbled.txt]}
 must_fail "table without the spectrum" {exec tclsh [file join $root bench noise_post.tcl] [file join $cases header_only.txt]}

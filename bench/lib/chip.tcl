@@ -4,6 +4,10 @@ source [file join [file dirname [file normalize [info script]]] figures.tcl]
 
 namespace eval chip {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
+    # From reset release to cal_done, with a margin: the sequencer's steps add
+    # up to 37.0 us, and a longer sequence makes the benches that wait for it
+    # fail with "did not finish" rather than read a code still moving.
+    variable calibration_length 39e-6
 }
 
 # Check the environment that signoff gives a command bench
@@ -84,7 +88,24 @@ proc chip::supplies {reset_release} {
 VCHIP chip 0 pwl(0 0 2u {vdd})
 IREF chip iref pwl(0 0 0.5u 0 2.5u 4u)
 RREF chip iref 10meg
-VCLK clk_source 0 pulse(0 {vdd} 0 1n 1n 124n 250n)
+[clock_and_reset $reset_release]"
+}
+
+# The same elements with the supply already up and vcm settled
+# The transient starts from the operating point, the limit of the wait after
+# the supply ramp that the datasheet asks for, so a bench that only needs the
+# calibrated state need not simulate the ramp. An operating point deck that
+# takes these lines sees the clock and reset low.
+proc chip::settled_supplies {reset_release} {
+    return "VDD vdd 0 {vdd}
+VCHIP chip 0 {vdd}
+IREF chip iref 4u
+RREF chip iref 10meg
+[clock_and_reset $reset_release]"
+}
+
+proc chip::clock_and_reset {reset_release} {
+    return "VCLK clk_source 0 pulse(0 {vdd} 0 1n 1n 124n 250n)
 XCLK clk_source clk chip 0 ifbuf
 VRST rst_source 0 pwl(0 0 [expr {$reset_release - 1e-9}] 0 $reset_release {vdd})
 XRST rst_source rst_n chip 0 ifbuf"
@@ -109,11 +130,12 @@ proc chip::bus {table prefix width at threshold} {
 
 # Run the calibration and return the frozen code and trim
 # Benches share no results, so each bench that works at the calibrated code
-# runs the calibration itself, from the supply ramp to cal_done.
+# runs the calibration itself, from the settled supply to cal_done.
 proc chip::calibrated_code {caller folder} {
     global env
-    set reset_release 5e-6
-    set stop 44e-6
+    variable calibration_length
+    set reset_release 1e-6
+    set stop [expr {$reset_release + $calibration_length}]
     set vdd $env(SIGNOFF_VDD)
     set ipd 0
     if {[info exists env(SIGNOFF_IPD)]} {
@@ -124,7 +146,7 @@ proc chip::calibrated_code {caller folder} {
 [includes]
 .include $folder/logic.spice
 
-[supplies $reset_release]
+[settled_supplies $reset_release]
 IPD chip ipd dc $ipd
 CPD ipd 0 10p
 VZERO zero 0 0
@@ -146,20 +168,25 @@ wrdata $folder/calibration.txt v(cal_done) v(code0) v(code1) v(code2) v(code3) v
     return [list [bus $table code 6 $stop [expr {$vdd / 2}]] [bus $table trim 6 $stop [expr {$vdd / 2}]]]
 }
 
-# Write the core with its calibration controls held at a code and trim
-proc chip::fixed_core {code trim} {
+# DC sources that hold the code and trim inputs, from node to reference
+proc chip::held_sources {code trim {reference 0}} {
     set sources ""
-    foreach {prefix width value} [list code 6 $code trim 6 $trim] {
-        for {set bit 0} {$bit < $width} {incr bit} {
+    foreach {prefix value} [list code $code trim $trim] {
+        for {set bit 0} {$bit < 6} {incr bit} {
             set level [expr {($value >> $bit) & 1 ? "{vdd}" : "0"}]
-            append sources "V$prefix$bit $prefix$bit vss $level\n"
+            append sources "V$prefix$bit $prefix$bit $reference $level\n"
         }
     }
+    return $sources
+}
+
+# Write the core with its calibration controls held at a code and trim
+proc chip::fixed_core {code trim} {
     return "* Core at code $code and trim $trim
 .subckt core_fixed ipd ilp ibp vdd chip vss
 IREF chip iref 4u
 RREF chip iref 10meg
-${sources}VOFF off vss 0
+[held_sources $code $trim vss]VOFF off vss 0
 XIP ipd ilp ibp iref code0 code1 code2 code3 code4 code5 trim0 trim1 trim2 trim3 trim4 trim5
 + off off off off off off off off cmp vdd vss sesquad
 .ends

@@ -96,6 +96,76 @@ proc figures::band_rms {frequencies densities from to} {
     return [expr {sqrt($power)}]
 }
 
+# Noise of a boxcar average of length T, from a density in A or V per root Hz
+# An average over T passes the density with the weight sinc^2(pi f T). With a
+# separation D, the noise is that of the difference of two such averages
+# whose centres lie D apart, whose weight gains 4 sin^2(pi f D). The weight is
+# taken at 40 points a lobe up to 40/T and by its mean, 1/(2 x^2) times 2,
+# above; the density is interpolated on log axes between sweep points.
+proc figures::averaged_rms {frequencies densities average from to {separation 0}} {
+    if {[llength $frequencies] < 2 || [llength $densities] != [llength $frequencies]} {
+        error "averaged_rms: needs equal lists of two points or more"
+    }
+    if {$average <= 0} {
+        error "averaged_rms: the averaging time must be positive"
+    }
+    if {$from <= 0 || $from < [lindex $frequencies 0] * (1 - 1e-9) || $to > [lindex $frequencies end] * (1 + 1e-9)} {
+        error "averaged_rms: $from to $to Hz lies outside the sweep"
+    }
+    set pi [expr {acos(-1)}]
+    set knee [expr {40.0 / $average}]
+    set step [expr {1.0 / (40.0 * $average)}]
+    set points [list $from $to]
+    foreach f $frequencies {
+        if {$f > $from && $f < $to} {
+            lappend points $f
+        }
+    }
+    for {set k [expr {int(ceil($from / $step))}]} {$k * $step < min($knee, $to)} {incr k} {
+        lappend points [expr {$k * $step}]
+    }
+    set points [lsort -real -unique $points]
+    set power 0.0
+    set index 0
+    set previous {}
+    foreach f $points {
+        while {$index < [llength $frequencies] - 2 && [lindex $frequencies [expr {$index + 1}]] < $f} {
+            incr index
+        }
+        set f1 [lindex $frequencies $index]
+        set f2 [lindex $frequencies [expr {$index + 1}]]
+        set d1 [lindex $densities $index]
+        set d2 [lindex $densities [expr {$index + 1}]]
+        if {$d1 > 0 && $d2 > 0} {
+            set density [expr {exp(log($d1) + (log($d2) - log($d1)) * log($f / $f1) / log($f2 / $f1))}]
+        } else {
+            set density [expr {$d1 + ($d2 - $d1) * ($f - $f1) / ($f2 - $f1)}]
+        }
+        set x [expr {$pi * $f * $average}]
+        if {$f > $knee} {
+            set weight [expr {0.5 / ($x * $x)}]
+        } elseif {$x < 1e-6} {
+            set weight 1.0
+        } else {
+            set weight [expr {pow(sin($x) / $x, 2)}]
+        }
+        if {$separation > 0} {
+            if {$f > $knee} {
+                set weight [expr {$weight * 2.0}]
+            } else {
+                set weight [expr {$weight * 4.0 * pow(sin($pi * $f * $separation), 2)}]
+            }
+        }
+        set value [expr {$density * $density * $weight}]
+        if {$previous ne {}} {
+            lassign $previous f0 v0
+            set power [expr {$power + 0.5 * ($value + $v0) * ($f - $f0)}]
+        }
+        set previous [list $f $value]
+    }
+    return [expr {sqrt($power)}]
+}
+
 # Read a SPICE value with an optional scale suffix (50u, 1.5meg, 0)
 proc figures::spice_value {text} {
     set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
@@ -137,10 +207,19 @@ proc figures::parse_show {text} {
 # Find the device with the least Vds - Vdsat
 # Devices whose name does not match the pattern, or that carry less than the
 # given current (switches that are off), are left out.
-proc figures::least_headroom {devices pattern least_current} {
+proc figures::least_headroom {devices pattern least_current {skip {}}} {
     set worst {}
     dict for {name parameters} $devices {
         if {![string match $pattern $name]} {
+            continue
+        }
+        set skipped 0
+        foreach other $skip {
+            if {[string match $other $name]} {
+                set skipped 1
+            }
+        }
+        if {$skipped} {
             continue
         }
         foreach key {id vds vdsat} {
@@ -160,6 +239,46 @@ proc figures::least_headroom {devices pattern least_current} {
         error "least_headroom: no device matches $pattern"
     }
     return $worst
+}
+
+# Name the transistors of one subcircuit whose gate is one of the given nets
+# Names come back in lower case, as ngspice prints them. A missing file or
+# subcircuit is an error.
+proc figures::gated_devices {path cell gates} {
+    if {![file exists $path]} {
+        error "gated_devices: $path does not exist"
+    }
+    set channel [open $path r]
+    set text [string map [list "\n+" " "] [read $channel]]
+    close $channel
+    set inside 0
+    set found 0
+    set names {}
+    foreach line [split $text \n] {
+        set fields [regexp -all -inline {\S+} [string tolower $line]]
+        if {[llength $fields] == 0} {
+            continue
+        }
+        if {[lindex $fields 0] eq ".subckt"} {
+            set inside [expr {[lindex $fields 1] eq [string tolower $cell]}]
+            set found [expr {$found || $inside}]
+            continue
+        }
+        if {[lindex $fields 0] eq ".ends"} {
+            set inside 0
+            continue
+        }
+        if {!$inside || ![regexp {^[xm]} [lindex $fields 0]] || [llength $fields] < 6} {
+            continue
+        }
+        if {[string match *fet* [lindex $fields 5]] && [lsearch -exact [string tolower $gates] [lindex $fields 2]] >= 0} {
+            lappend names [lindex $fields 0]
+        }
+    }
+    if {!$found} {
+        error "gated_devices: $path has no subcircuit $cell"
+    }
+    return $names
 }
 
 # Run ngspice on a deck and return its log

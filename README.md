@@ -134,9 +134,14 @@ capacitors reaches the output while the trim decides.
 To read the remaining dark output, hold `zero` high. The photodiode is then
 switched to its dummy diode while the mirror's pedestal keeps flowing, so the
 low-pass output carries the chip's own dark error. Wait 10 us, average for at
-least 100 us, and subtract that reading afterwards. Repeat it as the
-temperature moves: the zeroed dark reading moves by the amounts in the table
-above between 27 C and the ends of the range.
+least 100 us, and subtract that reading afterwards. The output noise is
+flicker noise up to about 30 kHz, so a longer average gains little (one
+100 us average carries 0.44 uA rms at the photodiode); what cancels the slow
+part is subtracting it from a reading of the same length taken right after
+zero falls and 10 us of settling, whose difference carries 0.29 uA rms
+(`zero_dark` reads three times that; noise bench at tt, from the `.noise`
+density of the extracted core). Repeat the zero read as the temperature moves: the zeroed dark reading moves by the
+amounts in the table above between 27 C and the ends of the range.
 
 ## Design notes
 
