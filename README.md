@@ -27,16 +27,14 @@ the system can read and subtract the remaining dark output.
 ## Results
 
 Every figure below comes from the `signoff run signoff/sesquad.toml` that
-`.ci/run` made on a clean clone of commit 246c5e5 (SIGNOFF FAIL only because
-`zero_reading_5u` was still listed as pending although it is met; that row was
-then removed; a second clean-clone run of 2feea76 ended SIGNOFF OPEN, and
-its f0, supply, trimmed offset and 5 uA reading rows read the same), read
-from its table `build/signoff/sesquad/spec/table.md`. The
+`.ci/run` made on a clean clone of commit 8b76750, which ended SIGNOFF OPEN
+with exit 0, read from its table `build/signoff/sesquad/spec/table.md`. The
 drawn core (cccf0, cccf1, cccfb2, cccfb3 and both mim20p) is simulated from
 its extracted layout with capacitance; every other block is its schematic with
 estimated wire loads. signoff calls such a mix "on the schematic". No figure
 comes from a model. Mismatch rows take 30 fixed-seed samples at tt and report
-the mean plus or minus three sigma.
+the mean plus or minus three sigma. Noise rows come from the `.noise` density
+at tt.
 
 | Row | Limit | Worst figure | Where | View |
 |---|---|---|---|---|
@@ -54,24 +52,30 @@ the mean plus or minus three sigma.
 | vcmgen loop phase margin (`vcm_loop_margin`) | > 60 deg | 86.3 deg | ss_hot | extracted core |
 | Calibrated code and its margin to 0 or 63 | printed | 10 (codes 10 to 53) | ff_cold, ss_cold | extracted core |
 | Dark offset before the trim, at the photodiode | printed | -389 to +316 uA | tt, mismatch | extracted core |
-| Dark offset at ilp after calibration (`offset_trimmed`) | ±0.5 uA | -0.24 to +0.35 uA | tt, mismatch | extracted core |
-| Dark reading after the zero read (`zero_dark`) | ±1 uA | ±0.004 uA | tt, mismatch | extracted core |
+| Dark offset at ilp after calibration (`offset_trimmed`) | ±0.5 uA | -0.27 to +0.34 uA | tt, mismatch | extracted core |
+| Dark reading after the zero read, 3 sigma of its noise (`zero_dark`) | < 1 uA | 0.87 uA | tt, 25 uA | extracted core, .noise |
+| Noise of one 100 us average, and of 10 us, rms (printed) | none | 0.44 uA, 0.55 uA | tt, 25 uA | extracted core, .noise |
 | Reading of 1 uA after the zero read (`zero_reading_1u`) | ±1 uA | -0.15 to +0.17 uA | tt, mismatch | extracted core |
 | Reading of 5 uA after the zero read (`zero_reading_5u`) | ±1 uA | -0.74 to +0.86 uA | tt, mismatch | extracted core |
-| Zeroed dark reading, change to -40 C and to 85 C | printed | -24.7 to +24.2 uA | tt, mismatch | extracted core |
+| Zeroed dark reading, change to -40 C and to 85 C | printed | -24.8 to +24.3 uA | tt, mismatch | extracted core |
 | Band-pass DC after calibration, at ibp | printed | -1.87 to +2.79 uA | tt, mismatch | extracted core |
 | Code margin under mismatch | printed | 19 | tt, mismatch | extracted core |
 | f0 with 4.2 uA forced into or out of node A (`f0_offset_crossing`) | ±6% | +2.12% | ss_cold | extracted core |
-| Latch offset with its hold pair (`latch_offset`) | ±10 mV | -2.7 to +8.9 mV | tt, mismatch | schematic |
-| Latch at vref ± 0.35 V, ±2 mV (`latch_cm`) | no wrong decision | 4 wrong (missed) | ss_cold, vref - 0.35 V | schematic |
-| Latch decision time there (`latch_cm_time`) | < 100 ns | no decision (missed) | ss_cold, vref - 0.35 V | schematic |
+| Latch offset with its hold pair (`latch_offset`) | ±10 mV | -6.6 to +9.5 mV | tt, mismatch | schematic |
+| Latch at vref ± 0.35 V, ±2 mV (`latch_cm`) | no wrong decision | none wrong | ss_cold and ff_hot | schematic |
+| Latch decision time there (`latch_cm_time`) | < 100 ns | 73.8 ns | ss_cold, vref - 0.35 V | schematic |
 | Photodiode mirror slope (`mirror_gain`) | ±2% | +0.15% | ff_cold | schematic |
 | Rx spread at code 25, sigma/mean | printed | 4.4% (cccf1) to 4.8% (cccfb3) | tt, mismatch | schematic |
-| Headroom, least Vds - Vdsat (own stretch row) | > 0 V | -0.33 V (missed) | ff_hot | extracted core |
+| Headroom, least Vds - Vdsat (own stretch row) | > 0 V | -0.063 V (missed) | ff_hot, code 63 | extracted core |
 
-The headroom figure now includes cccfb2's output steering switches, which
-carry the low-pass current in triode by design, so it no longer measures the
-cells' headroom; this is on the pending list.
+The headroom figure leaves out cccfb2's output steering switches, which carry
+the low-pass current in triode by design; the least headroom is in a PMOS of
+cccfb2 at code 63 (-0.063 V) and in cccf1 at code 0 (-0.044 V), both at
+ff_hot; ss_hot reads -0.003 V, and tt, ff_cold and ss_cold 0.003 to 0.015 V,
+so the cells run at the edge of saturation at the ends of the code range. The
+dark reading after the zero read holds no static part: at dark the zero read
+steers no current, so the offset bench finds the two equal at every draw, and
+what remains is the noise of the two averages.
 
 Each drawn cell also passes its own sign-off (zero DRC errors in KLayout's
 deck and Magic's rules, an LVS match, its row at tt, ss_cold and ff_hot).
@@ -196,9 +200,10 @@ run.
 
 `.ci/run` installs what is missing, builds the logic and the layouts, runs the
 tests and sign-off on every configuration, and prints the pending list.
-On a clean clone with an empty home it took 49 minutes on 8
-cores, most of it in the 30 offset calibrations and the calibrations that the
-gain, THD and noise benches run first.
+On a clean clone with an empty home it took 39 minutes on 8
+cores (2331 s), most of it in the 63 calibration transients: 30 in the offset
+bench, 15 in the gain bench, 12 in the calibrate bench, 5 in the THD bench and
+one in the noise bench.
 
 ## Layout of the repository
 
