@@ -15,7 +15,8 @@ if {[info exists env(SIGNOFF_IOFFSET)]} {
 
 # Timeline
 # The supply ramps up over 2 us, and reset is released 10 us later, as the
-# datasheet asks. The tone window opens 2 us after the longest calibration.
+# user instructions ask (Calibration and the zero read). The tone window opens
+# 2 us after the longest calibration.
 set reset_release 12e-6
 set window_start [expr {$reset_release + $chip::calibration_length + 2e-6}]
 set window_stop [expr {$window_start + 10e-6}]

@@ -22,12 +22,12 @@ if {[catch {
     exit 1
 }
 
-# The zero read averages the output for 100 us, as the datasheet asks, and
-# not for its 10 us of settling alone. The zeroed dark reading is the
-# difference of that average and a second one taken after zero falls and 10 us
-# more of settling, so their centres lie 110 us apart. The density is the one
-# at this photocurrent, which holds more mirror noise than the steered zero
-# read; drift below 10 Hz is left out.
+# The zero read averages the output for 100 us, as the user instructions ask
+# (Calibration and the zero read), and not for its 10 us of settling alone.
+# The zeroed dark reading is the difference of that average and a second one
+# taken after zero falls and 10 us more of settling, so their centres lie
+# 110 us apart. The density is the one at this photocurrent, which holds more
+# mirror noise than the steered zero read; drift below 10 Hz is left out.
 puts [format "in_rms_ua = %.4f" [expr {$rms * 1e6}]]
 puts [format "zero_10us_rms_ua = %.4f" [expr {$zero_short * 1e6}]]
 puts [format "zero_100us_rms_ua = %.4f" [expr {$zero_long * 1e6}]]

@@ -11,9 +11,10 @@ set threshold [expr {$vdd / 2}]
 
 # Timeline
 # The transient starts from the settled supply, as after the wait that the
-# datasheet asks for, and runs the calibration. Then zero goes high, and the
-# zero read is taken as the datasheet tells: 10 us of settling, then its
-# average, here over 2 us, since the transient has no noise. Every other
+# user instructions ask for (Calibration and the zero read), and runs the
+# calibration. Then zero goes high, and the zero read is taken as they tell:
+# 10 us of settling, then its average, here over 2 us, since the transient has
+# no noise. Every other
 # reading after calibration is a static state, with the logic idle, so it is
 # read at an operating point at the frozen codes.
 set reset_release 1e-6
@@ -131,8 +132,8 @@ if {abs($zero_read - $static(zero)) > 20e-9} {
 
 # Refer the readings to the photodiode
 # The dark reading after the zero read is not printed: at dark the zero read
-# steers no current, so the two agree at every draw to well under a picoampere,
-# and what remains is their noise, which the noise bench gives.
+# steers no current, so the two agree at every draw to about a picoampere at
+# the photodiode, and what remains is their noise, which the noise bench gives.
 proc referred {current} {
     global gain
     return [expr {$current / $gain * 1e6}]

@@ -93,8 +93,8 @@ RREF chip iref 10meg
 
 # The same elements with the supply already up and vcm settled
 # The transient starts from the operating point, the limit of the wait after
-# the supply ramp that the datasheet asks for, so a bench that only needs the
-# calibrated state need not simulate the ramp. An operating point deck that
+# the supply ramp that the user instructions ask for, so a bench that only
+# needs the calibrated state need not simulate the ramp. An operating point deck that
 # takes these lines sees the clock and reset low.
 proc chip::settled_supplies {reset_release} {
     return "VDD vdd 0 {vdd}
