@@ -14,9 +14,8 @@ set threshold [expr {$vdd / 2}]
 # user instructions ask for (Calibration and the zero read), and runs the
 # calibration. Then zero goes high, and the zero read is taken as they tell:
 # 10 us of settling, then its average, here over 2 us, since the transient has
-# no noise. Every other
-# reading after calibration is a static state, with the logic idle, so it is
-# read at an operating point at the frozen codes.
+# no noise. Every other reading after calibration is a static state, with the
+# logic idle, so it is read at an operating point at the frozen codes.
 set reset_release 1e-6
 set zero_start [expr {$reset_release + $chip::calibration_length}]
 set window_start [expr {$zero_start + 10e-6}]
@@ -68,12 +67,6 @@ set trim [chip::bus $table trim 6 $window_stop $threshold]
 # the zero read, which the transient's zero read must match; dark; 1 and 5 uA
 # of photocurrent; and dark at -40 and 85 C, against the zero read taken at
 # 27 C.
-set frozen ""
-foreach {prefix value} [list code $code trim $trim] {
-    for {set bit 0} {$bit < 6} {incr bit} {
-        append frozen "alter v$prefix$bit dc = [expr {($value >> $bit) & 1 ? $vdd : 0}]\n"
-    }
-}
 chip::run offset $run_dir static "* sesquad outputs at frozen codes
 [chip::includes]
 
@@ -92,7 +85,7 @@ VCAL cal 0 0
 [chip::control]
 op
 print i(vlp) > $run_dir/static_raw.txt
-${frozen}op
+[chip::held_alters $code $trim $vdd]op
 print i(vlp) > $run_dir/static_zero.txt
 alter vsteer dc = 0
 op

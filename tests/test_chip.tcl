@@ -49,5 +49,15 @@ foreach {bit level} {0 0 1 {{vdd}} 2 0 3 0 4 0 5 {{vdd}}} {
     check "trim bit $bit" {[string first "Vtrim$bit trim$bit vss $level\n" $text] >= 0}
 }
 
+puts "controls moved to a code"
+set text [chip::held_alters 25 34 1.8]
+foreach {bit level} {0 1.8 1 0 2 0 3 1.8 4 1.8 5 0} {
+    check "alter code bit $bit" {[string first "alter vcode$bit dc = $level\n" $text] >= 0}
+}
+foreach {bit level} {0 0 1 1.8 2 0 3 0 4 0 5 1.8} {
+    check "alter trim bit $bit" {[string first "alter vtrim$bit dc = $level\n" $text] >= 0}
+}
+check "twelve alter lines" {[llength [split [string trim $text] \n]] == 12}
+
 puts "failures = $failures"
 exit [expr {$failures != 0}]

@@ -94,8 +94,8 @@ RREF chip iref 10meg
 # The same elements with the supply already up and vcm settled
 # The transient starts from the operating point, the limit of the wait after
 # the supply ramp that the user instructions ask for, so a bench that only
-# needs the calibrated state need not simulate the ramp. An operating point deck that
-# takes these lines sees the clock and reset low.
+# needs the calibrated state need not simulate the ramp. An operating point
+# deck that takes these lines sees the clock and reset low.
 proc chip::settled_supplies {reset_release} {
     return "VDD vdd 0 {vdd}
 VCHIP chip 0 {vdd}
@@ -104,6 +104,7 @@ RREF chip iref 10meg
 [clock_and_reset $reset_release]"
 }
 
+# The 4 MHz clock and the reset, each through a kit buffer
 proc chip::clock_and_reset {reset_release} {
     return "VCLK clk_source 0 pulse(0 {vdd} 0 1n 1n 124n 250n)
 XCLK clk_source clk chip 0 ifbuf
@@ -168,16 +169,33 @@ wrdata $folder/calibration.txt v(cal_done) v(code0) v(code1) v(code2) v(code3) v
     return [list [bus $table code 6 $stop [expr {$vdd / 2}]] [bus $table trim 6 $stop [expr {$vdd / 2}]]]
 }
 
+# The code and trim inputs as pairs of node name and bit, code0 to trim5
+proc chip::held_bits {code trim} {
+    set bits {}
+    foreach {prefix value} [list code $code trim $trim] {
+        for {set bit 0} {$bit < 6} {incr bit} {
+            lappend bits $prefix$bit [expr {($value >> $bit) & 1}]
+        }
+    }
+    return $bits
+}
+
 # DC sources that hold the code and trim inputs, from node to reference
 proc chip::held_sources {code trim {reference 0}} {
     set sources ""
-    foreach {prefix value} [list code $code trim $trim] {
-        for {set bit 0} {$bit < 6} {incr bit} {
-            set level [expr {($value >> $bit) & 1 ? "{vdd}" : "0"}]
-            append sources "V$prefix$bit $prefix$bit $reference $level\n"
-        }
+    foreach {node high} [held_bits $code $trim] {
+        append sources "V$node $node $reference [expr {$high ? "{vdd}" : "0"}]\n"
     }
     return $sources
+}
+
+# Control lines that move those sources to another code and trim
+proc chip::held_alters {code trim vdd} {
+    set lines ""
+    foreach {node high} [held_bits $code $trim] {
+        append lines "alter v$node dc = [expr {$high ? $vdd : 0}]\n"
+    }
+    return $lines
 }
 
 # Write the core with its calibration controls held at a code and trim
