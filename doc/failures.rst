@@ -297,3 +297,14 @@ length taken right after it, which cancels the slow part: their difference
 carries 0.29 uA rms, 0.87 uA at 3 sigma, within the 1 uA of the dark reading
 after the zero read. A reading taken long after the zero read carries the
 flicker noise and drift in between.
+
+The dark reading after the zero read at operating points
+--------------------------------------------------------
+
+When the offset bench moved its readings after calibration to operating
+points, ``zero_dark`` read 0.0000 uA at all 30 samples and sign-off marked the
+row as not measured, because nothing showed that mismatch acted. At dark the
+zero read steers no current, so the dark reading and the zero read agree at
+every draw; the old transient read up to 0.004 uA between its two time
+windows, a difference that operating points do not have. The row now holds 3 sigma of the noise of the zeroed reading from
+the noise bench, and the offset bench prints no static part.
