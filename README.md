@@ -28,7 +28,9 @@ the system can read and subtract the remaining dark output.
 
 Every figure below comes from the `signoff run signoff/sesquad.toml` that
 `.ci/run` made on a clean clone of commit 8b76750, which ended SIGNOFF OPEN
-with exit 0, read from its table `build/signoff/sesquad/spec/table.md`. The
+with exit 0, read from its table `build/signoff/sesquad/spec/table.md`; clean-clone
+runs of 78577af and 2299043 (the latter after a bench helper was factored out)
+read the same figures. The
 drawn core (cccf0, cccf1, cccfb2, cccfb3 and both mim20p) is simulated from
 its extracted layout with capacitance; every other block is its schematic with
 estimated wire loads. signoff calls such a mix "on the schematic". No figure
@@ -200,8 +202,9 @@ run.
 
 `.ci/run` installs what is missing, builds the logic and the layouts, runs the
 tests and sign-off on every configuration, and prints the pending list.
-On a clean clone with an empty home it took 39 minutes on 8
-cores (2331 s), most of it in the 63 calibration transients: 30 in the offset
+On a clean clone with an empty home it took 39 to 52 minutes on 8 cores
+(2331, 2317 and 3103 s in three runs of this revision's commits on the same
+machine), most of it in the 63 calibration transients: 30 in the offset
 bench, 15 in the gain bench, 12 in the calibrate bench, 5 in the THD bench and
 one in the noise bench.
 
