@@ -8,9 +8,9 @@ BENCH   ?=
 IVERILOG := iverilog -g2012 -Wall
 LOGIC    := rtl/sesquad_cal.sv
 
-.PHONY: all rtl layout test calibrate sim check clean
+.PHONY: all rtl layout model test calibrate sim check clean
 
-all: rtl
+all: rtl model
 
 # Compile the calibration logic
 rtl: build/rtl/sesquad_cal.vvp build/rtl/sesquad_cal_cosim.vvp
@@ -22,6 +22,13 @@ build/rtl/sesquad_cal.vvp: $(LOGIC)
 build/rtl/sesquad_cal_cosim.vvp: $(LOGIC) rtl/sesquad_cal_cosim.sv
 	@mkdir -p $(dir $@)
 	$(IVERILOG) -s sesquad_cal_cosim -o $@ $^
+
+# Compile the filter model for ngspice
+model: build/model/sesquad_biquad.osdi
+
+build/model/sesquad_biquad.osdi: model/sesquad_biquad.va
+	@mkdir -p $(dir $@)
+	openvaf $< -o $@
 
 # Draw each cell in a folder of its own, rows.tcl being shared procedures
 # Magic names the generated devices per session, so two cells drawn in one
@@ -38,6 +45,30 @@ layout:
 		test -s build/layout/$$cell/$$cell.gds || { echo "layout: no GDS for $$cell"; exit 1; }; \
 	done
 
+# Draw each cell's picture from its GDS, after make layout
+# cccf0 is wide and flat, so its picture is 1200 pixels wide to stay legible.
+LAYOUT_PNG_DIR ?= doc/layout
+
+.PHONY: layout-png
+
+layout-png:
+	@mkdir -p $(LAYOUT_PNG_DIR)
+	@for cell in $(LAYOUT_CELLS); do \
+		test -s build/layout/$$cell/$$cell.gds || { echo "layout-png: no GDS for $$cell, run make layout"; exit 1; }; \
+		width=800; test $$cell = cccf0 && width=1200; \
+		klayout -zz -r layout/png.py -rd gds=build/layout/$$cell/$$cell.gds -rd png=$(LAYOUT_PNG_DIR)/$$cell.png \
+			-rd width=$$width || exit 1; \
+		test -s $(LAYOUT_PNG_DIR)/$$cell.png || { echo "layout-png: no picture of $$cell"; exit 1; }; \
+	done
+
+# Draw the datasheet's plots from a sign-off run, outside CI
+RUN ?= build/signoff/sesquad
+
+.PHONY: plots
+
+plots:
+	tclsh doc/plots/plots.tcl $(RUN)
+
 # Run the project's own tests
 test: rtl
 	tclsh tests/run.tcl
@@ -50,8 +81,14 @@ sim:
 	@test -n "$(BENCH)" || { echo "make sim: give a bench, for example BENCH=thd"; exit 1; }
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
+# Place and route the calibration logic with ORFS
+.PHONY: flow
+
+flow:
+	tclsh flow/run.tcl build/flow
+
 # Run every sign-off configuration
-check: rtl layout
+check: rtl layout model
 	@test -n "$(CONFIGS)" || { echo "make check: no configuration in signoff/"; exit 1; }
 	@status=0; for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
@@ -76,4 +113,40 @@ crossings:
 		signoff sim $(CROSSINGS) $$bench --corner $(CROSSING_CORNERS) -j 1 --out build/crossings/$$bench || status=1; \
 	done; \
 	grep -H -E '^[a-z][a-z0-9_]* = ' build/crossings/*/spec/*/*/run.log | sed 's|build/crossings/[^/]*/spec/||; s|/run.log:| |'; \
+	exit $$status
+
+# Record the filter model's figures over codes, supply and temperature, and drift
+# The configuration lives outside signoff/, so CI and make check leave it out.
+# Each record keeps its figures when a run fails, and fails itself afterwards.
+RECORDS       := bench/records.toml
+RECORD_CORES  := 3
+RECORD_VDD    := 1.62,1.71,1.80,1.89,1.98
+RECORD_TEMP   := -40,-10,27,55,85
+
+.PHONY: records record-codes record-sweep record-drift
+
+records:
+	@status=0; for record in record-codes record-sweep record-drift; do \
+		$(MAKE) --no-print-directory $$record || status=1; \
+	done; exit $$status
+
+record-codes: model
+	@status=0; signoff sim $(RECORDS) model_codes --corner tt,ss_cold,ff_hot,ss_hot,ff_cold -j $(RECORD_CORES) \
+		--out build/records/codes || status=1; \
+	grep -H -E '^f0_error_(code[0-9]+_)?pct = ' build/records/codes/spec/model_codes/*/command.log \
+		| sed 's|build/records/codes/spec/||; s|/command.log:| |'; \
+	exit $$status
+
+record-sweep: model
+	@status=0; signoff sim $(RECORDS) model_cal --corner tt,ss,ff --samples 0 --at vdd=$(RECORD_VDD) \
+		--at temp=$(RECORD_TEMP) -j $(RECORD_CORES) --out build/records/sweep || status=1; \
+	grep -H -E '^(code|code_margin|trim|f0_error_pct) = ' build/records/sweep/spec/model_cal/*/command.log \
+		| sed 's|build/records/sweep/spec/||; s|/command.log:| |'; \
+	exit $$status
+
+record-drift: model
+	@status=0; signoff sim $(RECORDS) model_drift --corner tt,ss,ff -j $(RECORD_CORES) \
+		--out build/records/drift || status=1; \
+	grep -H -E '^(code|f0_drift_[a-z0-9]+_pct) = ' build/records/drift/spec/model_drift/*/command.log \
+		| sed 's|build/records/drift/spec/||; s|/command.log:| |'; \
 	exit $$status

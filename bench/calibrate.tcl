@@ -82,47 +82,8 @@ set tone [expr {0.1 * $ipd}]
 
 # Run AC of the core at a code and trim
 proc core_ac {name code trim} {
-    global common control loads run_dir offset
-    set sources ""
-    if {$offset != 0} {
-        set sources "* offset forced into node A, as in the transient\nIOFF 0 a dc $offset\n"
-    }
-    append sources [chip::held_sources $code $trim]
-    for {set bit 0} {$bit < 6} {incr bit} {
-        append sources "XBC$bit code$bit code${bit}_buf vdd 0 ifbuf\nXBT$bit trim$bit trim${bit}_buf vdd 0 ifbuf\n"
-    }
-    run_deck $name "* sesquad core ac at code $code
-$common
-VDD vdd 0 {vdd}
-VCHIP chip 0 {vdd}
-IREF chip iref 4u
-RREF chip iref 10meg
-VOFF off 0 0
-$sources
-* core wired as in the top, with the filter input current sensed
-XDAC iref code0_buf code1_buf code2_buf code3_buf code4_buf code5_buf ib0 ibpd ibcm ib1 ib2 ib3 ibw2 ibw3
-+ ibinj ibtrim vdd 0 biasdac
-XVCM vcm vref ibcm vdd 0 vcmgen
-IPD chip ipd dc {ipd} ac 1
-CPD ipd 0 10p
-XPD ipd mirror_out off ibpd vdd 0 pdmirror
-VIN mirror_out in 0
-XINJ off off in ibinj vdd 0 injector
-XTRIM trim0_buf trim1_buf trim2_buf trim3_buf trim4_buf trim5_buf a ibtrim off vdd 0 trimdac
-XBQ in a ilp ibp zr vref off vcm ib0 ib1 ib2 ib3 ibw2 ibw3 vdd 0 biquad
-XRL zr vref 0 rload
-$loads
-
-$control
-ac dec 200 10k 10meg
-let h = i(vlp) / i(vin)
-let h_re = real(h)
-let h_im = imag(h)
-wrdata $run_dir/$name.txt h_re h_im
-.endc
-.end
-"
-    set table [measure::read_table [file join $run_dir $name.txt]]
+    global run_dir offset
+    set table [chip::core_ac calibrate $run_dir $name $code $trim $offset]
     return [figures::f0_q [dict get $table frequency] [dict get $table h_re] [dict get $table h_im]]
 }
 

@@ -308,3 +308,44 @@ zero read steers no current, so the dark reading and the zero read agree at
 every draw; the old transient read up to 0.004 uA between its two time
 windows, a difference that operating points do not have. The row now holds 3 sigma of the noise of the zeroed reading from
 the noise bench, and the offset bench prints no static part.
+
+Model f0 without the paths' lag
+-------------------------------
+
+The first model carried Rx, the buffers' output resistance and gain, the copy
+gains and the node capacitances, all taken from the cells at tt, and placed
+f0 at 1.037 MHz at code 25 where the transistor core gives 0.969 MHz, 7% high.
+The node capacitances (20.97 and 20.96 pF) and the integrator's resistance
+agreed with the core. Probed at 1 MHz, each path lags by 2.8 to 4.8 degrees
+(the input copy, the integrator, the low-pass cell and the low-pass output),
+and these lags add up to the error. The model now carries a first-order lag
+on each copy and buffer, taken from the phase at 1 MHz and scaled with Rx
+over the code range. ``model_match`` then reads -0.58, +0.26 and +0.81% at
+codes 0, 25 and 63 at tt, and at most 2.19% (ff_hot, code 63) over the
+corners.
+
+Slow operating point of the model extraction
+--------------------------------------------
+
+The cells' parameters were first taken in one deck that held all five
+fixtures, each with its own bias DAC and vcm generator. ngspice needed
+dynamic gmin stepping at every operating point and spent 60 to 90 s on the
+first, so the extraction took 2 to 4 minutes and the model calibration, which
+runs it at every draw, would have taken several hours in CI. Each fixture
+alone converged in 2.5 to 6 s. The fixtures now run as five decks, which gives
+the same parameters to the last printed digit at tt, in 37 s.
+
+A latch fault the model calibration did not see
+-----------------------------------------------
+
+The planted circuit fault was first the latch's second input device drawn
+with one finger of 12 um instead of two. The latch bench read +61 mV of offset
+at tt, but the model calibration still landed at code 29 with f0 2.3% high,
+inside the specification's range: a positive offset moves the code up, where
+f0 starts from -1.6%, and the f0 search moves about one code for 20 mV of
+offset. A quarter-width first device read -61 mV and gave -6.7%, a catch by
+0.7%. The fault is now a kickback capacitor drawn twice as long on the
+positive input, a 153 mV offset that puts the calibration at code 16 and f0
+at -14.6%. The latch offset bench's search range was widened from 40 to
+200 mV for it, because a latch further off than the range stopped the bench
+with an error, which is no catch.

@@ -10,11 +10,7 @@ file mkdir $work
 # Write a file and return its path
 proc write {name text} {
     global work
-    set path [file join $work $name]
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-    return $path
+    return [scratch_file $work $name $text]
 }
 
 puts "figures in a log"
@@ -31,6 +27,13 @@ must_fail "missing file" {chip::printed [file join $work none.txt] i(vlp)}
 must_fail "empty file" {chip::printed [write empty.txt ""] i(vlp)}
 must_fail "other name only" {chip::printed [write other.txt "i(vbp) = 1.0e-06\n"] i(vlp)}
 must_fail "garbled value" {chip::printed [write garbled.txt "i(vlp) = 1.0e-0x6\n"] i(vlp)}
+
+puts "logic image"
+set image [file join $work sesquad_cal_cosim.vvp]
+exec iverilog -g2012 -s sesquad_cal_cosim -o $image [file join $root rtl sesquad_cal.sv] [file join $root rtl sesquad_cal_cosim.sv]
+check "compiled image loads" {![catch {chip::check_image $image}]}
+must_fail "garbled image" {chip::check_image [write garbled.vvp "#! /usr/bin/vvp\nnot an image\n"]}
+must_fail "missing image" {chip::check_image [file join $work none.vvp]}
 
 puts "bus at a time"
 # bit 0 and bit 2 rise at 1 us; bit 1 falls at 1 us

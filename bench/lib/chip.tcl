@@ -40,6 +40,10 @@ proc chip::compile_logic {caller folder} {
         puts stderr "$caller: iverilog failed ($message)"
         exit 1
     }
+    if {[catch {check_image $vvp} message]} {
+        puts stderr "$caller: $message"
+        exit 1
+    }
     set channel [open [file join $root bench lib logic_cosim.spice] r]
     set logic [string map [list @VVP@ $vvp] [read $channel]]
     close $channel
@@ -47,6 +51,18 @@ proc chip::compile_logic {caller folder} {
     puts $channel $logic
     close $channel
     return [file join $folder logic.spice]
+}
+
+# Load a compiled image in vvp alone
+# ngspice runs a deck whose image vvp can't load to its end with dead logic,
+# which takes minutes of a chip transient before its log shows the fault.
+proc chip::check_image {vvp} {
+    if {![file exists $vvp]} {
+        error "the logic image $vvp does not exist"
+    }
+    if {[catch {exec vvp -n $vvp 2>@1} message]} {
+        error "vvp can't load the logic image $vvp ($message)"
+    }
 }
 
 # Include the kit, the cells and the wiring levels
@@ -209,6 +225,62 @@ XIP ipd ilp ibp iref code0 code1 code2 code3 code4 code5 trim0 trim1 trim2 trim3
 + off off off off off off off off cmp vdd vss sesquad
 .ends
 "
+}
+
+# AC of the core at a held code and trim, from the filter's input current
+# The core is wired as in the top, with a 0 V source between the mirror and
+# the first cell to sense the filter's input current, and an optional
+# current forced into node A. The table holds the low-pass (h) and
+# band-pass (b) transfers.
+proc chip::core_ac {caller folder name code trim {offset 0}} {
+    global env
+    set ipd 0
+    if {[info exists env(SIGNOFF_IPD)]} {
+        set ipd $env(SIGNOFF_IPD)
+    }
+    set sources ""
+    if {$offset != 0} {
+        set sources "* offset forced into node A, as in the transient\nIOFF 0 a dc $offset\n"
+    }
+    append sources [held_sources $code $trim]
+    for {set bit 0} {$bit < 6} {incr bit} {
+        append sources "XBC$bit code$bit code${bit}_buf vdd 0 ifbuf\nXBT$bit trim$bit trim${bit}_buf vdd 0 ifbuf\n"
+    }
+    run $caller $folder $name "* sesquad core ac at code $code
+[includes]
+VDD vdd 0 {vdd}
+VCHIP chip 0 {vdd}
+IREF chip iref 4u
+RREF chip iref 10meg
+VOFF off 0 0
+$sources
+* core wired as in the top, with the filter input current sensed
+XDAC iref code0_buf code1_buf code2_buf code3_buf code4_buf code5_buf ib0 ibpd ibcm ib1 ib2 ib3 ibw2 ibw3
++ ibinj ibtrim vdd 0 biasdac
+XVCM vcm vref ibcm vdd 0 vcmgen
+IPD chip ipd dc $ipd ac 1
+CPD ipd 0 10p
+XPD ipd mirror_out off ibpd vdd 0 pdmirror
+VIN mirror_out in 0
+XINJ off off in ibinj vdd 0 injector
+XTRIM trim0_buf trim1_buf trim2_buf trim3_buf trim4_buf trim5_buf a ibtrim off vdd 0 trimdac
+XBQ in a ilp ibp zr vref off vcm ib0 ib1 ib2 ib3 ibw2 ibw3 vdd 0 biquad
+XRL zr vref 0 rload
+[loads]
+
+[control]
+ac dec 200 10k 10meg
+let h = i(vlp) / i(vin)
+let h_re = real(h)
+let h_im = imag(h)
+let b = i(vbp) / i(vin)
+let b_re = real(b)
+let b_im = imag(b)
+wrdata $folder/$name.txt h_re h_im b_re b_im
+.endc
+.end
+"
+    return [measure::read_table [file join $folder $name.txt]]
 }
 
 # Take the "name = number" lines of a log, in order

@@ -28,8 +28,10 @@ set num_threads=1
 save v(q) v(vdd)
 
 * Check that the search range brackets the trip point
-set lo = -0.04
-set hi = 0.04
+* The range is twenty times the offset row, so a latch drawn far off still
+* reads as an offset for the model instead of voiding the bench.
+set lo = -0.2
+set hi = 0.2
 alter vdiff dc = $lo
 tran 0.1n 550n
 let qend = v(q)[length(v(q)) - 1] gt 0.5 * v(vdd)[0]
@@ -41,7 +43,7 @@ let qend = v(q)[length(v(q)) - 1] gt 0.5 * v(vdd)[0]
 set q_hi = "$&qend"
 destroy
 if $q_lo or not $q_hi
-  echo "Error: the latch trip point lies outside +-40 mV"
+  echo "Error: the latch trip point lies outside +-200 mV"
 end
 
 * Bisect on the differential input, the mismatch draw stays the same

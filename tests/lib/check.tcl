@@ -38,3 +38,12 @@ proc must_fail {name script} {
         report 0 $name "no error"
     }
 }
+
+# Write a scratch input into a folder and return its path
+proc scratch_file {folder name text} {
+    set path [file join $folder $name]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}

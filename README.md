@@ -173,16 +173,46 @@ its X pair at 1.55 to 2 times Ib and every copy follows it, so the cells' share
 grows with the code. The trim DAC draws its reference (Ib/2) through the bias
 DAC and its magnitude, under 5.6 uA, from node A.
 
+The calibration logic is placed and routed with the kit's OpenROAD flow
+(ORFS, platform sky130hd) from `flow/config.mk` and `flow/sesquad_cal.sdc`,
+and timed at the ss_100C_1v60 and ff_n40C_1v95 Liberty corners with a 5%
+derate. The constraints give every output 10 ns after its clock edge, and time
+`cmp` from the falling edge that strobes the latch, with the latch's 100 ns
+decision time. The `logic_flow` bench
+(`signoff sim signoff/sesquad.toml logic_flow --corner tt`) ran the flow in
+2 min 4 s on 2 cores and read a worst setup slack of 6.43 ns, a worst hold
+slack of 0.095 ns and no routing DRC or antenna violation, on a die of
+7,243 um2 whose cells cover 2,786 um2. `make flow` runs the same flow into
+`build/flow`. The flow's own `make lvs` fails on the kit's CDL as installed,
+so it is not used.
+
+The filter model (`model/sesquad_biquad.va`) carries each cell's Rx at codes
+0, 25 and 63, interpolated in conductance, the buffers' output resistance and
+gain, the copy gains, a first-order lag on each copy and buffer taken from its
+phase at 1 MHz, the node capacitances and each cell's X characteristic to the
+third order. `bench/lib/model.tcl` takes all of them from the cells at the
+run's corner, each biased through its own bias DAC and vcm generator, in five
+small decks. The `model_cal` bench feeds the model from the short benches of
+one draw: the latch offset bench as it stands, the path's offset and the trim
+step from operating points of the core as the trim starts, and the track lag
+of each hold node behind rload. It then runs the whole calibration on the
+model with the sequencer in `d_cosim`, with the injector, the trim DAC, the
+sample switches and the latch as behavioural elements that carry those
+figures. At the typical draw the model's calibration lands one to three codes
+below the transistors' at every corner.
+
 ## Use
 
-You need ngspice 45 with `d_cosim`, Icarus Verilog 13, Tcl 8.6, GNU make,
-Magic, Netgen, KLayout and the sky130A kit under `$PDK_ROOT`. Sign-off uses the
+You need ngspice 45 with `d_cosim`, Icarus Verilog 13, OpenVAF, Tcl 8.6, GNU
+make, Magic, Netgen, KLayout, the OpenROAD flow scripts under `$FLOW_HOME` with
+`openroad` and `yosys`, and the sky130A kit under `$PDK_ROOT`. Sign-off uses the
 `signoff` tool, whose last line gives the verdict; only SIGNOFF PASS is signed
 off.
 
-Draw the core cells into `build/layout/` (sign-off reads them from there):
+Draw the core cells into `build/layout/` (sign-off reads them from there), and
+compile the filter model into `build/model/`:
 
-    make layout
+    make layout model
 
 Run the calibration at the typical corner, which prints the codes and the f0
 error for 0 and 50 uA of photocurrent:
@@ -200,6 +230,19 @@ Run the project's tests:
 specification's ranges, outside CI; `doc/crossings.rst` records the last such
 run.
 
+`make records` runs the filter model's records, which are too long for CI:
+`make record-codes` (model against the transistor core at every code),
+`make record-sweep` (calibration over a grid of supply and temperature) and
+`make record-drift` (f0 from -40 to 85 C with the code frozen at 27 C). Each
+writes its runs under `build/records/`, and `doc/records.rst` gives the last
+results.
+
+`make plots` draws the datasheet's plots into `doc/plots/` with gnuplot
+(`apt-get install gnuplot-nox`), from the sign-off run in `RUN`
+(`build/signoff/sesquad` by default) or from the `signoff sim` folders beside
+it. `make layout-png` redraws the cell pictures in `doc/layout/` from the GDS.
+Neither is part of CI.
+
 `.ci/run` installs what is missing, builds the logic and the layouts, runs the
 tests and sign-off on every configuration, and prints the pending list.
 On a clean clone with an empty home it took 39 to 52 minutes on 8 cores
@@ -214,8 +257,10 @@ one in the noise bench.
 |---|---|
 | `spice/` | one leaf block a file, `biquad.spice` and `sesquad.spice` wire them |
 | `rtl/` | calibration logic and its co-simulation wrapper |
+| `model/` | Verilog-A model of the filter |
+| `flow/` | ORFS configuration, constraints and run script of the calibration logic |
 | `layout/` | a Magic script for each drawn cell, and the PNG script |
-| `bench/` | benches and their Tcl scripts; block benches in `bench/blocks/`, cell benches in `bench/cells/`, mismatch decks in `bench/mismatch/` |
+| `bench/` | benches and their Tcl scripts; block benches in `bench/blocks/`, cell benches in `bench/cells/`, mismatch decks in `bench/mismatch/`, the records' configuration in `bench/records.toml` |
 | `signoff/` | configurations, locked limits and the pending list |
 | `tests/` | tests of the logic and the measurement scripts, planted faults |
-| `doc/` | design review, design failures, crossing runs and layout pictures |
+| `doc/` | datasheet with its plots, design review, design failures, crossing runs, model records and layout pictures |
