@@ -47,10 +47,10 @@ area. The table lists the pins of both that you connect.
      - 4 uA reference current, sunk by the IP
    * - ``clk``
      - in (logic)
-     - 4 MHz clock; the logic gates it off after calibration
+     - 4 MHz clock, gated off by the logic after calibration
    * - ``rst_n``
      - in (logic)
-     - Active-low reset; its release starts the calibration
+     - Active-low reset, whose release starts the calibration
    * - ``zero``
      - in (logic)
      - High to steer the photodiode away for a zero read, after calibration
@@ -135,9 +135,50 @@ calibration load, the sampling switches and the latch are off, and the clock
 is stopped.
 
 The calibration holds at every corner and at 0 and 50 uA of photocurrent
-(results table). Repeat it, by pulsing ``rst_n``, when the temperature has
-moved far from where it ran. With the code frozen at its 27 C value, f0 moves
-as shown in the model record of the drift (``make model-drift``).
+(results table). The frozen code does not follow the temperature, so f0 moves
+when the module warms up after its start-up calibration. The model record of
+that drift (``make record-drift``, model fed from the cells at each
+temperature, code frozen at its 27 C value) reads the changes below, in
+percent of 1 MHz.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 15 20 20
+
+   * - Process and supply
+     - Code
+     - At -40 C
+     - At 85 C
+   * - tt, 1.8 V
+     - 27
+     - +2.5%
+     - -3.4%
+   * - ss, 1.62 V
+     - 48
+     - -2.6%
+     - -1.9%
+   * - ff, 1.98 V
+     - 12
+     - +4.8%
+     - -4.4%
+
+The fast corner drifts by up to 0.08% per kelvin. Repeat the calibration, by
+pulsing ``rst_n``, whenever the temperature has moved by 40 K since the last
+one, which keeps this drift within 3%. ``doc/records.rst`` gives the records
+of the model over every code and over a grid of supply and temperature.
+
+The calibration logic
+---------------------
+
+``sesquad_cal`` is synthesisable SystemVerilog with 45 rising-edge flip-flops,
+one falling-edge flip-flop for the latch strobe and one latch that gates its
+own clock. ``flow/run.tcl`` takes it through the kit's OpenROAD flow on
+sky130hd, timed at the ss_100C_1v60 and ff_n40C_1v95 Liberty corners with a
+5% derate (``flow/sesquad_cal.sdc``). The constraints leave every output
+10 ns after its clock edge to settle, and give ``cmp`` the latch's 100 ns
+decision time from the strobe. The routed block is about 85 um square
+(7,243 um2). You can take its netlist from ``make flow`` or synthesise the RTL
+in your own flow with the same constraints.
 
 The zero read
 -------------
@@ -156,22 +197,235 @@ photodiode.
 
 Repeat the zero read as the temperature moves. The zeroed dark reading moves
 by up to 25 uA at the photodiode, at 3 sigma, between 27 C and either end of
-the range, about 0.4 uA per kelvin, so repeat it every 2 K of change if you
-need the dark reading within 1 uA.
+the range, about 0.4 uA per kelvin. A zero read therefore corrects readings
+only within a kelvin or two of the temperature at which you took it.
 
 Results
 -------
 
-RESULTS_TABLE
+Every figure below comes from the clean-clone CI run of commit cb4714d
+(2868 s on 8 cores), that is ``signoff run signoff/sesquad.toml`` inside
+``.ci/run``, which ended SIGNOFF OPEN with exit 0. The view says what was simulated. "Extracted core" means the
+drawn cells (cccf0, cccf1, cccfb2, cccfb3 and mim20p) from their extracted
+layouts with every other block as its schematic; "schematic" means a block
+bench on schematics alone; "model" means the Verilog-A filter model, fed from
+cell and block simulations at the same corner. Mismatch rows take 30
+fixed-seed draws and give the mean plus or minus three sigma. Noise comes from
+``.noise`` at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 16 16 20
+
+   * - Figure
+     - Limit
+     - Worst
+     - Where
+     - View
+   * - Tone gain at 1 MHz, photodiode to ``ibp``, after calibration
+     - -40 +-1 dB
+     - -40.58 dB
+     - ss_cold, 50 uA
+     - extracted core
+   * - f0 after calibration, at 0 and 50 uA
+     - +-6%
+     - +2.64%
+     - ss_cold, 50 uA
+     - extracted core
+   * - f0 after calibration, stretch
+     - +-3%
+     - +2.64%
+     - ss_cold, 50 uA
+     - extracted core
+   * - f0 before calibration at code 25 (reported)
+     - none
+     - -24.6 to +27.6%
+     - ss_cold to ff_cold
+     - extracted core
+   * - f0 after calibration under mismatch
+     - +-6%, 3 sigma
+     - -1.68 to +1.05%
+     - tt, 30 draws
+     - model
+   * - f0 after the model's calibration at the typical draw
+     - +-6%
+     - -0.27%
+     - tt
+     - model
+   * - Model f0 against the transistors at codes 0, 25 and 63
+     - +-3%
+     - +2.19%
+     - ff_hot, code 63
+     - model and extracted core
+   * - Q at the calibrated code
+     - 0.85 to 1.15
+     - 1.069
+     - ff_hot, 50 uA
+     - extracted core
+   * - Low-pass gain at 10 kHz
+     - -40 +-1 dB
+     - -39.71 dB
+     - ff_hot, 50 uA
+     - extracted core
+   * - Low-pass THD, 0 to 50 uA at 100 kHz
+     - < -40 dB
+     - -45.9 dB
+     - ss_hot
+     - extracted core
+   * - Low-pass THD, stretch
+     - < -50 dB
+     - -45.9 dB (missed)
+     - ss_hot
+     - extracted core
+   * - Input noise, 1 kHz to 1 MHz
+     - < 1 uA rms
+     - 1.46 uA (missed)
+     - tt, 25 uA
+     - extracted core, ``.noise``
+   * - Calibration time from reset release
+     - < 40 us
+     - 37.0 us
+     - every corner
+     - extracted core
+   * - Supply current after calibration
+     - < 300 uA
+     - 295.3 uA
+     - tt, 50 uA
+     - extracted core
+   * - vcmgen loop phase margin
+     - > 60 deg
+     - 86.3 deg
+     - ss_hot
+     - extracted core
+   * - Calibrated code's margin to 0 or 63 (printed)
+     - none
+     - 10
+     - ff_cold
+     - extracted core
+   * - Dark offset before the trim, at the photodiode (printed)
+     - none
+     - -389 to +316 uA
+     - tt, 30 draws
+     - extracted core
+   * - Dark offset at ``ilp`` after calibration
+     - +-0.5 uA, 3 sigma
+     - -0.27 to +0.34 uA
+     - tt, 30 draws
+     - extracted core
+   * - Zeroed dark reading, 3 sigma of its noise
+     - < 1 uA
+     - 0.87 uA
+     - tt, 25 uA
+     - extracted core, ``.noise``
+   * - Noise of one 100 us and one 10 us average (printed)
+     - none
+     - 0.44 and 0.55 uA rms
+     - tt, 25 uA
+     - extracted core, ``.noise``
+   * - Reading of 1 uA after the zero read
+     - +-1 uA, 3 sigma
+     - -0.15 to +0.17 uA
+     - tt, 30 draws
+     - extracted core
+   * - Reading of 5 uA after the zero read
+     - +-1 uA, 3 sigma
+     - -0.74 to +0.86 uA
+     - tt, 30 draws
+     - extracted core
+   * - Zeroed dark reading, change to -40 C and 85 C (printed)
+     - none
+     - -24.8 to +24.3 uA
+     - tt, 30 draws
+     - extracted core
+   * - Band-pass DC at ``ibp`` after calibration (printed)
+     - none
+     - -1.87 to +2.79 uA
+     - tt, 30 draws
+     - extracted core
+   * - f0 with 4.2 uA forced into or out of node A
+     - +-6%
+     - +2.12%
+     - ss_cold
+     - extracted core
+   * - Latch offset with its hold pair
+     - +-10 mV, 3 sigma
+     - -6.6 to +9.5 mV
+     - tt, 30 draws
+     - schematic
+   * - Latch at vref +-0.35 V, 2 mV either side
+     - no wrong decision
+     - none wrong
+     - ss_cold and ff_hot
+     - schematic
+   * - Latch decision time there
+     - < 100 ns
+     - 73.8 ns
+     - ss_cold, vref - 0.35 V
+     - schematic
+   * - Photodiode mirror slope against 1:100
+     - +-2%
+     - +0.15%
+     - ff_cold
+     - schematic
+   * - Headroom, least Vds - Vdsat (stretch)
+     - > 0 V
+     - -0.063 V (missed)
+     - ff_hot, code 63
+     - extracted core
+   * - Logic testbench failures and unknown outputs after reset
+     - 0
+     - 0 and 0
+     - Icarus
+     - RTL
+   * - Logic setup and hold slack, 5% derate
+     - > 0 ns
+     - 6.43 and 0.095 ns
+     - ss_100C_1v60, ff_n40C_1v95
+     - routed logic
+   * - Logic routing DRC and antenna violations
+     - 0
+     - 0
+     - routed
+     - routed logic
+
+The figures not met are listed, with their reasons, in ``signoff/pending``:
+the input noise misses its limit after three recorded attempts, and the THD
+and headroom stretch goals are missed. Each drawn cell also passes its own
+sign-off, with no DRC error, an LVS match and its Rx or capacitance at tt,
+ss_cold and ff_hot (README).
+
+Four planted faults are run by sign-off, each a patch applied to a copy of
+the project. It must turn a passing check into a failing one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Fault
+     - Caught by
+     - Result
+   * - Photodiode mirror input drawn with 50 units instead of 100
+     - ``mirror_gain`` (mirror bench)
+     - +98.9% mirror slope at ff_cold
+   * - Top unit of the last MIM column left unstrapped in the layout script
+     - LVS of mim20p
+     - LVS mismatch
+   * - Latch kickback capacitor drawn twice as long on one input
+     - ``f0_model_cal_typical`` (model calibration at tt)
+     - f0 -13.3% at tt
+   * - Sequencer ignores the last vote of the f0 search, so bit 0 stays set
+     - ``logic_bench`` (Icarus testbench)
+     - 7 testbench failures
 
 Curves
 ------
 
 Every curve below is drawn by ``make plots`` (``doc/plots/plots.tcl`` with
 one gnuplot script a plot) from the sign-off run of the clean-clone CI run
-CIRUN, ``signoff run signoff/sesquad.toml``. Those benches simulate the drawn
-core (cccf0, cccf1, cccfb2, cccfb3 and mim20p) from its extracted layout and
-every other block from its schematic, so each curve is of the extracted core.
+of commit cb4714d, ``signoff run signoff/sesquad.toml``. Those benches
+simulate the drawn core (cccf0, cccf1, cccfb2, cccfb3 and mim20p) from its
+extracted layout and every other block from its schematic, so each curve is
+of the extracted core.
 The caption line under each plot names the bench.
 
 .. figure:: plots/response.png

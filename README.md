@@ -27,16 +27,18 @@ the system can read and subtract the remaining dark output.
 ## Results
 
 Every figure below comes from the `signoff run signoff/sesquad.toml` that
-`.ci/run` made on a clean clone of commit 8b76750, which ended SIGNOFF OPEN
-with exit 0, read from its table `build/signoff/sesquad/spec/table.md`; clean-clone
-runs of 78577af and 2299043 (the latter after a bench helper was factored out)
-read the same figures. The
-drawn core (cccf0, cccf1, cccfb2, cccfb3 and both mim20p) is simulated from
-its extracted layout with capacitance; every other block is its schematic with
-estimated wire loads. signoff calls such a mix "on the schematic". No figure
-comes from a model. Mismatch rows take 30 fixed-seed samples at tt and report
-the mean plus or minus three sigma. Noise rows come from the `.noise` density
-at tt.
+`.ci/run` made on a clean clone of commit cb4714d, which ended SIGNOFF OPEN
+with exit 0, read from its table `build/signoff/sesquad/spec/table.md`. The
+extracted-core and schematic figures are the same as in the earlier
+clean-clone runs of 8b76750, 78577af and 2299043. The drawn core (cccf0,
+cccf1, cccfb2, cccfb3 and both mim20p) is simulated from its extracted layout
+with capacitance; every other block is its schematic with estimated wire
+loads. signoff calls such a mix "on the schematic". The rows whose view is
+"model" come from the Verilog-A filter model (`model/sesquad_biquad.va`), fed
+from cell and block simulations at the same corner; the logic rows come from
+Icarus and from the routed logic. Mismatch rows take 30 fixed-seed samples at
+tt and report the mean plus or minus three sigma. Noise rows come from the
+`.noise` density at tt. `doc/datasheet.rst` carries the same table.
 
 | Row | Limit | Worst figure | Where | View |
 |---|---|---|---|---|
@@ -69,6 +71,14 @@ at tt.
 | Photodiode mirror slope (`mirror_gain`) | ±2% | +0.15% | ff_cold | schematic |
 | Rx spread at code 25, sigma/mean | printed | 4.4% (cccf1) to 4.8% (cccfb3) | tt, mismatch | schematic |
 | Headroom, least Vds - Vdsat (own stretch row) | > 0 V | -0.063 V (missed) | ff_hot, code 63 | extracted core |
+| f0 after calibration under mismatch (`f0_mismatch`) | ±6%, 3 sigma | -1.68% to +1.05% | tt, mismatch | model |
+| f0 after the model's calibration at the typical draw (own row `f0_model_cal_typical`) | ±6% | -0.27% | tt | model |
+| Model f0 against the transistors at codes 0, 25 and 63 (`model_f0`) | ±3% | +2.19% | ff_hot, code 63 | model and extracted core |
+| Model code margin to 0 or 63 under mismatch (printed) | none | 23 | tt, mismatch | model |
+| Logic testbench failures, unknown outputs after reset (`logic_bench`, `logic_reset`) | 0 | 0 and 0 | Icarus | RTL |
+| Logic setup slack, 5% derate (`flow_setup_slack`) | > 0 ns | 6.43 ns | ss_100C_1v60 | routed logic |
+| Logic hold slack, 5% derate (`flow_hold_slack`) | > 0 ns | 0.095 ns | ff_n40C_1v95 | routed logic |
+| Logic routing DRC and antenna violations (`flow_violations`) | 0 | 0 | routed | routed logic |
 
 The headroom figure leaves out cccfb2's output steering switches, which carry
 the low-pass current in triode by design; the least headroom is in a PMOS of
@@ -91,12 +101,21 @@ deck and Magic's rules, an LVS match, its row at tt, ss_cold and ff_hot).
 | mim20p | capacitance at typical MIM density, 19.4 to 21.4 pF | 20.93 pF | 20.83 pF | 21.05 pF | 12,215 um2 |
 
 The cell figures come from each cell's `signoff run signoff/CELL.toml` on its
-extracted layout, in the same CI run; the tt and ss_cold columns of the worst
-corner agree with the runs made when the cells were drawn. The pictures are in `doc/layout/`. A planted fault in the
-mim20p script (one column's top plates left unstrapped) is caught by LVS.
+extracted layout, in the same CI run; the tt and ss_cold columns agree with
+the runs made when the cells were drawn. The pictures are in `doc/layout/`.
 
-The rows still open, with their reasons, are in `signoff/pending`. The model,
-the logic flow and two of the four planted faults are not built yet.
+The rows still open, with their reasons, are in `signoff/pending`.
+
+Sign-off runs four planted faults, each a patch applied to a copy of the
+project, and in the CI run of cb4714d each turned a passing check into a
+failing one:
+
+| Fault | Caught by | Result |
+|---|---|---|
+| Photodiode mirror input drawn with 50 units instead of 100 (`tests/faults/pdmirror_ratio.patch`) | `mirror_gain` | +98.9% mirror slope at ff_cold |
+| Top unit of the last MIM column left unstrapped (`tests/faults/mim20p_unit.patch`, run by `signoff/mim20p.toml`) | LVS of mim20p | LVS mismatch |
+| Latch kickback capacitor drawn twice as long on one input (`tests/faults/latch_kickback_cap.patch`) | `f0_model_cal_typical` | f0 -13.3% at tt |
+| Sequencer ignores the last vote of the f0 search, so bit 0 stays set (`tests/faults/logic_lsb_kept.patch`) | `logic_bench` | 7 testbench failures |
 
 ## Ports
 
@@ -245,11 +264,13 @@ Neither is part of CI.
 
 `.ci/run` installs what is missing, builds the logic and the layouts, runs the
 tests and sign-off on every configuration, and prints the pending list.
-On a clean clone with an empty home it took 39 to 52 minutes on 8 cores
-(2331, 2317 and 3103 s in three runs of this revision's commits on the same
-machine), most of it in the 63 calibration transients: 30 in the offset
+On a clean clone with an empty home it took 2868 s (48 minutes) on 8 cores
+for commit cb4714d, and 2331, 2317 and 3103 s in three runs of earlier
+commits without the model and flow benches, on the same machine. Most of it
+goes to the 63 calibration transients of the extracted core: 30 in the offset
 bench, 15 in the gain bench, 12 in the calibrate bench, 5 in the THD bench and
-one in the noise bench.
+one in the noise bench. The model's calibration (`model_cal`, 31 runs at tt)
+adds about 75 s a run on one core.
 
 ## Layout of the repository
 
