@@ -349,3 +349,32 @@ positive input, a 153 mV offset that puts the calibration at code 16 and f0
 at -14.6%. The latch offset bench's search range was widened from 40 to
 200 mV for it, because a latch further off than the range stopped the bench
 with an error, which is no catch.
+
+Calibration transients slowed by the clock's buffer
+---------------------------------------------------
+
+A clean-clone CI run of the model and flow commit on a machine whose cores
+ran the calibration transients 2.5 to 3 times slower than before had reached
+only the fifth of the offset bench's 30 draws after 64 minutes, on course for
+an estimated 110 minutes against CI's limit of 120; it was stopped there.
+ngspice's statistics for one offset transient at tt showed where the time
+went: 21,000 timepoints and 91,000 iterations, three quarters of the time in
+loading the devices, and about 210 timepoints in every microsecond even after
+the calibration had stopped the logic. Those came from the 4 MHz clock, an
+analog pulse through a kit buffer whose switching the solver resolved at each
+of the 320 edges of a calibration, though the buffer reached nothing but the
+logic's input bridge and ran from an ideal supply.
+
+A digital oscillator feeding the logic directly saved 40% of the iterations,
+but d_cosim then reported time reversals in the Icarus shim in some runs and
+not in others of the same deck: the solver stepped back behind a clock event
+that Icarus had already taken. The clock is now its pulse source straight
+into the logic's input bridge, 1 ns late so that its edges cross mid-supply
+about where the buffered ones did (the calibration still ends 37.0 us after
+reset), and the buffer stays in its place, idle, so that every device keeps
+its mismatch draw. The calibration run that the gain, THD and noise benches
+start with takes a 20 ns step cap instead of 5 ns, as the offset bench
+already did, since it reads only the frozen codes, and the decks use
+ngspice's KLU solver. At tt one calibration then took 46,000 iterations
+against 85,000 before these changes (75,000 with the step cap and KLU
+alone), and landed on the same code, 29.

@@ -93,7 +93,8 @@ proc chip::control {} {
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option numdgt=9"
+option numdgt=9
+option klu"
 }
 
 # Supplies, reference, clock and reset of the chip
@@ -120,10 +121,20 @@ RREF chip iref 10meg
 [clock_and_reset $reset_release]"
 }
 
-# The 4 MHz clock and the reset, each through a kit buffer
+# The 4 MHz clock, and the reset through a kit buffer
+# The clock reaches nothing but the logic's input bridge, so it comes straight
+# from its pulse source. Through a kit buffer its edges cost the solver about
+# 40% of a calibration's iterations and moved no analog node, since the
+# buffer ran from an ideal supply. The pulse starts 1 ns late, so that its
+# edges cross mid-supply about where the buffered ones did, and a reset
+# released on a multiple of 250 ns is taken at the same edge. The buffer
+# stays in its place, idle, so that every later device takes the mismatch
+# draw that it took when the buffer carried the clock, and the operating
+# point decks, which see the clock low, keep the same elements.
 proc chip::clock_and_reset {reset_release} {
-    return "VCLK clk_source 0 pulse(0 {vdd} 0 1n 1n 124n 250n)
-XCLK clk_source clk chip 0 ifbuf
+    return "VCLK clk 0 pulse(0 {vdd} 1n 1n 1n 124n 250n)
+VCLKBUF clk_source 0 0
+XCLK clk_source clk_idle chip 0 ifbuf
 VRST rst_source 0 pwl(0 0 [expr {$reset_release - 1e-9}] 0 $reset_release {vdd})
 XRST rst_source rst_n chip 0 ifbuf"
 }
@@ -147,7 +158,9 @@ proc chip::bus {table prefix width at threshold} {
 
 # Run the calibration and return the frozen code and trim
 # Benches share no results, so each bench that works at the calibrated code
-# runs the calibration itself, from the settled supply to cal_done.
+# runs the calibration itself, from the settled supply to cal_done. Only the
+# frozen codes are read, so the step is capped at 20 ns as in the offset
+# bench; at tt both 5 ns and 20 ns land on code 29.
 proc chip::calibrated_code {caller folder} {
     global env
     variable calibration_length
@@ -172,7 +185,7 @@ VZERO zero 0 0
 [loads]
 
 [control]
-tran 2n $stop 0 5n
+tran 2n $stop 0 20n
 wrdata $folder/calibration.txt v(cal_done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
 .endc
 .end
