@@ -203,9 +203,11 @@ only within a kelvin or two of the temperature at which you took it.
 Results
 -------
 
-Every figure below comes from the clean-clone CI run of commit cb4714d
-(2868 s on 8 cores), that is ``signoff run signoff/sesquad.toml`` inside
-``.ci/run``, which ended SIGNOFF OPEN with exit 0. The view says what was simulated. "Extracted core" means the
+Every figure below comes from the clean-clone CI run of commit cb17fc1
+(4201 s on 8 cores), that is ``signoff run signoff/sesquad.toml`` inside
+``.ci/run``, which ended SIGNOFF OPEN with exit 0. The clean-clone run of
+cb4714d, before the benches' clock was changed to shorten them, read the
+same figures. The view says what was simulated. "Extracted core" means the
 drawn cells (cccf0, cccf1, cccfb2, cccfb3 and mim20p) from their extracted
 layouts with every other block as its schematic; "schematic" means a block
 bench on schematics alone; "model" means the Verilog-A filter model, fed from
@@ -422,7 +424,7 @@ Curves
 
 Every curve below is drawn by ``make plots`` (``doc/plots/plots.tcl`` with
 one gnuplot script a plot) from the sign-off run of the clean-clone CI run
-of commit cb4714d, ``signoff run signoff/sesquad.toml``. Those benches
+of commit cb17fc1, ``signoff run signoff/sesquad.toml``. Those benches
 simulate the drawn core (cccf0, cccf1, cccfb2, cccfb3 and mim20p) from its
 extracted layout and every other block from its schematic, so each curve is
 of the extracted core.

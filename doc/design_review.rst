@@ -2,10 +2,14 @@ Design review
 =============
 
 The plan was reviewed before design work by reading and hand calculation,
-and again in a second pass over the plan and the specification. Every case
-below was found that way. The table gives the fix taken in this design and the
-row or bench that covers it. Figures are from schematic runs at the corners
-named. All findings are serious unless marked otherwise.
+and again in a second pass over the plan and the specification; the landed
+circuit, its revision and the model were reviewed again later. Every table
+gives the failing case, the fix taken in this design, and the row or bench
+that covers it with the run whose figures it quotes. Unless another run is
+named, that run is ``signoff run signoff/sesquad.toml`` inside the
+clean-clone ``.ci/run`` of commit cb17fc1, with the drawn core from its
+extracted layout and every other block as its schematic. The failing cases
+quote the figures of the review in which they were found.
 
 First review
 ------------
@@ -29,68 +33,79 @@ First review
        also centres the output pair, because X sits one Vsg - Vgs above Y
        (0.13 V at ss_cold). The plan's (vdd - Vsg + Vgs)/2 centred the
        followers only and left the NMOS output pair with 20 mV.
-     - Own row ``headroom`` (stretch, printed at all five corners): least
-       Vds - Vdsat of the cells' conducting devices at codes 0 and 63. It is
-       +16 mV at ss_cold and -63 mV at ff_hot, where the low-voltage cascode
-       diodes of the mirrors run below Vdsat. Every row at ss_cold.
+     - Own row ``headroom`` (stretch, printed at all five corners): least Vds -
+       Vdsat of the cells' conducting devices at codes 0 and 63, leaving out
+       cccfb2's steering switches. It is +15 mV at ss_cold and -63 mV at
+       ff_hot, code 63 (missed). Every row at ss_cold. Run: clean-clone CI of
+       cb17fc1.
    * - DR-2
      - thd at 85 C with the diode input starved near zero photocurrent:
        about -35 dB.
      - serious
      - A 16 uA pedestal into the mirror input, its 1:100 image removed at the
        output.
-     - ``lp_thd`` at every corner, worst -49.4 dB at ss_hot.
+     - ``lp_thd`` at every corner, worst -45.9 dB at ss_hot. Run: clean-clone
+       CI of cb17fc1.
    * - DR-3
      - Latch kickback onto the rload node, 4% of f0.
      - serious
      - The latch compares two matched hold capacitors, so kickback is common
        mode.
-     - ``f0_calibrated`` at every corner; ``f0_mismatch`` is pending.
+     - ``f0_calibrated`` at every corner (+1.57 to +2.64%); ``f0_mismatch``,
+       -1.68 to +1.05% at 3 sigma over 30 draws at tt (model). Run: clean-clone
+       CI of cb17fc1.
    * - DR-4
      - Injector fixed at 4 uA while the cell bias is 2.5 uA at ff_cold, so
        calibration lands 3 to 9% low.
      - serious
      - The injector takes ibinj from the DAC, so it drives +-Ib at every
        code.
-     - ``f0_calibrated`` at ss_hot and ff_cold (+2.6% and -0.1%);
-       ``model_f0`` is pending.
+     - ``f0_calibrated`` at ss_hot and ff_cold (+2.18 to +2.46% and +1.57 to
+       +2.18%, at 0 and 50 uA); ``model_f0``, at most +2.19% at ff_hot, code
+       63. Run: clean-clone CI of cb17fc1.
    * - DR-5
      - The rload copy pushes the low-pass current into a vcm tap and moves Q.
      - serious
      - vref has its own divider and the rload copy is off after calibration.
        A second calibration-only copy returns the rload current into vref,
        because the divider alone let vref swing 0.6 V.
-     - ``q_calibrated`` and ``function`` at every corner.
+     - ``q_calibrated`` (worst 1.069 at ff_hot) and ``function`` (worst -40.58
+       dB at ss_cold) at every corner. Run: clean-clone CI of cb17fc1.
    * - DR-6
      - Cell and latch offsets at tt give 4.5 to 8.6% of f0 at 3 sigma.
      - serious
      - The two quarter-period samples are compared with each other, so DC
        and cell offsets cancel and the signal doubles.
-     - ``f0_mismatch`` (pending).
+     - ``f0_mismatch``: -1.68 to +1.05% at 3 sigma over 30 draws at tt, model
+       fed from that draw's latch, path offset and sample lag. Run: clean-clone
+       CI of cb17fc1.
    * - DR-7
      - Any systematic pull lands ff_cold on code 0.
      - serious
      - The output pairs are sized so that the corners land between codes 6
-       (ff_cold) and 47 (ss_cold), with tt at 23.
-     - The calibrate bench prints the code at every corner.
+       (ff_cold) and 47 (ss_cold), with tt at 23, on the schematic.
+     - ``code_margin``, printed by the calibrate bench at every corner: codes
+       10 (ff_cold) to 53 (ss_cold and ss_hot), tt 29 on the extracted core,
+       least margin 10 at ff_cold. Run: clean-clone CI of cb17fc1.
    * - DR-8
      - Q taken from the photodiode reads 0.01 at zero photocurrent.
      - serious
      - Both gains of Q and the phase of f0 are taken against the filter's
        input current, sensed between the mirror and the first cell.
-     - ``q_calibrated`` at 0 and 50 uA.
+     - ``q_calibrated`` at 0 and 50 uA, 0.85 to 1.15 met at every corner (worst
+       1.069). Run: clean-clone CI of cb17fc1.
    * - DR-9
      - Supply current about 315 uA at tt.
      - serious
      - Only the copies in use, the rload copies and the injector off after
        calibration, one bias pair a cell.
-     - ``supply_current``: 283 uA at tt.
+     - ``supply_current``: 295.3 uA at tt. Run: clean-clone CI of cb17fc1.
    * - DR-10
      - The f0 budget at ff_cold reaches 6.1%.
      - serious
      - Sampled difference, as in DR-6.
-     - ``f0_calibrated`` and ``f0_calibrated_stretch``: -0.8% to +2.6% over
-       the corners.
+     - ``f0_calibrated`` and ``f0_calibrated_stretch``: +1.57 to +2.64% over
+       the corners. Run: clean-clone CI of cb17fc1.
 
 Second review
 -------------
@@ -109,12 +124,12 @@ Second review
        0.5 uA into node A at DC, a full-scale error of the average-power
        output, while every other row passes.
      - serious
-     - Not built yet. Systematic X offsets are equal in matched cells and
-       cancel; random mismatch has not been simulated. A mismatch bench that
-       prints the low-pass offset and its drift in uA of photocurrent, and a
-       user zero read with the photocurrent steered away, are on the pending
-       list.
-     - Pending items ``lp_offset`` and ``mismatch_benches``.
+     - Built after the first landing as R3-1, R4-1 and R4-2: a signed trim
+       DAC into node A searched before the f0 search, and a ``zero`` input
+       that steers the photodiode away for a zero read. The offset bench
+       prints the low-pass offset and its drift in uA of photocurrent.
+     - ``offset_trimmed``, -0.27 to +0.34 uA at ilp, 3 sigma over 30 draws at
+       tt. Run: clean-clone CI of cb17fc1.
    * - R2-2
      - Weak-inversion followers with a moderate-inversion output pair cannot
        both hold in a translinear loop; dense followers leave no headroom at
@@ -124,8 +139,10 @@ Second review
        NMOS and 0.1 uA/um for the PMOS at L = 1. Rx is set by the output
        pair's width (3.1 times the follower), so the pair carries 3.1 times
        the follower current. The DAC range of 0.6 to 1.6 times nominal then
-       covers the corners with codes 6 to 47.
-     - ``f0_calibrated`` at every corner; the ``headroom`` row.
+       covered the corners with codes 6 to 47 on the schematic.
+     - ``f0_calibrated`` at every corner, codes 10 (ff_cold) to 53 (ss_cold and
+       ss_hot), tt 29; the ``headroom`` row (see DR-1). Run: clean-clone CI of
+       cb17fc1.
 
 Review of the first landing
 ---------------------------
@@ -133,8 +150,7 @@ Review of the first landing
 The landed circuit was read device by device and simulated again: the
 calibration at ss_cold as waveforms, a 30-sample mismatch run of the dark
 outputs at tt, THD and gain at the codes each corner calibrates to, and a
-.noise run with a summary by device. The figures in the last column are from
-the runs named there, on the extracted core unless marked schematic.
+.noise run with a summary by device.
 
 .. list-table::
    :header-rows: 1
@@ -158,16 +174,18 @@ the runs named there, on the extracted core unless marked schematic.
        the search round to the nearest step.
      - ``offset`` bench, 30 samples: raw dark offset (-389 to +316 uA,
        printed), trimmed offset ``offset_trimmed``, ``zero_reading_1u`` and
-       ``zero_reading_5u``, drift to
-       -40 C and 85 C (up to 25 uA at the photodiode, printed), band-pass DC
-       ``bp_offset`` (-1.9 to +2.8 uA at ibp, printed).
+       ``zero_reading_5u``, drift to -40 C and 85 C (up to 25 uA at the
+       photodiode, printed), band-pass DC ``bp_offset`` (-1.87 to +2.79 uA at
+       ibp, printed). Run: clean-clone CI of cb17fc1.
    * - R3-2
      - gain, THD and noise ran at code 25 while the corners calibrate to
        codes 6 to 47.
      - serious
      - Each of these benches runs the chip's own calibration first and
        measures at the code that it reaches.
-     - ``lp_gain``, ``lp_thd`` and ``input_noise``.
+     - ``lp_gain`` (worst -39.71 dB at ff_hot), ``lp_thd`` (-45.9 dB at ss_hot)
+       and ``input_noise`` (1.46 uA at tt, missed). Run: clean-clone CI of
+       cb17fc1.
    * - R3-3
      - The two Vgs doublers of vcmgen are shunt loops with no stability
        figure.
@@ -177,20 +195,23 @@ the runs named there, on the extracted core unless marked schematic.
        loop gain with the real loading on both sides. A test holds the method
        to 0.5 degrees against an opened copy of a loaded two-pole loop. The
        doublers' resistor noise is not changed.
-     - ``vcm_loop_margin``: 86.3 to 91.5 degrees over the corners.
+     - ``vcm_loop_margin``: 86.3 to 91.5 degrees over the corners. Run:
+       clean-clone CI of cb17fc1.
    * - R3-4
      - An ``m=`` array draws mismatch as one unit.
      - serious
      - Every ``m=`` array of a kit device carries ``mult`` equal to ``m``,
        in the photodiode mirror, the bias DAC and the trim DAC. The drawn
        cells use no ``m=``.
-     - The mismatch benches.
+     - The mismatch benches: ``offset_trimmed``, ``latch_offset`` and the Rx
+       spread rows. Run: clean-clone CI of cb17fc1.
    * - R3-5
      - The margin of the calibrated code to 0 and 63 is not shown.
      - serious
      - The calibrate and offset benches print ``code_margin``.
-     - ``code_margin`` at every corner, ``code_margin_mismatch`` over 30
-       samples (both printed).
+     - ``code_margin`` at every corner (least 10 at ff_cold),
+       ``code_margin_mismatch`` over 30 samples (19), both printed. Run:
+       clean-clone CI of cb17fc1.
 
 Review of the revision
 ----------------------
@@ -212,8 +233,9 @@ Review of the revision
      - The photodiode is steered to a dummy diode at the mirror input, with
        the pedestal kept on, so the trim and the zero read include the
        mirror's error.
-     - ``offset_trimmed``, ``zero_reading_1u`` and ``zero_reading_5u``
-       over 30 samples, whose draws include the mirror's.
+     - ``offset_trimmed``, ``zero_reading_1u`` and ``zero_reading_5u`` over 30
+       samples, whose draws include the mirror's. Run: clean-clone CI of
+       cb17fc1.
    * - R4-2
      - The raw offset, 4.2 uA at ilp at 3 sigma, clips the next stage's
        4 uA standing current, and the zero read then returns the clip.
@@ -222,8 +244,9 @@ Review of the revision
        rload left the ilp copy off by its own class-AB copy mismatch
        (0.45 uA sigma), so the ilp copy itself is switched to rload while
        calibrating.
-     - ``offset_trimmed`` (-0.24 to +0.35 uA), ``zero_reading_1u`` and
-       ``zero_reading_5u`` (-0.74 to +0.86 uA), 3 sigma over 30 samples.
+     - ``offset_trimmed`` (-0.27 to +0.34 uA), ``zero_reading_1u`` (-0.15 to
+       +0.17 uA) and ``zero_reading_5u`` (-0.74 to +0.86 uA), 3 sigma over 30
+       samples. Run: clean-clone CI of cb17fc1.
    * - R4-3
      - The untrimmed offset puts the sampled nodes at vref +- 0.3 V during
        the f0 search, where the latch slows down at ss_cold.
@@ -234,16 +257,16 @@ Review of the revision
        input lifts the hold nodes back by about the strobe's kickback, so
        that the lvt pair decides at vref - 0.35 V at ss_cold.
      - ``latch_cm`` and ``latch_cm_time`` at ss_cold and ff_hot (73.8 ns at
-       ss_cold and vref - 0.35 V in a ``signoff sim`` run, schematic);
-       ``latch_offset``; ``f0_offset_crossing`` with 4.2 uA forced into and
-       out of node A at ss_cold.
+       ss_cold and vref - 0.35 V, schematic); ``latch_offset`` (-6.6 to +9.5
+       mV, schematic); ``f0_offset_crossing`` with 4.2 uA forced into and out
+       of node A (worst +2.12% at ss_cold). Run: clean-clone CI of cb17fc1.
    * - R4-4
      - The supply table of the plan was 95 uA low.
      - serious
      - The budget is kept from a transient of the chip after calibration,
        block by block, by the ``budget`` bench (see the design notes in the
        README).
-     - ``supply_current``.
+     - ``supply_current``: 295.3 uA at tt. Run: clean-clone CI of cb17fc1.
    * - R4-5
      - A zero read of 10 us averages too little noise.
      - serious
@@ -257,17 +280,18 @@ Review of the revision
        zero read, rejects the part below about 10 kHz: 0.29 uA rms, 0.87 uA
        at 3 sigma (``signoff sim`` run of the noise bench at tt, extracted
        core). A longer average gains little (0.28 uA for 1 ms).
-     - ``zero_dark``, now 3 sigma of that noise (at most 1 uA); at dark the
-       zero read steers no current, so the offset bench finds no static part
-       at any draw; ``input_noise``.
+     - ``zero_dark``, now 3 sigma of that noise (0.87 uA against at most 1 uA);
+       at dark the zero read steers no current, so the offset bench finds no
+       static part at any draw; ``input_noise``. Run: clean-clone CI of
+       cb17fc1.
 
 Review of the model and the logic flow
 --------------------------------------
 
 The model, its calibration and the routed logic were read against the
 specification, and the model calibration was run at the five corners at the
-typical draw with its parts changed one at a time. The figures in the last
-column are from the ``signoff sim`` runs named there unless marked otherwise.
+typical draw with its parts changed one at a time, in ``signoff sim`` runs
+on the working tree before its commit.
 
 .. list-table::
    :header-rows: 1
@@ -289,17 +313,19 @@ column are from the ``signoff sim`` runs named there unless marked otherwise.
        latch at that draw, and gives the model's hold capacitors that lag.
        It then lands at codes 9 (ff_cold) to 50 (ss_cold), f0 -0.6 to
        +0.5%.
-     - ``f0_model_cal_typical`` and ``f0_mismatch`` (``signoff sim
-       signoff/sesquad.toml model_cal``, typical draw at the five corners,
-       and 30 draws at tt).
+     - ``f0_model_cal_typical`` (-0.27% at tt) and ``f0_mismatch`` (-1.68 to
+       +1.05%, 30 draws at tt). The five corners at the typical draw are from
+       the ``signoff sim signoff/sesquad.toml model_cal`` runs of the review;
+       the tt figures from the CI run. Run: clean-clone CI of cb17fc1.
    * - R5-2
      - The model's parameters, taken in one deck, cost 2 to 4 minutes a run,
-       which the 150 draws of ``f0_mismatch`` would multiply into hours of
-       CI.
+       which the 30 draws of ``f0_mismatch`` would multiply into one to two
+       hours of processor time in every CI run.
      - serious
      - The extraction runs as five decks, one for each fixture, in 37 s at
        tt with the same parameters.
-     - ``model_f0`` and ``f0_mismatch``; the CI time in the README.
+     - ``model_f0`` and ``f0_mismatch``; the CI time in the README (4201 s).
+       Run: clean-clone CI of cb17fc1.
    * - R5-3
      - A latch drawn off balance by a slip moves the trim and the f0
        search together, but a slip of 60 mV moved f0 by only 2.3% in the
@@ -309,11 +335,13 @@ column are from the ``signoff sim`` runs named there unless marked otherwise.
        twice as long (153 mV), which the model calibration reads at -13.3%.
        The latch offset bench searches +-200 mV, so a latch that far off
        reads as an offset instead of stopping the bench.
-     - Fault ``latch_kickback_cap`` on ``f0_model_cal_typical``.
+     - Fault ``latch_kickback_cap`` on ``f0_model_cal_typical``, f0 -13.3% at
+       tt. Run: clean-clone CI of cb17fc1.
    * - R5-4
      - The routed logic keeps 0.095 ns of hold slack at the fast corner,
        below the 0.1 ns margin that the flow is asked to repair to.
      - minor
      - Left as it is. The hold paths are register to register inside the
        block, and the row asks for no negative slack with the 5% derate.
-     - ``flow_hold_slack`` (``logic_flow`` bench).
+     - ``flow_hold_slack`` (``logic_flow`` bench), 0.095 ns. Run: clean-clone
+       CI of cb17fc1.

@@ -27,10 +27,11 @@ the system can read and subtract the remaining dark output.
 ## Results
 
 Every figure below comes from the `signoff run signoff/sesquad.toml` that
-`.ci/run` made on a clean clone of commit cb4714d, which ended SIGNOFF OPEN
+`.ci/run` made on a clean clone of commit cb17fc1, which ended SIGNOFF OPEN
 with exit 0, read from its table `build/signoff/sesquad/spec/table.md`. The
-extracted-core and schematic figures are the same as in the earlier
-clean-clone runs of 8b76750, 78577af and 2299043. The drawn core (cccf0,
+clean-clone run of cb4714d read the same figures, and the extracted-core and
+schematic figures are also those of the earlier clean-clone runs of 8b76750,
+78577af and 2299043. The drawn core (cccf0,
 cccf1, cccfb2, cccfb3 and both mim20p) is simulated from its extracted layout
 with capacitance; every other block is its schematic with estimated wire
 loads. signoff calls such a mix "on the schematic". The rows whose view is
@@ -107,7 +108,7 @@ the runs made when the cells were drawn. The pictures are in `doc/layout/`.
 The rows still open, with their reasons, are in `signoff/pending`.
 
 Sign-off runs four planted faults, each a patch applied to a copy of the
-project, and in the CI run of cb4714d each turned a passing check into a
+project, and in the CI run of cb17fc1 each turned a passing check into a
 failing one:
 
 | Fault | Caught by | Result |
@@ -264,13 +265,16 @@ Neither is part of CI.
 
 `.ci/run` installs what is missing, builds the logic and the layouts, runs the
 tests and sign-off on every configuration, and prints the pending list.
-On a clean clone with an empty home it took 2868 s (48 minutes) on 8 cores
-for commit cb4714d, and 2331, 2317 and 3103 s in three runs of earlier
-commits without the model and flow benches, on the same machine. Most of it
-goes to the 63 calibration transients of the extracted core: 30 in the offset
-bench, 15 in the gain bench, 12 in the calibrate bench, 5 in the THD bench and
-one in the noise bench. The model's calibration (`model_cal`, 31 runs at tt)
-adds about 75 s a run on one core.
+On a clean clone with an empty home it took 4201 s (70 minutes) on 8 cores
+for commit cb17fc1. Earlier commits took 2331 to 3103 s without the model and
+flow benches, and 2868 s with them (cb4714d), on a machine whose cores ran
+the same transients 2.5 to 3 times faster. Most of the time goes to the 63
+calibration transients of the extracted core: 30 in the offset bench (5 to
+7 minutes each in that run), 15 in the gain bench, 12 in the calibrate bench
+(7 to 11 minutes), 5 in the THD bench and one in the noise bench. The model's
+calibration (`model_cal`, 31 runs at tt) adds 1.5 to 2.5 minutes a run. The
+benches' clock reaches the logic straight from its pulse source, which took
+about 40% of each calibration's iterations off (`doc/failures.rst`).
 
 ## Layout of the repository
 
