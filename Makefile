@@ -74,10 +74,12 @@ test: rtl
 	tclsh tests/run.tcl
 
 # Simulate one bench at one corner
-calibrate:
+# Both build the logic, the drawn core and the model first, since the benches
+# read them from build/.
+calibrate: rtl layout model
 	signoff sim $(CONFIG) calibrate --corner $(CORNER)
 
-sim:
+sim: rtl layout model
 	@test -n "$(BENCH)" || { echo "make sim: give a bench, for example BENCH=thd"; exit 1; }
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 

@@ -58,7 +58,7 @@ $forced
 $loads
 
 $control
-tran 2n $window_stop 0 5n
+tran 2n $window_stop 0 $chip::fine_step_cap
 wrdata $run_dir/transient.txt v(cal_done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) i(vdd) i(vlp) i(vbp)
 .endc
 .end
@@ -80,15 +80,13 @@ set periods [expr {round(($window_stop - $window_start) * $tone_frequency)}]
 set bandpass [measure::tone $time [dict get $table i(vbp)] $tone_frequency $periods]
 set tone [expr {0.1 * $ipd}]
 
-# Run AC of the core at a code and trim
-proc core_ac {name code trim} {
-    global run_dir offset
-    set table [chip::core_ac calibrate $run_dir $name $code $trim $offset]
+# Run AC of the core at the frozen and the nominal code
+set tables [chip::core_ac calibrate $run_dir ac [list $code $nominal_code] $trim $offset]
+proc f0_q {table} {
     return [figures::f0_q [dict get $table frequency] [dict get $table h_re] [dict get $table h_im]]
 }
-
-lassign [core_ac ac_frozen $code $trim] f0 q
-lassign [core_ac ac_nominal $nominal_code $trim] f0_nominal
+lassign [f0_q [dict get $tables $code]] f0 q
+lassign [f0_q [dict get $tables $nominal_code]] f0_nominal
 
 # Report
 puts [format "code = %d" $code]

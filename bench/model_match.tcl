@@ -32,13 +32,14 @@ if {$argc > 0} {
 set parameters [model::parameters model_match $run_dir]
 
 # Run the model and the transistor core at each code
+set tables [chip::core_ac model_match $run_dir core $codes 0]
 foreach code $codes {
     set f0_model($code) [lindex [model::f0_q model_match $run_dir $parameters $code] 0]
     if {[catch {
-        set table [chip::core_ac model_match $run_dir core_code$code $code 0]
+        set table [dict get $tables $code]
         lindex [figures::f0_q [dict get $table frequency] [dict get $table h_re] [dict get $table h_im]] 0
     } result]} {
-        puts stderr "model_match: core_code$code: $result"
+        puts stderr "model_match: core at code $code: $result"
         exit 1
     }
     set f0_core($code) $result

@@ -41,7 +41,7 @@ VZERO zero 0 pwl(0 0 $zero_start 0 [expr {$zero_start + 1e-9}] {vdd})
 [chip::loads]
 
 [chip::control]
-tran 2n $window_stop 0 20n
+tran 2n $window_stop 0 $chip::step_cap
 wrdata $run_dir/transient.txt v(cal_done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) i(vlp)
 .endc
 .end

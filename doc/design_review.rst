@@ -302,7 +302,7 @@ on the working tree before its commit.
      - Severity
      - Fix taken
      - Covered by
-   * - R5-1
+   * - M-1
      - The model's calibration, with ideal sample switches, landed two to
        six codes below the transistors' at every corner, f0 -1.3 to -2.9%
        against +0.1 to +2.6% on transistors. The real hold nodes track the
@@ -317,7 +317,7 @@ on the working tree before its commit.
        +1.05%, 30 draws at tt). The five corners at the typical draw are from
        the ``signoff sim signoff/sesquad.toml model_cal`` runs of the review;
        the tt figures from the CI run. Run: clean-clone CI of cb17fc1.
-   * - R5-2
+   * - M-2
      - The model's parameters, taken in one deck, cost 2 to 4 minutes a run,
        which the 30 draws of ``f0_mismatch`` would multiply into one to two
        hours of processor time in every CI run.
@@ -326,7 +326,7 @@ on the working tree before its commit.
        tt with the same parameters.
      - ``model_f0`` and ``f0_mismatch``; the CI time in the README (4201 s).
        Run: clean-clone CI of cb17fc1.
-   * - R5-3
+   * - M-3
      - A latch drawn off balance by a slip moves the trim and the f0
        search together, but a slip of 60 mV moved f0 by only 2.3% in the
        model, inside the row.
@@ -337,7 +337,7 @@ on the working tree before its commit.
        reads as an offset instead of stopping the bench.
      - Fault ``latch_kickback_cap`` on ``f0_model_cal_typical``, f0 -13.3% at
        tt. Run: clean-clone CI of cb17fc1.
-   * - R5-4
+   * - M-4
      - The routed logic keeps 0.095 ns of hold slack at the fast corner,
        below the 0.1 ns margin that the flow is asked to repair to.
      - minor
@@ -345,3 +345,136 @@ on the working tree before its commit.
        block, and the row asks for no negative slack with the 5% derate.
      - ``flow_hold_slack`` (``logic_flow`` bench), 0.095 ns. Run: clean-clone
        CI of cb17fc1.
+
+Review of the whole-specification landing
+-----------------------------------------
+
+The landing was run from a clean clone with an empty home, and review runs
+added a per-device noise summary of the extracted core at tt, the ngspice
+statistics of one calibration transient, the run time of every bench and five
+corners outside the locked ones. R5-3 and R5-4 are open and belong to the
+next revision (noise, supply and the tuning range).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix taken
+     - Covered by
+   * - R5-1
+     - On a fresh clone ``make calibrate`` stops with "there is no file
+       build/layout/cccf0/cccf0.gds", because only ``make layout model``
+       drew the core.
+     - serious
+     - ``make calibrate`` and ``make sim`` build the logic, the drawn core and
+       the model first.
+     - ``make calibrate`` alone on a fresh clone. Run: RUN_CALIBRATE.
+   * - R5-2
+     - A clone under a folder with a capital letter breaks every chip bench.
+       ngspice lowercases ``d_cosim``'s ``sim_args``, vvp can't open the
+       image, and seven of ten calibrations ran on with dead logic while three
+       waited for the co-simulator until they were killed.
+     - serious
+     - Each deck runs in its own folder and names the image there without a
+       folder. The bench reads ngspice's output as it is written and stops
+       the run at the first line that says the logic did not load.
+     - ``test_logic_cosim``: the sequencer from a folder with capitals, and
+       an image named through such a folder, which stops at once. Run: the
+       tests of the clean-clone CI of CI_COMMIT.
+   * - R5-3
+     - Slow NMOS with fast PMOS at -40 C, 1.62 V, high res and cap
+       calibrates on code 63 with f0 at -11.0% (untrimmed -30.7%). Rx at code
+       63 is 0.79 of its code-25 value there and the MIM reads 23.6 pF.
+     - serious
+     - Open. The DAC range or Rx against bias is to cover tt, ss, ff, sf and
+       fs at both temperatures and supplies with four codes in hand.
+     - ``tuning_range`` in the pending list.
+   * - R5-4
+     - Input noise reads 1.46 uA at tt, split cccfb3 35.6%, cccf1 20.3%,
+       vcmgen 15.5% (its 1 MOhm doubler resistors 12.9%), cccfb2 14.0%,
+       biasdac 7.6% and cccf0 6.7%. A split that reads only the MOSFET
+       entries of the noise summary misses the resistors' 14%.
+     - serious
+     - Open, revised after R6-1 to R6-3.
+     - ``input_noise`` in the pending list.
+   * - R5-5
+     - The sign-off's runs add up to about 175 CPU-minutes. The same commit
+       took 25 minutes of CI on one machine and 70 on another of this kind,
+       and a machine of this kind may have two cores.
+     - serious
+     - Measured savings, listed in the README's design notes. The lp_gain
+       row takes one calibration a corner, the chip benches' clock puts its
+       edges on breakpoints, and the calibrate and THD benches step at
+       20 ns. The target is not reached, so ``ci_time`` stays pending.
+     - The CI's own account of its run times. Run: clean-clone CI of
+       CI_COMMIT.
+
+Review of the noise, supply and CPU revision
+--------------------------------------------
+
+The revised plan for noise, supply and CPU time was read against the
+specification, the circuit and the review runs' data, by reading and hand
+calculation. R6-1 to R6-3 are open and belong to the next revision.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix taken
+     - Covered by
+   * - R6-1
+     - With every lever short of more current at its limit, 43 to 48% of the
+       noise power remains (0.95 to 1.01 uA). The followers and their NMOS
+       sinks fall only with 14 to 60 uA more follower current, while the named
+       removals free about 12 uA.
+     - serious
+     - Open. Follower current is to be funded first, from the bias DAC's
+       full-current hand-overs and the buffers' bias branches, with a budget
+       per device class.
+     - ``input_noise`` and ``supply_current``.
+   * - R6-2
+     - The plan sent the overdrive lever to the PMOS mirrors, which leave MN2
+       15 to 30 mV at ss_cold and code 63 and carry about 1% of the noise,
+       while the NMOS mirrors and turnarounds carry 23.8%.
+     - serious
+     - Open. The NMOS diodes, copies and turnarounds are to take at most
+       about 0.1 V more Vgs, with their cascode's drop raised, and the PMOS
+       mirrors stay.
+     - ``input_noise`` and ``headroom``.
+   * - R6-3
+     - A 5 MOhm, 20 pF vcm filter (100 us) would leave the Y bus at 0.08 V at
+       reset release and 0.32 V at the end of the calibration at tt.
+     - serious
+     - Open. A second pole near 100 kHz (80 kOhm, 20 pF) settling in about
+       12 us, reset 20 us after the supply, and a start-up row at ss_cold and
+       ff_hot.
+     - A start-up row still to be written.
+   * - R6-4
+     - The lp_gain change saves about 16 of 175 CPU-minutes and no other
+       saving was named, while 90 CPU-minutes still leave a slow two-core
+       machine at 113 to 135 minutes.
+     - serious
+     - Each saving was measured on one calibration transient at tt before it
+       was taken (iterations and the hold nodes at the votes against a run
+       capped at 1 ns), and the codes and trims were compared over the
+       corners. Two candidates that moved the figures were left out (see the
+       design failures).
+     - The CI's own account of its run times, in the README. Run:
+       clean-clone CI of CI_COMMIT.
+   * - R6-5
+     - A gain deck that prints ``lp_gain_db`` after each of three AC runs keeps
+       only the last value, and a failed AC leaves no line, so the row could
+       read the 50 uA gain alone.
+     - serious
+     - The deck prints the three gains under their own names and clears its
+       plots between analyses. ``bench/gain_post.tcl`` prints the one
+       farthest from -40 dB and fails unless each of the three stands once
+       with a number.
+     - ``lp_gain``; ``test_gain_post`` (worst first and last, a missing, a
+       garbled and a doubled gain). Run: clean-clone CI of CI_COMMIT.

@@ -378,3 +378,46 @@ already did, since it reads only the frozen codes, and the decks use
 ngspice's KLU solver. At tt one calibration then took 46,000 iterations
 against 85,000 before these changes (75,000 with the step cap and KLU
 alone), and landed on the same code, 29.
+
+The latch on a coarse step at the strobe
+----------------------------------------
+
+The first clock with its edges on breakpoints was a square wave of time whose
+edges fell on a breakpoint every 125 ns and nowhere else. At tt it cut the
+calibration transient from 54,800 to 40,700 iterations, and the calibration
+ended on code 30 instead of 29. The hold nodes read +13 mV at the votes of the
+trial at code 30, so the latch should have voted high, but its output stayed
+low: the strobe, which the logic raises 2 ns after the falling clock edge,
+rose in a single 0.87 ns step, and the latch, started on that step, flipped
+high and back. The pulse clock had hidden this, because its 1 ns edges left
+the solver on steps of 0.03 to 0.1 ns when the strobe started. The clock now
+also places a breakpoint 2 ns after each falling edge, where the strobe
+starts. At tt the calibration then took 44,900 iterations and ended on code
+29, and the hold nodes at the votes lay within 1.7 mV of a run capped at 1 ns
+(the pulse clock at the same 20 ns cap: within 4.5 mV).
+
+Latch decisions that follow the step
+------------------------------------
+
+To shorten the latch offset bench, its bisection was run at the 30 draws of
+tt with a 1 ns step cap instead of 0.1 ns. The offsets moved by up to 2.1 mV
+at single draws and the 3-sigma bounds from -6.62 to +9.50 mV to -5.52 to
++9.12 mV. At five draws 0.05 ns agreed with 0.1 ns within 0.3 mV, while
+0.2 ns moved them by up to 0.8 mV, more than the 0.5 mV by which the row is
+met. The latch benches keep their 0.1 ns cap.
+
+A first pass of this comparison ran the draws' decks in a bare ngspice,
+without the kit's compatibility mode (``ngbehavior=hsa``) that signoff's
+set-up file gives every run, and read differences of up to 7 mV that came
+from the missing mode, not from the step. Every later comparison ran with
+signoff's set-up file in the deck's folder.
+
+Device bypass in the chip transients
+------------------------------------
+
+ngspice's device bypass (``option bypass=1``) took about a quarter off the
+load time of a calibration transient at tt with the same number of
+iterations, but moved the hold nodes at the votes by up to 3.9 mV against a
+run capped at 1 ns (1.7 mV without it), the supply current by 0.07 uA and the
+dark low-pass output by 2 nA. The decisions of the f0 search then lie closer
+to the latch's trip point than the bypass error allows, so it is not used.

@@ -26,7 +26,7 @@ foreach test $tests {
 
 # Summarise
 set total [llength $tests]
-puts "[expr {$total - [llength $failed]}] of $total tests passed"
+puts "[expr {$total - [llength $failed]}] passed, [llength $failed] failed"
 if {[llength $failed]} {
     puts "failed: [join $failed {, }]"
     exit 1

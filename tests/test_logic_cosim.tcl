@@ -24,6 +24,11 @@ puts "sequencer in ngspice"
 lassign [smoke [file join $work good]] status last
 report [expr {!$status}] "code walks to 63 and cal_done rises" $last
 
+# A clone under a folder with capitals, as a mktemp folder or a home folder
+# gives; ngspice lowercases d_cosim's arguments.
+lassign [smoke [file join $work WithCapitals Run]] status last
+report [expr {!$status}] "the same from a folder with capitals" $last
+
 puts "broken set-ups that must fail"
 
 # Compile the bare sequencer, whose fifteen ports the co-simulator cannot map
@@ -47,6 +52,15 @@ report $status "relative name of a missing image" $last
 
 lassign [smoke [file join $work absolute] -image [file join $work no_such_image.vvp]] status last
 report $status "absolute name of a missing image" $last
+
+# The image exists, but ngspice hands vvp its lowercased path
+set folder [file join $work Capitals absolute]
+file mkdir $folder
+set image [file join $folder sesquad_cal.vvp]
+exec iverilog -g2012 -s sesquad_cal_cosim -o $image [file join $root rtl sesquad_cal.sv] \
+    [file join $root rtl sesquad_cal_cosim.sv]
+lassign [smoke $folder -image $image] status last
+report [expr {$status && [string match "*did not load*" $last]}] "image named through a folder with capitals stops at once" $last
 
 puts "failures = $failures"
 exit [expr {$failures != 0}]

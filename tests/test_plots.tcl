@@ -142,7 +142,10 @@ must_fail "sample without its log" {plots::sample_figures $samples {raw_offset_u
 puts "driver"
 set script [file join $root doc plots plots.tcl]
 file mkdir [file join $run.sim.calibrate spec calibrate tt_ipd_50u]
-check "missing ac table fails" {[catch {exec tclsh $script $run response 2>@1} output] && [string match "*ac_frozen.txt is missing*" $output]}
+set channel [open [file join $run.sim.calibrate spec calibrate tt_ipd_50u command.log] w]
+puts $channel "code = 29"
+close $channel
+check "missing ac table fails" {[catch {exec tclsh $script $run response 2>@1} output] && [string match "*ac_code29.txt is missing*" $output]}
 check "missing run folder fails" {[catch {exec tclsh $script [file join $work nothing] 2>@1}]}
 check "unknown plot fails" {[catch {exec tclsh $script $run bode 2>@1}]}
 

@@ -8,6 +8,12 @@ namespace eval chip {
     # up to 37.0 us, and a longer sequence makes the benches that wait for it
     # fail with "did not finish" rather than read a code still moving.
     variable calibration_length 39e-6
+    # Largest steps of the chip transients
+    # At 20 ns the hold nodes at the votes read up to 1.7 mV (tt) and 5 mV
+    # (ss_cold) below a run capped at 1 ns, which can turn the vote on the
+    # last bit, so the calibrate bench, whose code signs off f0, steps at 5 ns.
+    variable step_cap 20e-9
+    variable fine_step_cap 5e-9
 }
 
 # Check the environment that signoff gives a command bench
@@ -32,9 +38,13 @@ proc chip::run {caller folder name text} {
 }
 
 # Compile the calibration logic and write its d_cosim subcircuit
+# The subcircuit names the image without its folder, since ngspice lowercases
+# d_cosim's arguments and runs each deck in its own folder (figures::run_ngspice),
+# so a deck that includes it must be written into the same folder.
 proc chip::compile_logic {caller folder} {
     variable root
-    set vvp [file join $folder sesquad_cal.vvp]
+    set image sesquad_cal.vvp
+    set vvp [file join $folder $image]
     if {[catch {exec iverilog -g2012 -s sesquad_cal_cosim -o $vvp [file join $root rtl sesquad_cal.sv] \
             [file join $root rtl sesquad_cal_cosim.sv] 2>@1} message]} {
         puts stderr "$caller: iverilog failed ($message)"
@@ -45,7 +55,7 @@ proc chip::compile_logic {caller folder} {
         exit 1
     }
     set channel [open [file join $root bench lib logic_cosim.spice] r]
-    set logic [string map [list @VVP@ $vvp] [read $channel]]
+    set logic [string map [list @VVP@ $image] [read $channel]]
     close $channel
     set channel [open [file join $folder logic.spice] w]
     puts $channel $logic
@@ -121,18 +131,18 @@ RREF chip iref 10meg
 [clock_and_reset $reset_release]"
 }
 
-# The 4 MHz clock, and the reset through a kit buffer
-# The clock reaches nothing but the logic's input bridge, so it comes straight
-# from its pulse source. Through a kit buffer its edges cost the solver about
-# 40% of a calibration's iterations and moved no analog node, since the
-# buffer ran from an ideal supply. The pulse starts 1 ns late, so that its
-# edges cross mid-supply about where the buffered ones did, and a reset
-# released on a multiple of 250 ns is taken at the same edge. The buffer
-# stays in its place, idle, so that every later device takes the mismatch
-# draw that it took when the buffer carried the clock, and the operating
-# point decks, which see the clock low, keep the same elements.
+# Give the clock and reset
+# The clock drives only the logic's input bridge, which reads it at the
+# solver's timepoints, so it is a square wave of time that changes 2 ps before
+# a breakpoint at each edge (VCLKBP) and is taken exactly there. A pulse with
+# 1 ns edges cost two breakpoints and about 19 timepoints an edge. A further
+# breakpoint 2 ns after each falling edge starts the strobe that the logic
+# raises there on a short step, since the latch decided wrong on one coarse
+# step. A reset released on a multiple of 250 ns is taken at the same edge as
+# before. The idle clock buffer keeps every later device on its mismatch draw.
 proc chip::clock_and_reset {reset_release} {
-    return "VCLK clk 0 pulse(0 {vdd} 1n 1n 1n 124n 250n)
+    return "VCLKBP clk_breaks 0 pwl(0 0 125n 1 127n 0.5 250n 0) r=0 td=1.5n
+BCLK clk 0 V = {vdd} * ((time - 1.498n) / 250n - floor((time - 1.498n) / 250n) < 0.5 ? 1 : 0)
 VCLKBUF clk_source 0 0
 XCLK clk_source clk_idle chip 0 ifbuf
 VRST rst_source 0 pwl(0 0 [expr {$reset_release - 1e-9}] 0 $reset_release {vdd})
@@ -158,12 +168,11 @@ proc chip::bus {table prefix width at threshold} {
 
 # Run the calibration and return the frozen code and trim
 # Benches share no results, so each bench that works at the calibrated code
-# runs the calibration itself, from the settled supply to cal_done. Only the
-# frozen codes are read, so the step is capped at 20 ns as in the offset
-# bench; at tt both 5 ns and 20 ns land on code 29.
+# runs the calibration itself, from the settled supply to cal_done.
 proc chip::calibrated_code {caller folder} {
     global env
     variable calibration_length
+    variable step_cap
     set reset_release 1e-6
     set stop [expr {$reset_release + $calibration_length}]
     set vdd $env(SIGNOFF_VDD)
@@ -185,7 +194,7 @@ VZERO zero 0 0
 [loads]
 
 [control]
-tran 2n $stop 0 20n
+tran 2n $stop 0 $step_cap
 wrdata $folder/calibration.txt v(cal_done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
 .endc
 .end
@@ -240,26 +249,46 @@ XIP ipd ilp ibp iref code0 code1 code2 code3 code4 code5 trim0 trim1 trim2 trim3
 "
 }
 
-# AC of the core at a held code and trim, from the filter's input current
+# AC of the core at held codes and a trim, from the filter's input current
 # The core is wired as in the top, with a 0 V source between the mirror and
 # the first cell to sense the filter's input current, and an optional
-# current forced into node A. The table holds the low-pass (h) and
-# band-pass (b) transfers.
-proc chip::core_ac {caller folder name code trim {offset 0}} {
+# current forced into node A. One deck runs every code, so the chip is parsed
+# once. Returns a dict from code to a table of the low-pass (h) and band-pass
+# (b) transfers.
+proc chip::core_ac {caller folder name codes trim {offset 0}} {
     global env
     set ipd 0
     if {[info exists env(SIGNOFF_IPD)]} {
         set ipd $env(SIGNOFF_IPD)
     }
+    set codes [lsort -integer -unique $codes]
     set sources ""
     if {$offset != 0} {
         set sources "* offset forced into node A, as in the transient\nIOFF 0 a dc $offset\n"
     }
-    append sources [held_sources $code $trim]
+    append sources [held_sources [lindex $codes 0] $trim]
     for {set bit 0} {$bit < 6} {incr bit} {
         append sources "XBC$bit code$bit code${bit}_buf vdd 0 ifbuf\nXBT$bit trim$bit trim${bit}_buf vdd 0 ifbuf\n"
     }
-    run $caller $folder $name "* sesquad core ac at code $code
+
+    # Clear the plots between codes, so a failed analysis writes no table
+    set analyses ""
+    foreach code $codes {
+        append analyses "[held_alters $code $trim $env(SIGNOFF_VDD)]ac dec 200 10k 10meg
+let h = i(vlp) / i(vin)
+let h_re = real(h)
+let h_im = imag(h)
+let b = i(vbp) / i(vin)
+let b_re = real(b)
+let b_im = imag(b)
+wrdata $folder/${name}_code$code.txt h_re h_im b_re b_im
+destroy all
+"
+    }
+    foreach code $codes {
+        file delete -force [file join $folder ${name}_code$code.txt]
+    }
+    run $caller $folder $name "* sesquad core ac at codes $codes
 [includes]
 VDD vdd 0 {vdd}
 VCHIP chip 0 {vdd}
@@ -282,18 +311,14 @@ XRL zr vref 0 rload
 [loads]
 
 [control]
-ac dec 200 10k 10meg
-let h = i(vlp) / i(vin)
-let h_re = real(h)
-let h_im = imag(h)
-let b = i(vbp) / i(vin)
-let b_re = real(b)
-let b_im = imag(b)
-wrdata $folder/$name.txt h_re h_im b_re b_im
-.endc
+$analyses.endc
 .end
 "
-    return [measure::read_table [file join $folder $name.txt]]
+    set tables [dict create]
+    foreach code $codes {
+        dict set tables $code [measure::read_table [file join $folder ${name}_code$code.txt]]
+    }
+    return $tables
 }
 
 # Take the "name = number" lines of a log, in order

@@ -166,6 +166,42 @@ proc figures::averaged_rms {frequencies densities average from to {separation 0}
     return [expr {sqrt($power)}]
 }
 
+# Take the values printed as "name = number" for each of the names, in order
+# Each name must stand exactly once with a number, because ngspice prints
+# nothing for a failed analysis and a name given twice is ambiguous.
+proc figures::named_values {log names} {
+    set values {}
+    foreach name $names {
+        set found [regexp -all -inline -line "^\\s*[string map {. \\.} $name]\\s*=\\s*(\\S+)\\s*\$" $log]
+        if {[llength $found] == 0} {
+            error "named_values: no value of $name"
+        }
+        if {[llength $found] > 2} {
+            error "named_values: $name is given [expr {[llength $found] / 2}] times"
+        }
+        set value [measure::number [lindex $found 1]]
+        if {$value eq ""} {
+            error "named_values: $name reads '[lindex $found 1]', not a number"
+        }
+        lappend values $value
+    }
+    return $values
+}
+
+# The value farthest from a target, the first of equals
+proc figures::farthest {values target} {
+    if {[llength $values] == 0} {
+        error "farthest: no values"
+    }
+    set worst [lindex $values 0]
+    foreach value $values {
+        if {abs($value - $target) > abs($worst - $target)} {
+            set worst $value
+        }
+    }
+    return $worst
+}
+
 # Read a SPICE value with an optional scale suffix (50u, 1.5meg, 0)
 proc figures::spice_value {text} {
     set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
@@ -282,10 +318,40 @@ proc figures::gated_devices {path cell gates} {
 }
 
 # Run ngspice on a deck and return its log
-# A failed run, an error line or a dead co-simulation is an error, because
-# ngspice carries on after some of them and leaves figures that look valid.
+# ngspice runs in the deck's folder, so that a co-simulated logic image is
+# named there without its folder: ngspice lowercases d_cosim's arguments, and
+# a folder with a capital letter would hand vvp a path that does not exist.
+# The log is read as ngspice writes it, and a run whose logic did not load
+# is stopped at its first complaint, because ngspice either runs it to the
+# end with dead logic or waits for the co-simulator forever. A failed run,
+# an error line or a dead co-simulation is an error, because ngspice carries
+# on after some of them and leaves figures that look valid.
 proc figures::run_ngspice {deck log} {
-    if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
+    variable dead_logic
+    set deck [file normalize $deck]
+    set here [pwd]
+    cd [file dirname $deck]
+    set failed [catch {open |[list ngspice -b [file tail $deck] < /dev/null 2>@1] r} pipe]
+    cd $here
+    if {$failed} {
+        error "ngspice could not start on [file tail $deck] ($pipe)"
+    }
+    set channel [open $log w]
+    set complaint ""
+    while {[gets $pipe line] >= 0} {
+        puts $channel $line
+        if {[regexp $dead_logic $line]} {
+            set complaint [string trim $line]
+            catch {exec kill {*}[pid $pipe]}
+            break
+        }
+    }
+    close $channel
+    set status [catch {close $pipe} message]
+    if {$complaint ne ""} {
+        error "the logic did not load in [file tail $deck] ('$complaint'), see $log"
+    }
+    if {$status} {
         error "ngspice failed on [file tail $deck] ($message), see $log"
     }
     set channel [open $log r]
@@ -297,6 +363,11 @@ proc figures::run_ngspice {deck log} {
         }
     }
     return $output
+}
+
+namespace eval figures {
+    # Lines with which ngspice, d_cosim or vvp say that the logic did not load
+    variable dead_logic {mismatched XSPICE/co-simulator|Unable to open|Cannot open shared library|d_cosim failed|no entry function}
 }
 
 # Write a deck into a folder, run it and return its log

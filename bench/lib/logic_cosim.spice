@@ -8,8 +8,9 @@ ainputs [%vd(zero vss) %vd(cmp vss) %vd(rst_n vss) %vd(clk vss)] [dzero dcmp drs
 .model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2}
 
 * Run the compiled sequencer
-* The calling script replaces @VVP@ with the absolute path that iverilog -o
-* wrote, because ngspice runs any other name with dead logic and only warns.
+* The calling script replaces @VVP@ with the name that iverilog -o wrote,
+* without its folder: ngspice runs the deck in that folder and lowercases
+* these arguments, and runs any other name with dead logic.
 acore [dzero dcmp drst_n dclk]
 + [dcal_done dcal dsteer dstrobe dsref ds3 ds1 dinj_pol dinj_en
 + dtrim5 dtrim4 dtrim3 dtrim2 dtrim1 dtrim0 dcode5 dcode4 dcode3 dcode2 dcode1 dcode0]

@@ -312,8 +312,8 @@ proc plots::plot_response {run scratch} {
     set wanted {ipd 50u ioffset 0}
     foreach corner $corners {
         set point [find_point $folder $corner $wanted]
-        set rows [response [need [file join $point ac_frozen.txt]]]
         lassign [point_figures $point {code}] code
+        set rows [response [need [file join $point ac_code$code.txt]]]
         write_columns [file join $scratch response_$corner.dat] "$corner code $code: frequency, lp dB, lp degrees, bp dB" $rows
         lappend codes $code
     }

@@ -1,7 +1,7 @@
 SESQUAD logic co-simulation smoke test
 
 * The runner writes the filled logic subcircuit beside this deck
-.include logic_cosim.spice
+.include logic.spice
 .param vdd=1.8
 
 * Supply, clock and reset

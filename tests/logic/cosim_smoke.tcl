@@ -3,7 +3,7 @@
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname $here]]
-source [file join $root bench lib measure.tcl]
+source [file join $root bench lib chip.tcl]
 
 set vdd 1.8
 set release 1.0e-6
@@ -28,62 +28,33 @@ if {[llength $argv] == 2 && [lindex $argv 0] eq "-image"} {
     fail "usage: cosim_smoke.tcl ?-image FILE?"
 }
 
-# Compile the co-simulation wrapper
+# Compile the co-simulation wrapper and fill the logic subcircuit
+# Without -image this takes the benches' own path, chip::compile_logic, which
+# names the image without its folder; a given image is named as given.
 if {$image eq ""} {
-    set image [file join $work sesquad_cal_cosim.vvp]
-    file delete -force $image
-    puts "compiling $image"
-    set sources [list [file join $root rtl sesquad_cal.sv] [file join $root rtl sesquad_cal_cosim.sv]]
-    if {[catch {exec iverilog -g2012 -Wall -s sesquad_cal_cosim -o $image {*}$sources 2>@1} log]} {
-        puts $log
-        fail "iverilog failed"
+    puts "compiling the logic in $work"
+    chip::compile_logic cosim_smoke $work
+} else {
+    set channel [open [file join $root bench lib logic_cosim.spice] r]
+    set text [read $channel]
+    close $channel
+    if {[string first @VVP@ $text] < 0} {
+        fail "logic_cosim.spice has no @VVP@ placeholder"
     }
+    set channel [open [file join $work logic.spice] w]
+    puts -nonewline $channel [string map [list @VVP@ $image] $text]
+    close $channel
 }
-
-# Check the image before ngspice sees it
-# ngspice warns about a missing image and then hangs instead of failing.
-if {![file exists [file join $work $image]]} {
-    fail "$image does not exist"
-}
-
-# Fill the logic subcircuit and place it beside the deck
-set channel [open [file join $root bench lib logic_cosim.spice] r]
-set text [read $channel]
-close $channel
-if {[string first @VVP@ $text] < 0} {
-    fail "logic_cosim.spice has no @VVP@ placeholder"
-}
-set channel [open [file join $work logic_cosim.spice] w]
-puts -nonewline $channel [string map [list @VVP@ $image] $text]
-close $channel
 file copy -force [file join $here cosim_smoke.sp] [file join $work cosim_smoke.sp]
 
-# Run ngspice and watch its log
-# A co-simulator that fails to load leaves ngspice waiting forever after its
-# warning, so the run is stopped at the first warning or error.
+# Run ngspice as the benches do
+# figures::run_ngspice runs the deck in its folder and stops it at the first
+# line that says the logic did not load.
 set table [file join $work cosim_smoke.txt]
-set log [file join $work cosim_smoke.log]
 file delete -force $table
 puts "running ngspice in $work"
-cd $work
-set pipe [open |[list timeout 120 ngspice -b cosim_smoke.sp < /dev/null 2>@1] r]
-set channel [open $log w]
-set complaint ""
-while {[gets $pipe line] >= 0} {
-    puts $channel $line
-    if {[regexp {mismatched XSPICE/co-simulator|Unable to open|[Ee]rror} $line]} {
-        set complaint [string trim $line]
-        exec kill {*}[pid $pipe]
-        break
-    }
-}
-close $channel
-set status [catch {close $pipe}]
-if {$complaint ne ""} {
-    fail "ngspice reported: $complaint"
-}
-if {$status} {
-    fail "ngspice failed or timed out, see $log"
+if {[catch {figures::run_ngspice [file join $work cosim_smoke.sp] [file join $work cosim_smoke.log]} message]} {
+    fail $message
 }
 
 # Read the bridged outputs
