@@ -384,17 +384,18 @@ The latch on a coarse step at the strobe
 
 The first clock with its edges on breakpoints was a square wave of time whose
 edges fell on a breakpoint every 125 ns and nowhere else. At tt it cut the
-calibration transient from 54,800 to 40,700 iterations, and the calibration
-ended on code 30 instead of 29. The hold nodes read +13 mV at the votes of the
-trial at code 30, so the latch should have voted high, but its output stayed
-low: the strobe, which the logic raises 2 ns after the falling clock edge,
-rose in a single 0.87 ns step, and the latch, started on that step, flipped
-high and back. The pulse clock had hidden this, because its 1 ns edges left
-the solver on steps of 0.03 to 0.1 ns when the strobe started. The clock now
-also places a breakpoint 2 ns after each falling edge, where the strobe
-starts. At tt the calibration then took 44,900 iterations and ended on code
-29, and the hold nodes at the votes lay within 1.7 mV of a run capped at 1 ns
-(the pulse clock at the same 20 ns cap: within 4.5 mV).
+calibration transient at a 20 ns step cap from 54,800 to 40,800 iterations,
+and the calibration ended on code 31 instead of 29. The hold nodes at the
+votes of the late trials lay above the latch's trip point, but the latch
+often did not vote high: the strobe, which the logic raises 2 ns after the
+falling clock edge, rose in a single step of almost 1 ns, and the latch,
+started on that step, flipped and flipped back. The pulse clock had hidden
+this, because its 1 ns edges left the solver on steps of 0.03 to 0.1 ns when
+the strobe started. The clock now also places a breakpoint 2 ns after each
+falling edge, where the strobe starts. At tt the calibration then took 44,800
+iterations and ended on code 29. Over the 27 votes of the f0 search the hold
+nodes lay within 1.85 mV of a run capped at 1 ns, against 5.36 mV for the
+pulse clock at the same cap (0.42 and 1.13 mV at a 5 ns cap).
 
 Latch decisions that follow the step
 ------------------------------------
@@ -415,9 +416,17 @@ signoff's set-up file in the deck's folder.
 Device bypass in the chip transients
 ------------------------------------
 
-ngspice's device bypass (``option bypass=1``) took about a quarter off the
-load time of a calibration transient at tt with the same number of
-iterations, but moved the hold nodes at the votes by up to 3.9 mV against a
-run capped at 1 ns (1.7 mV without it), the supply current by 0.07 uA and the
-dark low-pass output by 2 nA. The decisions of the f0 search then lie closer
-to the latch's trip point than the bypass error allows, so it is not used.
+ngspice's device bypass (``option bypass=1``) shortened the device loading
+of a calibration transient at tt at nearly the same number of iterations
+(46,700 against 44,800), but the hold nodes at the votes then lay up to
+4.67 mV from a run capped at 1 ns (1.85 mV without it), and the supply
+current moved by 0.06 uA. The votes of the f0 search fall closer to the
+latch's trip point than that, so bypass is not used.
+
+The 20 ns cap itself reads the votes up to 5 mV low at ss_cold. With 4.2 uA
+drawn out of node A there, the calibrate bench at 20 ns kept the last trial
+bit and ended on code 53 (f0 +1.64%), while runs capped at 1, 5 and 10 ns
+ended on code 52 (+0.77%), where the earlier sign-off had landed. The
+calibrate bench therefore steps at 5 ns, and only the benches that find the
+codes and then read their figures at the frozen codes (offset, gain, THD,
+noise) step at 20 ns.

@@ -9,7 +9,7 @@ namespace eval chip {
     # fail with "did not finish" rather than read a code still moving.
     variable calibration_length 39e-6
     # Largest steps of the chip transients
-    # At 20 ns the hold nodes at the votes read up to 1.7 mV (tt) and 5 mV
+    # At 20 ns the hold nodes at the votes read up to 1.9 mV (tt) and 5 mV
     # (ss_cold) below a run capped at 1 ns, which can turn the vote on the
     # last bit, so the calibrate bench, whose code signs off f0, steps at 5 ns.
     variable step_cap 20e-9
