@@ -203,11 +203,10 @@ only within a kelvin or two of the temperature at which you took it.
 Results
 -------
 
-Every figure below comes from the clean-clone CI run of commit cb17fc1
-(4201 s on 8 cores), that is ``signoff run signoff/sesquad.toml`` inside
+Every figure below comes from the clean-clone CI run of commit 08c924d
+(1553 s on 8 cores), that is ``signoff run signoff/sesquad.toml`` inside
 ``.ci/run``, which ended SIGNOFF OPEN with exit 0. The clean-clone run of
-cb4714d, before the benches' clock was changed to shorten them, read the
-same figures. The view says what was simulated. "Extracted core" means the
+cb17fc1, before the benches were shortened, read the same figures. The view says what was simulated. "Extracted core" means the
 drawn cells (cccf0, cccf1, cccfb2, cccfb3 and mim20p) from their extracted
 layouts with every other block as its schematic; "schematic" means a block
 bench on schematics alone; "model" means the Verilog-A filter model, fed from
@@ -264,7 +263,7 @@ fixed-seed draws and give the mean plus or minus three sigma. Noise comes from
      - 1.069
      - ff_hot, 50 uA
      - extracted core
-   * - Low-pass gain at 10 kHz
+   * - Low-pass gain at 10 kHz, the farthest from -40 dB of 1, 25 and 50 uA
      - -40 +-1 dB
      - -39.71 dB
      - ff_hot, 50 uA

@@ -8,8 +8,10 @@ gives the failing case, the fix taken in this design, and the row or bench
 that covers it with the run whose figures it quotes. Unless another run is
 named, that run is ``signoff run signoff/sesquad.toml`` inside the
 clean-clone ``.ci/run`` of commit cb17fc1, with the drawn core from its
-extracted layout and every other block as its schematic. The failing cases
-quote the figures of the review in which they were found.
+extracted layout and every other block as its schematic; the clean-clone run
+of 08c924d, after the benches were shortened, read the same figures. The
+failing cases quote the figures of the review in which they were found. The
+model review's own findings are M-1 to M-4.
 
 First review
 ------------
@@ -371,7 +373,9 @@ next revision (noise, supply and the tuning range).
      - serious
      - ``make calibrate`` and ``make sim`` build the logic, the drawn core and
        the model first.
-     - ``make calibrate`` alone on a fresh clone. Run: RUN_CALIBRATE.
+     - ``make calibrate`` alone on a fresh clone. Run: ``make calibrate`` with an empty home in a fresh clone of ac119e2 under
+       a folder with capitals, which built everything and read the same tt
+       figures as the sign-off.
    * - R5-2
      - A clone under a folder with a capital letter breaks every chip bench.
        ngspice lowercases ``d_cosim``'s ``sim_args``, vvp can't open the
@@ -383,7 +387,7 @@ next revision (noise, supply and the tuning range).
        the run at the first line that says the logic did not load.
      - ``test_logic_cosim``: the sequencer from a folder with capitals, and
        an image named through such a folder, which stops at once. Run: the
-       tests of the clean-clone CI of CI_COMMIT.
+       tests of the clean-clone CI of 08c924d.
    * - R5-3
      - Slow NMOS with fast PMOS at -40 C, 1.62 V, high res and cap
        calibrates on code 63 with f0 at -11.0% (untrimmed -30.7%). Rx at code
@@ -410,7 +414,7 @@ next revision (noise, supply and the tuning range).
        edges on breakpoints, and the calibrate and THD benches step at
        20 ns. The target is not reached, so ``ci_time`` stays pending.
      - The CI's own account of its run times. Run: clean-clone CI of
-       CI_COMMIT.
+       08c924d.
 
 Review of the noise, supply and CPU revision
 --------------------------------------------
@@ -466,7 +470,7 @@ calculation. R6-1 to R6-3 are open and belong to the next revision.
        corners. Two candidates that moved the figures were left out (see the
        design failures).
      - The CI's own account of its run times, in the README. Run:
-       clean-clone CI of CI_COMMIT.
+       clean-clone CI of 08c924d.
    * - R6-5
      - A gain deck that prints ``lp_gain_db`` after each of three AC runs keeps
        only the last value, and a failed AC leaves no line, so the row could
@@ -477,4 +481,4 @@ calculation. R6-1 to R6-3 are open and belong to the next revision.
        farthest from -40 dB and fails unless each of the three stands once
        with a number.
      - ``lp_gain``; ``test_gain_post`` (worst first and last, a missing, a
-       garbled and a doubled gain). Run: clean-clone CI of CI_COMMIT.
+       garbled and a doubled gain). Run: clean-clone CI of 08c924d.

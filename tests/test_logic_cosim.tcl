@@ -36,16 +36,16 @@ set folder [file join $work bare]
 file mkdir $folder
 set bare [file join $folder sesquad_cal.vvp]
 exec iverilog -g2012 -s sesquad_cal -o $bare [file join $root rtl sesquad_cal.sv]
-lassign [smoke $folder -image $bare] status last
-report $status "image without vector ports" $last
+lassign [smoke $folder -image [file tail $bare]] status last
+report [expr {$status && ![string match "*did not load*" $last]}] "image without vector ports" $last
 
 set folder [file join $work garbled]
 file mkdir $folder
 set channel [open [file join $folder garbled.vvp] w]
 puts $channel "not an image"
 close $channel
-lassign [smoke $folder -image [file join $folder garbled.vvp]] status last
-report $status "image that vvp cannot load" $last
+lassign [smoke $folder -image garbled.vvp] status last
+report [expr {$status && [string match "*mismatched*" $last]}] "image that vvp cannot load" $last
 
 lassign [smoke [file join $work relative] -image no_such_image] status last
 report $status "relative name of a missing image" $last

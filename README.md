@@ -27,11 +27,10 @@ the system can read and subtract the remaining dark output.
 ## Results
 
 Every figure below comes from the `signoff run signoff/sesquad.toml` that
-`.ci/run` made on a clean clone of commit cb17fc1, which ended SIGNOFF OPEN
+`.ci/run` made on a clean clone of commit 08c924d, which ended SIGNOFF OPEN
 with exit 0, read from its table `build/signoff/sesquad/spec/table.md`. The
-clean-clone run of cb4714d read the same figures, and the extracted-core and
-schematic figures are also those of the earlier clean-clone runs of 8b76750,
-78577af and 2299043. The drawn core (cccf0,
+clean-clone run of cb17fc1, before the benches were shortened, read the same
+figures. The drawn core (cccf0,
 cccf1, cccfb2, cccfb3 and both mim20p) is simulated from its extracted layout
 with capacitance; every other block is its schematic with estimated wire
 loads. signoff calls such a mix "on the schematic". The rows whose view is
@@ -47,7 +46,7 @@ tt and report the mean plus or minus three sigma. Noise rows come from the
 | f0 after calibration, stretch | ±3% | +2.64% | ss_cold, 50 uA | extracted core |
 | f0 before calibration, code 25 (reported) | none | -24.6% to +27.6% | ss_cold to ff_cold | extracted core |
 | Q at the calibrated code (`q_calibrated`) | 0.85 to 1.15 | 1.069 | ff_hot, 50 uA | extracted core |
-| Low-pass gain at 10 kHz (`lp_gain`) | -40 ±1 dB | -39.71 dB | ff_hot, 50 uA | extracted core |
+| Low-pass gain at 10 kHz, the farthest from -40 dB of 1, 25 and 50 uA (`lp_gain`) | -40 ±1 dB | -39.71 dB | ff_hot, 50 uA | extracted core |
 | Low-pass THD, 0 to 50 uA at 100 kHz (`lp_thd`) | < -40 dB | -45.9 dB | ss_hot | extracted core |
 | Low-pass THD, stretch | < -50 dB | -45.9 dB (missed) | ss_hot | extracted core |
 | Input noise, 1 kHz to 1 MHz (`input_noise`) | < 1 uA rms | 1.46 uA (missed) | tt, 25 uA | extracted core, .noise |
@@ -108,7 +107,7 @@ the runs made when the cells were drawn. The pictures are in `doc/layout/`.
 The rows still open, with their reasons, are in `signoff/pending`.
 
 Sign-off runs four planted faults, each a patch applied to a copy of the
-project, and in the CI run of cb17fc1 each turned a passing check into a
+project, and in the CI run of 08c924d each turned a passing check into a
 failing one:
 
 | Fault | Caught by | Result |
@@ -221,6 +220,68 @@ sample switches and the latch as behavioural elements that carry those
 figures. At the typical draw the model's calibration lands one to three codes
 below the transistors' at every corner.
 
+### Sign-off run time
+
+Each saving below was measured on one calibration transient at tt (the
+calibrate bench's deck at 0 uA, extracted core, ngspice's own statistics in
+signoff's set-up) before it was taken, and was kept only where the codes and
+trims stayed the same. The hold nodes at the 27 votes of the f0 search were
+compared with a run capped at 1 ns.
+
+| Change | Before | After |
+|---|---|---|
+| `lp_gain` from one calibration a corner, three gains in one deck | 15 gain runs | 5 gain runs |
+| clock edges on breakpoints (`chip::clock_and_reset`), 20 ns cap | 54,766 iterations, votes within 5.36 mV | 44,772 iterations, within 1.85 mV |
+| the same at the calibrate bench's 5 ns cap | 72,496 iterations, within 1.13 mV | 68,518 iterations, within 0.42 mV |
+| THD deck at a 20 ns cap instead of 5 ns | 40,423 iterations | 11,722 iterations |
+| calibrate and model_match ACs in one deck | 2.7 s of parsing a code | 2.7 s a run |
+
+The THD deck read the same THD at every corner to 0.01 dB, the gain and
+calibrate benches the same codes, trims, f0, Q and supply current at every
+corner (the tone gain moved by 0.006 dB at the 20 ns cap, which the calibrate
+bench does not use), and the offset bench the same code and trim at all 30
+draws. Three other candidates were measured and left out, because each moved
+a figure (design failures): the calibrate bench at a 20 ns cap, which turned
+the last vote at ss_cold with 4.2 uA drawn out of node A; device bypass, which
+moved the votes by up to 4.7 mV; and the latch benches at a 1 ns cap, which
+moved the latch offset by up to 2.1 mV.
+
+A run's time depends on what runs beside it. The calibration transient at tt
+took 91 s alone and 128 to 149 s with seven copies of itself beside it on the
+8 cores here, so a sum taken in CI is 1.4 to 1.6 times what the same runs
+take one at a time.
+
+The clean-clone `.ci/run` of commit 08c924d took 1553 s on 8 cores here, and
+its account of the sign-off's runs (each from its command file to its log, as
+`.ci/run` prints it) reads:
+
+| Bench | Runs | Seconds |
+|---|---|---|
+| offset | 30 | 3945 |
+| calibrate | 12 | 2672 |
+| model_cal | 31 | 1514 |
+| thd | 5 | 730 |
+| latch_cm | 4 | 587 |
+| latch_offset | 30 | 511 |
+| gain | 5 | 505 |
+| model_match | 5 | 166 |
+| noise | 1 | 114 |
+| fault latch_kickback_cap | 1 | 109 |
+| logic_flow | 1 | 96 |
+| rx_spread | 30 | 73 |
+| vcm_loop | 5 | 66 |
+| headroom | 5 | 38 |
+| everything else (cell configurations, checks, other faults and blocks) | 54 | 86 |
+| total | 219 | 11212 (186.9 CPU-minutes) |
+
+Before these changes the sign-off's runs added up to about 175 CPU-minutes
+on a machine where the calibrate bench at tt and 0 uA took 151 s with every
+core busy. The same bench of commit 0f7b736 took 213 to 227 s here, so that
+inventory is 247 to 263 CPU-minutes on this machine, and 186.9 is 71 to 76%
+of it, against the 40% aimed at. The offset bench's 30 calibrations and the
+calibrate bench's 12 make up 59% of what remains, so `ci_time` stays in the
+pending list.
+
 ## Use
 
 You need ngspice 45 with `d_cosim`, Icarus Verilog 13, OpenVAF, Tcl 8.6, GNU
@@ -229,15 +290,16 @@ make, Magic, Netgen, KLayout, the OpenROAD flow scripts under `$FLOW_HOME` with
 `signoff` tool, whose last line gives the verdict; only SIGNOFF PASS is signed
 off.
 
-Draw the core cells into `build/layout/` (sign-off reads them from there), and
-compile the filter model into `build/model/`:
-
-    make layout model
-
 Run the calibration at the typical corner, which prints the codes and the f0
 error for 0 and 50 uA of photocurrent:
 
     make calibrate
+
+It first compiles the logic, draws the core cells into `build/layout/` (the
+benches read them from there) and compiles the filter model into
+`build/model/`, as `make sim` does; `make rtl layout model` does only that.
+The benches run from a clone in any folder, including one whose path holds
+capital letters.
 
 Run the project's tests:
 
@@ -264,17 +326,11 @@ it. `make layout-png` redraws the cell pictures in `doc/layout/` from the GDS.
 Neither is part of CI.
 
 `.ci/run` installs what is missing, builds the logic and the layouts, runs the
-tests and sign-off on every configuration, and prints the pending list.
-On a clean clone with an empty home it took 4201 s (70 minutes) on 8 cores
-for commit cb17fc1. Earlier commits took 2331 to 3103 s without the model and
-flow benches, and 2868 s with them (cb4714d), on a machine whose cores ran
-the same transients 2.5 to 3 times faster. Most of the time goes to the 63
-calibration transients of the extracted core: 30 in the offset bench (5 to
-7 minutes each in that run), 15 in the gain bench, 12 in the calibrate bench
-(7 to 11 minutes), 5 in the THD bench and one in the noise bench. The model's
-calibration (`model_cal`, 31 runs at tt) adds 1.5 to 2.5 minutes a run. The
-benches' clock reaches the logic straight from its pulse source, which took
-about 40% of each calibration's iterations off (`doc/failures.rst`).
+tests and sign-off on every configuration, prints the pending list, and ends
+with the sign-off's run times by bench (see Sign-off run time). On a clean
+clone with an empty home, under a folder whose path holds capital letters, it
+took 1553 s (26 minutes) on 8 cores for commit 08c924d, against 4201 s on
+another machine of this kind for commit cb17fc1.
 
 ## Layout of the repository
 
