@@ -203,10 +203,11 @@ only within a kelvin or two of the temperature at which you took it.
 Results
 -------
 
-Every figure below comes from the clean-clone CI run of commit 08c924d
-(1553 s on 8 cores), that is ``signoff run signoff/sesquad.toml`` inside
-``.ci/run``, which ended SIGNOFF OPEN with exit 0. The clean-clone run of
-cb17fc1, before the benches were shortened, read the same figures. The view says what was simulated. "Extracted core" means the
+Every figure below comes from the clean-clone CI run of commit 83b9f5f
+(2044 s on 8 cores), that is ``signoff run signoff/sesquad.toml`` inside
+``.ci/run``, which ended SIGNOFF OPEN with exit 0. The clean-clone runs of
+cb17fc1, before the benches were shortened, and of 08c924d read the same
+figures. The view says what was simulated. "Extracted core" means the
 drawn cells (cccf0, cccf1, cccfb2, cccfb3 and mim20p) from their extracted
 layouts with every other block as its schematic; "schematic" means a block
 bench on schematics alone; "model" means the Verilog-A filter model, fed from

@@ -9,7 +9,8 @@ that covers it with the run whose figures it quotes. Unless another run is
 named, that run is ``signoff run signoff/sesquad.toml`` inside the
 clean-clone ``.ci/run`` of commit cb17fc1, with the drawn core from its
 extracted layout and every other block as its schematic; the clean-clone run
-of 08c924d, after the benches were shortened, read the same figures. The
+of 08c924d, after the benches were shortened, and that of 83b9f5f read the
+same figures. The
 failing cases quote the figures of the review in which they were found. The
 model review's own findings are M-1 to M-4.
 

@@ -385,11 +385,11 @@ The latch on a coarse step at the strobe
 The first clock with its edges on breakpoints was a square wave of time whose
 edges fell on a breakpoint every 125 ns and nowhere else. At tt it cut the
 calibration transient at a 20 ns step cap from 54,800 to 40,800 iterations,
-and the calibration ended on code 31 instead of 29. The hold nodes at the
-votes of the late trials lay above the latch's trip point, but the latch
-often did not vote high: the strobe, which the logic raises 2 ns after the
-falling clock edge, rose in a single step of almost 1 ns, and the latch,
-started on that step, flipped and flipped back. The pulse clock had hidden
+and the calibration ended on code 31 instead of 29. The latch's votes no
+longer followed the hold nodes: it voted high with them 41 mV below its trip
+point and low with them 35 mV above it. The strobe, which the logic raises
+2 ns after the falling clock edge, rose in a single step of 0.94 ns, and the
+latch started its decision on that step. The pulse clock had hidden
 this, because its 1 ns edges left the solver on steps of 0.03 to 0.1 ns when
 the strobe started. The clock now also places a breakpoint 2 ns after each
 falling edge, where the strobe starts. At tt the calibration then took 44,800
@@ -430,3 +430,26 @@ ended on code 52 (+0.77%), where the earlier sign-off had landed. The
 calibrate bench therefore steps at 5 ns, and only the benches that find the
 codes and then read their figures at the frozen codes (offset, gain, THD,
 noise) step at 20 ns.
+
+Sign-off CPU time
+-----------------
+
+The sign-off is to spend at most 40% of the earlier inventory, which is 247
+to 263 CPU-minutes on this machine (175 on a machine where the calibrate bench
+at tt and 0 uA took 151 s, 213 to 227 s here). Three attempts are recorded.
+
+1. One gain calibration a corner, the clock's edges on breakpoints, the THD
+   deck at 20 ns and the AC decks merged. The clean-clone run of 08c924d
+   added up to 186.9 CPU-minutes (71 to 76%) in 1553 s on 8 cores, with
+   every figure as before.
+2. The calibrate bench at 20 ns on top of that, 35% fewer iterations in each
+   of its 12 runs, about 13 CPU-minutes. It moved the code at ss_cold with
+   4.2 uA drawn out of node A (see above), so it was left out.
+3. Device bypass in the chip transients and a 1 ns cap in the latch decks,
+   estimated from their measured ratios at about 25 and 22 CPU-minutes. Both
+   moved figures (see above) and were left out.
+
+All three together would still leave about 125 CPU-minutes, 48 to 51% of the
+inventory. What remains is mostly the 42 calibrations of the extracted core
+in the offset and calibrate benches (59% of the run), whose count and step
+the rows fix, so ``ci_time`` stays in the pending list with these figures.

@@ -27,10 +27,10 @@ the system can read and subtract the remaining dark output.
 ## Results
 
 Every figure below comes from the `signoff run signoff/sesquad.toml` that
-`.ci/run` made on a clean clone of commit 08c924d, which ended SIGNOFF OPEN
+`.ci/run` made on a clean clone of commit 83b9f5f, which ended SIGNOFF OPEN
 with exit 0, read from its table `build/signoff/sesquad/spec/table.md`. The
 clean-clone run of cb17fc1, before the benches were shortened, read the same
-figures. The drawn core (cccf0,
+figures, and so did that of 08c924d. The drawn core (cccf0,
 cccf1, cccfb2, cccfb3 and both mim20p) is simulated from its extracted layout
 with capacitance; every other block is its schematic with estimated wire
 loads. signoff calls such a mix "on the schematic". The rows whose view is
@@ -107,7 +107,7 @@ the runs made when the cells were drawn. The pictures are in `doc/layout/`.
 The rows still open, with their reasons, are in `signoff/pending`.
 
 Sign-off runs four planted faults, each a patch applied to a copy of the
-project, and in the CI run of 08c924d each turned a passing check into a
+project, and in the CI run of 83b9f5f each turned a passing check into a
 failing one:
 
 | Fault | Caught by | Result |
@@ -233,8 +233,13 @@ compared with a run capped at 1 ns.
 | `lp_gain` from one calibration a corner, three gains in one deck | 15 gain runs | 5 gain runs |
 | clock edges on breakpoints (`chip::clock_and_reset`), 20 ns cap | 54,766 iterations, votes within 5.36 mV | 44,772 iterations, within 1.85 mV |
 | the same at the calibrate bench's 5 ns cap | 72,496 iterations, within 1.13 mV | 68,518 iterations, within 0.42 mV |
-| THD deck at a 20 ns cap instead of 5 ns | 40,423 iterations | 11,722 iterations |
+| THD deck at a 20 ns cap instead of 5 ns (tt) | 40,426 iterations, -47.40 dB | 11,694 iterations, -47.39 dB |
 | calibrate and model_match ACs in one deck | 2.7 s of parsing a code | 2.7 s a run |
+
+The clock reaches only the co-simulated logic's input bridge, which takes
+an edge at one instant, so the benches give it instant edges placed on
+breakpoints. Every signal that the logic sends to the analog blocks still
+passes a kit buffer with its own edges.
 
 The THD deck read the same THD at every corner to 0.01 dB, the gain and
 calibrate benches the same codes, trims, f0, Q and supply current at every
@@ -251,36 +256,40 @@ took 91 s alone and 128 to 149 s with seven copies of itself beside it on the
 8 cores here, so a sum taken in CI is 1.4 to 1.6 times what the same runs
 take one at a time.
 
-The clean-clone `.ci/run` of commit 08c924d took 1553 s on 8 cores here, and
-its account of the sign-off's runs (each from its command file to its log, as
-`.ci/run` prints it) reads:
+`.ci/run` ends with its account of the sign-off's runs, each from its
+command file to its log. The clean-clone run of commit 83b9f5f took 2044 s on
+8 cores here; that of 08c924d, started 40 minutes earlier on the same machine with
+the same benches, took 1553 s:
 
-| Bench | Runs | Seconds |
-|---|---|---|
-| offset | 30 | 3945 |
-| calibrate | 12 | 2672 |
-| model_cal | 31 | 1514 |
-| thd | 5 | 730 |
-| latch_cm | 4 | 587 |
-| latch_offset | 30 | 511 |
-| gain | 5 | 505 |
-| model_match | 5 | 166 |
-| noise | 1 | 114 |
-| fault latch_kickback_cap | 1 | 109 |
-| logic_flow | 1 | 96 |
-| rx_spread | 30 | 73 |
-| vcm_loop | 5 | 66 |
-| headroom | 5 | 38 |
-| everything else (cell configurations, checks, other faults and blocks) | 54 | 86 |
-| total | 219 | 11212 (186.9 CPU-minutes) |
+| Bench | Runs | Seconds, 83b9f5f | Seconds, 08c924d |
+|---|---|---|---|
+| offset | 30 | 5962 | 3945 |
+| calibrate | 12 | 3122 | 2672 |
+| model_cal | 31 | 1785 | 1514 |
+| thd | 5 | 935 | 730 |
+| gain | 5 | 760 | 505 |
+| latch_offset | 30 | 732 | 511 |
+| latch_cm | 4 | 728 | 587 |
+| model_match | 5 | 179 | 166 |
+| noise | 1 | 150 | 114 |
+| fault latch_kickback_cap | 1 | 128 | 109 |
+| logic_flow | 1 | 113 | 96 |
+| rx_spread | 30 | 108 | 73 |
+| vcm_loop | 5 | 90 | 66 |
+| headroom | 5 | 70 | 38 |
+| everything else (cell configurations, checks, other faults and blocks) | 54 | 91 | 86 |
+| total | 219 | 14953 (249.2 CPU-minutes) | 11212 (186.9 CPU-minutes) |
 
-Before these changes the sign-off's runs added up to about 175 CPU-minutes
-on a machine where the calibrate bench at tt and 0 uA took 151 s with every
-core busy. The same bench of commit 0f7b736 took 213 to 227 s here, so that
-inventory is 247 to 263 CPU-minutes on this machine, and 186.9 is 71 to 76%
-of it, against the 40% aimed at. The offset bench's 30 calibrations and the
-calibrate bench's 12 make up 59% of what remains, so `ci_time` stays in the
-pending list.
+Both runs read the same table of figures. The unchanged latch decks took
+1.43 times as long in the later run, so the machine itself ran slower then,
+and a single run's sum moves by a third with it. Before these changes the
+sign-off's runs added up to about 175 CPU-minutes on a machine where the
+calibrate bench at tt and 0 uA took 151 s with every core busy. The same
+bench of commit 0f7b736 took 213 to 227 s here earlier in the session, so
+that inventory is 247 to 263 CPU-minutes on this machine, and the run of
+08c924d spent 71 to 76% of it, against the 40% aimed at. The offset bench's
+30 calibrations and the calibrate bench's 12 make up 59% of what remains, so
+`ci_time` stays in the pending list.
 
 ## Use
 
@@ -329,8 +338,9 @@ Neither is part of CI.
 tests and sign-off on every configuration, prints the pending list, and ends
 with the sign-off's run times by bench (see Sign-off run time). On a clean
 clone with an empty home, under a folder whose path holds capital letters, it
-took 1553 s (26 minutes) on 8 cores for commit 08c924d, against 4201 s on
-another machine of this kind for commit cb17fc1.
+took 2044 s (34 minutes) on 8 cores for commit 83b9f5f and 1553 s for
+08c924d, with the same benches, against 4201 s on another machine of this
+kind for commit cb17fc1.
 
 ## Layout of the repository
 
