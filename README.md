@@ -232,6 +232,7 @@ compared with a run capped at 1 ns.
 |---|---|---|
 | `lp_gain` from one calibration a corner, three gains in one deck | 15 gain runs | 5 gain runs |
 | clock edges on breakpoints (`chip::clock_and_reset`), 20 ns cap | 54,766 iterations, votes within 5.36 mV | 44,772 iterations, within 1.85 mV |
+| the same in the offset bench's transient (draw 5 at tt), run side by side | 50,317 iterations, 179 s | 43,041 iterations, 156 s |
 | the same at the calibrate bench's 5 ns cap | 72,496 iterations, within 1.13 mV | 68,518 iterations, within 0.42 mV |
 | THD deck at a 20 ns cap instead of 5 ns (tt) | 40,426 iterations, -47.40 dB | 11,694 iterations, -47.39 dB |
 | calibrate and model_match ACs in one deck | 2.7 s of parsing a code | 2.7 s a run |
