@@ -54,13 +54,27 @@ proc chip::compile_logic {caller folder} {
         puts stderr "$caller: $message"
         exit 1
     }
+    if {[catch {write_logic $folder $image} path]} {
+        puts stderr "$caller: $path"
+        exit 1
+    }
+    return $path
+}
+
+# Write the d_cosim subcircuit into a folder, naming the image as given
+proc chip::write_logic {folder image} {
+    variable root
     set channel [open [file join $root bench lib logic_cosim.spice] r]
-    set logic [string map [list @VVP@ $image] [read $channel]]
+    set text [read $channel]
     close $channel
-    set channel [open [file join $folder logic.spice] w]
-    puts $channel $logic
+    if {[string first @VVP@ $text] < 0} {
+        error "logic_cosim.spice has no @VVP@ placeholder"
+    }
+    set path [file join $folder logic.spice]
+    set channel [open $path w]
+    puts $channel [string map [list @VVP@ $image] $text]
     close $channel
-    return [file join $folder logic.spice]
+    return $path
 }
 
 # Load a compiled image in vvp alone

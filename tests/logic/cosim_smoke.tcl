@@ -34,16 +34,8 @@ if {[llength $argv] == 2 && [lindex $argv 0] eq "-image"} {
 if {$image eq ""} {
     puts "compiling the logic in $work"
     chip::compile_logic cosim_smoke $work
-} else {
-    set channel [open [file join $root bench lib logic_cosim.spice] r]
-    set text [read $channel]
-    close $channel
-    if {[string first @VVP@ $text] < 0} {
-        fail "logic_cosim.spice has no @VVP@ placeholder"
-    }
-    set channel [open [file join $work logic.spice] w]
-    puts -nonewline $channel [string map [list @VVP@ $image] $text]
-    close $channel
+} elseif {[catch {chip::write_logic $work $image} message]} {
+    fail $message
 }
 file copy -force [file join $here cosim_smoke.sp] [file join $work cosim_smoke.sp]
 
