@@ -340,7 +340,9 @@ tests and sign-off on every configuration, prints the pending list, and ends
 with the sign-off's run times by bench (see Sign-off run time). On a clean
 clone with an empty home, under a folder whose path holds capital letters, it
 took 2044 s (34 minutes) on 8 cores for commit 83b9f5f and 1553 s for
-08c924d, with the same benches, against 4201 s on another machine of this
+08c924d, with the same benches (2190 s and 267.3 CPU-minutes for 497e051,
+whose only change to a script moved the writing of the logic subcircuit into
+a helper, with the same table of figures), against 4201 s on another machine of this
 kind for commit cb17fc1.
 
 ## Layout of the repository
