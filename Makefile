@@ -46,7 +46,6 @@ layout:
 	done
 
 # Draw each cell's picture from its GDS, after make layout
-# cccf0 is wide and flat, so its picture is 1200 pixels wide to stay legible.
 LAYOUT_PNG_DIR ?= doc/layout
 
 .PHONY: layout-png
@@ -55,9 +54,8 @@ layout-png:
 	@mkdir -p $(LAYOUT_PNG_DIR)
 	@for cell in $(LAYOUT_CELLS); do \
 		test -s build/layout/$$cell/$$cell.gds || { echo "layout-png: no GDS for $$cell, run make layout"; exit 1; }; \
-		width=800; test $$cell = cccf0 && width=1200; \
 		klayout -zz -r layout/png.py -rd gds=build/layout/$$cell/$$cell.gds -rd png=$(LAYOUT_PNG_DIR)/$$cell.png \
-			-rd width=$$width || exit 1; \
+			-rd width=800 || exit 1; \
 		test -s $(LAYOUT_PNG_DIR)/$$cell.png || { echo "layout-png: no picture of $$cell"; exit 1; }; \
 	done
 
@@ -115,6 +113,31 @@ crossings:
 		signoff sim $(CROSSINGS) $$bench --corner $(CROSSING_CORNERS) -j 1 --out build/crossings/$$bench || status=1; \
 	done; \
 	grep -H -E '^[a-z][a-z0-9_]* = ' build/crossings/*/spec/*/*/run.log | sed 's|build/crossings/[^/]*/spec/||; s|/run.log:| |'; \
+	exit $$status
+
+# Calibrate the chip at every process corner, temperature end and supply end
+# The configuration lives outside signoff/, so CI and make check leave it out.
+# The first stage reads f0 of the core at both extremes of the passives, and
+# bench/tuning.tcl chooses where the second stage calibrates. A point is named
+# as PROCESS_TEMP_SUPPLY (sf_cold_1v62), and all 20 run when TUNING_POINTS is
+# empty.
+TUNING        := bench/tuning.toml
+TUNING_JOBS   ?= 2
+TUNING_POINTS ?=
+
+.PHONY: tuning
+
+tuning: rtl layout model
+	@corners=$$(tclsh bench/tuning.tcl corners $(TUNING_POINTS)) || exit 1; \
+	echo "tuning: untrimmed f0 at $$corners"; \
+	signoff sim $(TUNING) untrimmed --corner $$corners --at ipd=0 -j $(TUNING_JOBS) \
+		--out build/tuning/untrimmed || exit 1; \
+	tclsh bench/tuning.tcl select build/tuning/untrimmed build/tuning/chosen.txt $(TUNING_POINTS) || exit 1; \
+	status=0; corners=$$(cat build/tuning/chosen.txt); \
+	echo "tuning: calibrating at $$corners"; \
+	signoff sim $(TUNING) calibrate --corner $$corners --at ipd=0 -j $(TUNING_JOBS) \
+		--out build/tuning/calibrate || status=1; \
+	tclsh bench/tuning.tcl table build/tuning/untrimmed build/tuning/calibrate $(TUNING_POINTS) || status=1; \
 	exit $$status
 
 # Record the filter model's figures over codes, supply and temperature, and drift

@@ -14,10 +14,11 @@ if {[info exists env(SIGNOFF_IOFFSET)]} {
 }
 
 # Timeline
-# The supply ramps up over 2 us, and reset is released 10 us later, as the
-# user instructions ask (Calibration and the zero read). The tone window opens
-# 2 us after the longest calibration.
-set reset_release 12e-6
+# The supply ramps up over 2 us, and reset is released 20 us later, as the
+# user instructions ask (Calibration and the zero read), since vcm's second
+# pole settles in about 12 us. The tone window opens 2 us after the longest
+# calibration.
+set reset_release 22e-6
 set window_start [expr {$reset_release + $chip::calibration_length + 2e-6}]
 set window_stop [expr {$window_start + 10e-6}]
 set tone_frequency 1e6
@@ -59,7 +60,7 @@ $loads
 
 $control
 tran 2n $window_stop 0 $chip::fine_step_cap
-wrdata $run_dir/transient.txt v(cal_done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) i(vdd) i(vlp) i(vbp)
+wrdata $run_dir/transient.txt v(cal_done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) i(vdd) i(vlp) i(vbp) v(xip.vcm)
 .endc
 .end
 "
@@ -80,6 +81,11 @@ set periods [expr {round(($window_stop - $window_start) * $tone_frequency)}]
 set bandpass [measure::tone $time [dict get $table i(vbp)] $tone_frequency $periods]
 set tone [expr {0.1 * $ipd}]
 
+# Compare vcm at reset release with its value in the tone window
+set vcm [dict get $table v(xip.vcm)]
+set vcm_release [measure::value_at $time $vcm $reset_release]
+set vcm_final [measure::mean $time $vcm $window_start $window_stop]
+
 # Run AC of the core at the frozen and the nominal code
 set tables [chip::core_ac calibrate $run_dir ac [list $code $nominal_code] $trim $offset]
 proc f0_q {table} {
@@ -98,6 +104,7 @@ puts [format "idd_ua = %.2f" [expr {-$supply * 1e6}]]
 puts [format "f0_error_pct = %.3f" [expr {($f0 / 1e6 - 1) * 100}]]
 puts [format "f0_untrimmed_error_pct = %.3f" [expr {($f0_nominal / 1e6 - 1) * 100}]]
 puts [format "q = %.4f" $q]
+puts [format "vcm_startup_mv = %.4f" [expr {abs($vcm_release - $vcm_final) * 1e3}]]
 if {$tone > 0} {
     puts [format "tone_gain_db = %.3f" [expr {20 * log10($bandpass / $tone)}]]
 } else {

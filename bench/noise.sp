@@ -31,5 +31,10 @@ option numdgt=9
 noise v(out) IPD dec 40 10 1meg
 setplot noise1
 wrdata noise.txt inoise_spectrum
+* per-device summary from 1 kHz to 1 MHz
+* Print it into a file, because the bench reads every "name = value" line of
+* the log as a figure.
+noise v(out) IPD dec 20 1k 1meg 1
+print all > noise_summary.txt
 .endc
 .end

@@ -323,3 +323,66 @@ vcmgen           within budget
 cccf0 to cccfb3  inside their own Rx rows
 mim20p           inside its own row
 ===============  ==============================================================
+
+Tuning range
+------------
+
+The bias DAC must bring f0 to 1 MHz at every process corner, including the
+skewed ones (``sf``, slow NMOS with fast PMOS, and ``fs``) that the locked
+corners leave out. ``make tuning`` runs the whole-chip calibrate bench on the
+extracted core at each of the five processes at -40 and 85 C and at 1.62 and
+1.98 V, 20 points in all. At each point the resistance and capacitance are
+set together to the extreme (high or low) that moves f0 furthest from 1 MHz.
+A point passes when f0 after calibration lies within ±6% of 1 MHz and the
+code stays at least four codes from either end of the range
+(``code_margin`` of 4 or more).
+
+The extreme is chosen in a first stage. The ``untrimmed`` bench runs AC of the
+core with the trim at zero at codes 0, 25 and 63, at both extremes of every
+point. The high extreme gives the lower f0, since both MIM capacitors are
+larger there, and the script checks this at each of the three codes. When the
+untrimmed f0 (code 25) lies below 1 MHz at both extremes, the high extreme
+needs the higher code, so a calibration that keeps four codes in hand there
+keeps them at the low extreme too. Only the high extreme is then calibrated,
+and the low extreme likewise when both lie above 1 MHz. When the two lie on
+either side of 1 MHz, or the high extreme is not below the low one at all
+three codes, both are calibrated. The choice ranks the extremes by the code
+that they need. It does not rank them by the error that the calibration itself
+leaves.
+
+Both stages run dark (``ipd = 0``), one of the two conditions of the locked
+calibrate rows. The photodiode is steered to its dummy diode while the chip
+calibrates, so the photocurrent does not reach the search. Note that f0 after
+calibration is then read dark only, while the locked rows also read it at
+50 uA.
+
+Running the tuning range
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The corners and both benches are declared in ``bench/tuning.toml``, which lies
+outside ``signoff/`` so that CI and ``make check`` leave it out. A corner is
+named ``PROCESS_TEMP_SUPPLY_EXTREME``, for example ``sf_cold_1v62_high``. Run
+every point on two cores with::
+
+    make tuning
+
+You can run some points on more cores with::
+
+    make tuning TUNING_POINTS="sf_cold_1v62 fs_cold_1v98" TUNING_JOBS=4
+
+The target builds the logic, the layout and the model first. It runs the
+first stage into ``build/tuning/untrimmed`` and prints f0 at codes 0, 25 and
+63 at both extremes with the extremes chosen. It then calibrates at those
+corners into ``build/tuning/calibrate`` and prints a table of the untrimmed
+f0 error, the code, its margin, the f0 error after calibration, the
+calibration time and the verdict, from ``bench/tuning.tcl``. The target fails
+when a point fails or a run left no figures. A first-stage run takes under
+15 s and a calibration 2 to 4 minutes, so the 20 points take 25 to 85 minutes
+on two cores, depending on how many points need both extremes.
+
+The whole target has not been run on the current circuit. A trial at
+``sf_cold_1v62`` and ``fs_cold_1v98``, on the circuit of commit 16bc94e,
+calibrated ``sf_cold_1v62_high`` to
+code 63 with f0 at -10.7% (untrimmed -30.7%), which fails, and
+``fs_cold_1v98_low`` to code 10 with f0 at +1.5% (untrimmed +26.8%), which
+passes.

@@ -102,9 +102,10 @@ and the fast ones at low.
 Calibration
 -----------
 
-Bring the supply up with ``rst_n`` low and release reset at least 10 us
-after the supply has settled, because vcm settles for several microseconds
-after the ramp. From the release the logic runs the steps below on its own
+Bring the supply up with ``rst_n`` low and release reset at least 20 us
+after the supply has settled. vcm is filtered by two poles and settles to
+within 1 mV about 15 us after the ramp (``vcm_startup`` holds it there at
+ss_cold and ff_hot). From the release the logic runs the steps below on its own
 and raises ``cal_done``. The photodiode is steered to a dummy diode for the
 whole sequence, so its current does not need to be stopped.
 
@@ -192,12 +193,12 @@ that follow.
 The output noise is flicker noise up to about 30 kHz, so a longer average
 gains little. What cancels the slow part is subtracting the zero read from a
 reading of the same length taken after ``zero`` falls and 10 us of settling.
-That difference carries 0.29 uA rms, 0.87 uA at 3 sigma, referred to the
+That difference carries 0.22 uA rms, 0.67 uA at 3 sigma, referred to the
 photodiode.
 
 Repeat the zero read as the temperature moves. The zeroed dark reading moves
-by up to 25 uA at the photodiode, at 3 sigma, between 27 C and either end of
-the range, about 0.4 uA per kelvin. A zero read therefore corrects readings
+by up to 18 uA at the photodiode, at 3 sigma, between 27 C and either end of
+the range, about 0.3 uA per kelvin. A zero read therefore corrects readings
 only within a kelvin or two of the temperature at which you took it.
 
 Results
@@ -226,62 +227,62 @@ fixed-seed draws and give the mean plus or minus three sigma. Noise comes from
      - View
    * - Tone gain at 1 MHz, photodiode to ``ibp``, after calibration
      - -40 +-1 dB
-     - -40.58 dB
+     - -40.51 dB
      - ss_cold, 50 uA
      - extracted core
    * - f0 after calibration, at 0 and 50 uA
      - +-6%
-     - +2.64%
-     - ss_cold, 50 uA
+     - +2.54%
+     - ss_cold, 0 uA
      - extracted core
    * - f0 after calibration, stretch
      - +-3%
-     - +2.64%
-     - ss_cold, 50 uA
+     - +2.54%
+     - ss_cold, 0 uA
      - extracted core
    * - f0 before calibration at code 25 (reported)
      - none
-     - -24.6 to +27.6%
-     - ss_cold to ff_cold
+     - -21.1 to +33.7%
+     - ss_hot to ff_cold
      - extracted core
    * - f0 after calibration under mismatch
      - +-6%, 3 sigma
-     - -1.68 to +1.05%
+     - -1.66 to +0.66%
      - tt, 30 draws
      - model
    * - f0 after the model's calibration at the typical draw
      - +-6%
-     - -0.27%
+     - -0.03%
      - tt
      - model
    * - Model f0 against the transistors at codes 0, 25 and 63
      - +-3%
-     - +2.19%
-     - ff_hot, code 63
+     - -2.39%
+     - ff_hot, code 0
      - model and extracted core
    * - Q at the calibrated code
      - 0.85 to 1.15
-     - 1.069
-     - ff_hot, 50 uA
+     - 1.057
+     - ff_hot, 0 uA
      - extracted core
    * - Low-pass gain at 10 kHz, the farthest from -40 dB of 1, 25 and 50 uA
      - -40 +-1 dB
-     - -39.71 dB
-     - ff_hot, 50 uA
+     - -39.96 dB
+     - ff_hot
      - extracted core
    * - Low-pass THD, 0 to 50 uA at 100 kHz
      - < -40 dB
-     - -45.9 dB
+     - -46.6 dB
      - ss_hot
      - extracted core
    * - Low-pass THD, stretch
      - < -50 dB
-     - -45.9 dB (missed)
+     - -46.6 dB (missed)
      - ss_hot
      - extracted core
    * - Input noise, 1 kHz to 1 MHz
      - < 1 uA rms
-     - 1.46 uA (missed)
+     - 1.11 uA (missed)
      - tt, 25 uA
      - extracted core, ``.noise``
    * - Calibration time from reset release
@@ -291,62 +292,62 @@ fixed-seed draws and give the mean plus or minus three sigma. Noise comes from
      - extracted core
    * - Supply current after calibration
      - < 300 uA
-     - 295.3 uA
+     - 285.9 uA
      - tt, 50 uA
      - extracted core
    * - vcmgen loop phase margin
      - > 60 deg
-     - 86.3 deg
-     - ss_hot
+     - 75.8 deg
+     - ff_hot
      - extracted core
    * - Calibrated code's margin to 0 or 63 (printed)
      - none
-     - 10
+     - 7
      - ff_cold
      - extracted core
    * - Dark offset before the trim, at the photodiode (printed)
      - none
-     - -389 to +316 uA
+     - -238 to +274 uA
      - tt, 30 draws
      - extracted core
    * - Dark offset at ``ilp`` after calibration
      - +-0.5 uA, 3 sigma
-     - -0.27 to +0.34 uA
+     - -0.23 to +0.27 uA
      - tt, 30 draws
      - extracted core
    * - Zeroed dark reading, 3 sigma of its noise
      - < 1 uA
-     - 0.87 uA
+     - 0.67 uA
      - tt, 25 uA
      - extracted core, ``.noise``
    * - Noise of one 100 us and one 10 us average (printed)
      - none
-     - 0.44 and 0.55 uA rms
+     - 0.35 and 0.43 uA rms
      - tt, 25 uA
      - extracted core, ``.noise``
    * - Reading of 1 uA after the zero read
      - +-1 uA, 3 sigma
-     - -0.15 to +0.17 uA
+     - -0.16 to +0.14 uA
      - tt, 30 draws
      - extracted core
    * - Reading of 5 uA after the zero read
      - +-1 uA, 3 sigma
-     - -0.74 to +0.86 uA
+     - -0.82 to +0.72 uA
      - tt, 30 draws
      - extracted core
    * - Zeroed dark reading, change to -40 C and 85 C (printed)
      - none
-     - -24.8 to +24.3 uA
+     - -17.9 to +18.1 uA
      - tt, 30 draws
      - extracted core
    * - Band-pass DC at ``ibp`` after calibration (printed)
      - none
-     - -1.87 to +2.79 uA
+     - -2.25 to +2.26 uA
      - tt, 30 draws
      - extracted core
    * - f0 with 4.2 uA forced into or out of node A
      - +-6%
-     - +2.12%
+     - +3.98%
      - ss_cold
      - extracted core
    * - Latch offset with its hold pair
@@ -371,7 +372,7 @@ fixed-seed draws and give the mean plus or minus three sigma. Noise comes from
      - schematic
    * - Headroom, least Vds - Vdsat (stretch)
      - > 0 V
-     - -0.063 V (missed)
+     - -0.142 V (missed)
      - ff_hot, code 63
      - extracted core
    * - Logic testbench failures and unknown outputs after reset

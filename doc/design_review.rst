@@ -355,8 +355,8 @@ Review of the whole-specification landing
 The landing was run from a clean clone with an empty home, and review runs
 added a per-device noise summary of the extracted core at tt, the ngspice
 statistics of one calibration transient, the run time of every bench and five
-corners outside the locked ones. R5-3 and R5-4 are open and belong to the
-next revision (noise, supply and the tuning range).
+corners outside the locked ones. R5-3 and R5-4 were taken up by the noise
+and tuning revision, whose runs are named below.
 
 .. list-table::
    :header-rows: 1
@@ -394,17 +394,25 @@ next revision (noise, supply and the tuning range).
        calibrates on code 63 with f0 at -11.0% (untrimmed -30.7%). Rx at code
        63 is 0.79 of its code-25 value there and the MIM reads 23.6 pF.
      - serious
-     - Open. The DAC range or Rx against bias is to cover tt, ss, ff, sf and
-       fs at both temperatures and supplies with four codes in hand.
-     - ``tuning_range`` in the pending list.
+     - The DAC's step is 10% larger and its offset higher, I = Iref
+       (35.5 + code) / 57.5, and ``make tuning`` calibrates the extracted
+       chip at all 20 points. The points that still fail are listed with
+       their figures in the crossing runs (Tuning range); slow NMOS with fast
+       PMOS stays out of reach, because the cells' X pairs leave saturation
+       there before f0 reaches 1 MHz.
+     - ``tuning_range`` in the pending list. Run: TUNINGRUN.
    * - R5-4
      - Input noise reads 1.46 uA at tt, split cccfb3 35.6%, cccf1 20.3%,
        vcmgen 15.5% (its 1 MOhm doubler resistors 12.9%), cccfb2 14.0%,
        biasdac 7.6% and cccf0 6.7%. A split that reads only the MOSFET
        entries of the noise summary misses the resistors' 14%.
      - serious
-     - Open, revised after R6-1 to R6-3.
-     - ``input_noise`` in the pending list.
+     - Three recorded attempts (design failures, Input-referred noise after
+       the whole specification), which took the input noise from 1.46 to 1.11 uA.
+       The noise bench prints each block's share of the output noise power,
+       resistors included, as printed rows.
+     - ``input_noise`` in the pending list, the ``noise_share_*`` rows and
+       ``test_noise_post``. Run: CIRUN.
    * - R5-5
      - The sign-off's runs add up to about 175 CPU-minutes. The same commit
        took 25 minutes of CI on one machine and 70 on another of this kind,
@@ -422,7 +430,7 @@ Review of the noise, supply and CPU revision
 
 The revised plan for noise, supply and CPU time was read against the
 specification, the circuit and the review runs' data, by reading and hand
-calculation. R6-1 to R6-3 are open and belong to the next revision.
+calculation. R6-1 to R6-3 were taken up by the noise and tuning revision.
 
 .. list-table::
    :header-rows: 1
@@ -439,27 +447,36 @@ calculation. R6-1 to R6-3 are open and belong to the next revision.
        sinks fall only with 14 to 60 uA more follower current, while the named
        removals free about 12 uA.
      - serious
-     - Open. Follower current is to be funded first, from the bias DAC's
-       full-current hand-overs and the buffers' bias branches, with a budget
-       per device class.
-     - ``input_noise`` and ``supply_current``.
+     - The followers of cccf1 and cccfb3 run at 2 Ib (29 uA more), funded by
+       cccfb2's buffer bias at Ibw/2, cccfb3's removed turnaround, vcmgen's
+       doublers at 2 uA and the DAC's fixed mirror for ib1. The README's
+       design notes carry the branch account and the budget per device
+       class, with each lever's limit at ss_cold.
+     - ``input_noise`` (missed, pending) and ``supply_current`` (met). Run:
+       CIRUN.
    * - R6-2
      - The plan sent the overdrive lever to the PMOS mirrors, which leave MN2
        15 to 30 mV at ss_cold and code 63 and carry about 1% of the noise,
        while the NMOS mirrors and turnarounds carry 23.8%.
      - serious
-     - Open. The NMOS diodes, copies and turnarounds are to take at most
-       about 0.1 V more Vgs, with their cascode's drop raised, and the PMOS
-       mirrors stay.
-     - ``input_noise`` and ``headroom``.
+     - Taken at L = 2 and L = 3 and given up. The longer NMOS mirrors added
+       lag, which raised Q and the calibration's error at ss_hot to +3.6 and
+       +4.6%, and moved the model 3.2% off the transistors at ff_hot (design
+       failures, Mirror lag at the slow corners). The mirrors stay at L = 1,
+       and the PMOS mirrors are unchanged.
+     - ``f0_calibrated_stretch``, ``model_f0`` and ``headroom``. Run:
+       CIRUN.
    * - R6-3
      - A 5 MOhm, 20 pF vcm filter (100 us) would leave the Y bus at 0.08 V at
        reset release and 0.32 V at the end of the calibration at tt.
      - serious
-     - Open. A second pole near 100 kHz (80 kOhm, 20 pF) settling in about
-       12 us, reset 20 us after the supply, and a start-up row at ss_cold and
-       ff_hot.
-     - A start-up row still to be written.
+     - Two poles, at 540 and 270 kHz (180k with 1.65 pF, then 180k with
+       3.3 pF), because 80 kOhm and 20 pF behind the averager's 180k settled
+       in 53 us (design failures). Reset waits 20 us after the supply in the
+       calibrate bench and the datasheet. vcmgen keeps 1.2% of the output
+       noise.
+     - ``vcm_startup`` (vcm within 1 mV at reset release, ss_cold and
+       ff_hot) and ``vcm_loop_margin``. Run: CIRUN.
    * - R6-4
      - The lp_gain change saves about 16 of 175 CPU-minutes and no other
        saving was named, while 90 CPU-minutes still leave a slow two-core

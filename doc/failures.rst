@@ -453,3 +453,127 @@ All three together would still leave about 125 CPU-minutes, 48 to 51% of the
 inventory. What remains is mostly the 42 calibrations of the extracted core
 in the offset and calibrate benches (59% of the run), whose count and step
 the rows fix, so ``ci_time`` stays in the pending list with these figures.
+
+Input-referred noise after the whole specification
+--------------------------------------------------
+
+The extracted core read 1.46 uA at tt and code 29 against 1 uA, with 295 uA
+of supply current. Three attempts followed. Each was read with the noise
+bench's deck and a per-device summary (``noise ... 1k 1meg 1``) on the
+schematic core at code 29 of the bias DAC as it then was, at tt and 25 uA, in
+signoff's ngspice set-up but outside signoff; that deck reads 1.45 uA for the
+circuit before them. The supply figures are the blocks' own operating-point
+currents in the same deck.
+
+1. A second pole behind vcmgen, 0.1 V of source degeneration on the PMOS
+   mirror that biases each PMOS follower source in cccf1 and cccfb3, and the
+   NMOS mirror diodes, copies and turnarounds of all four cells at L = 2
+   instead of 1 at the same area: 1.26 uA, 1.8 uA less supply current.
+2. The loop's inversion moved from cccfb3's output into node B to cccfb2's
+   output into node A, where noise counts once instead of through node B's
+   gain, so cccfb3 and the low-pass copy lost their turnarounds; the buffers'
+   four bias branches at Ibw/2; and the followers of cccf1 and cccfb3, with
+   their sinks and PMOS bias chains, at 2 Ib: 1.13 uA, 3.3 uA less.
+3. ib1 straight from the bias DAC's summing diode instead of through a fixed
+   mirror, cccfb3's buffer back at full bias and degenerated like the cells,
+   vcmgen at half its bias with a smaller two-pole filter, and the NMOS
+   mirrors at L = 3 with their cascode level lifted from 60k to 74k x Ib:
+   1.06 uA, 2.4 uA less than attempt 2. The extracted core read 1.070 uA in a
+   whole sign-off run, and the NMOS mirrors then went back to L = 1 (see the
+   next entry), which the sign-off reads as the figure in the pending list.
+
+Share of the output noise power by device class, in the same deck; the last
+column is the circuit as signed off, at code 26 of the present DAC (the
+same bias as code 29 before):
+
+=======================================  ======  =====  =====  =====  ======
+Devices                                  before  1      2      3      signed
+=======================================  ======  =====  =====  =====  ======
+NMOS mirrors, copies and turnarounds     24.3%   25.3%  25.0%  24.5%  33.4%
+PMOS-follower bias chains                20.6%   19.8%  13.9%  17.0%  14.8%
+vcmgen                                   14.3%   1.0%   <0.1%  1.5%   1.2%
+PMOS mirrors, copies and turnarounds     8.9%    11.8%  11.8%  13.8%  12.5%
+followers                                8.1%    10.5%  7.4%   8.9%   7.9%
+bias DAC                                 7.4%    10.2%  10.2%  3.2%   2.6%
+X pairs                                  6.0%    7.7%   9.6%   11.5%  10.3%
+buffers                                  4.4%    5.9%   14.8%  10.9%  9.6%
+follower NMOS sinks                      3.7%    4.6%   3.3%   3.9%   3.6%
+ib diodes and their resistors            2.2%    3.0%   3.7%   4.6%   3.8%
+input noise (uA)                         1.45    1.26   1.13   1.06   1.11
+=======================================  ======  =====  =====  =====  ======
+
+Supply current by block in the same deck, in uA (the latch's 24 uA, which
+the deck leaves with its inputs undriven, is left out):
+
+=======  ======  =====  =====  =====  ======
+Block    before  1      2      3      signed
+=======  ======  =====  =====  =====  ======
+cccf0    28.2    27.9   27.9   27.8   28.2
+cccf1    34.6    34.1   48.2   48.8   48.8
+cccfb2   75.1    74.7   66.2   66.1   67.1
+cccfb3   75.5    75.0   70.5   78.1   78.9
+biasdac  47.5    47.5   43.1   38.9   37.9
+vcmgen   14.6    14.6   14.6   8.4    8.4
+others   21.4    21.4   21.4   21.4   21.4
+total    297.0   295.2  291.9  289.5  290.7
+=======  ======  =====  =====  =====  ======
+
+Variants measured in the same deck and left out: the followers of cccfb2 at
+Ib (1.03 uA, 6.3 uA more), which the supply could not fund; NMOS mirrors at
+L = 4 with 350 Ohm in series with node B's capacitor against the Q they add
+(1.00 uA), which would move the grounded capacitor off its node; and the
+followers of cccf0 at Ib (no change, because X of the input cell is driven by
+the mirror's high impedance). The floor and each lever's limit are in the
+README's design notes.
+
+Mirror lag at the slow corners
+------------------------------
+
+With the NMOS mirrors at L = 3 and 74k of cascode level, the whole sign-off
+run read f0 at +4.58% after calibration at ss_hot (code 58), the stretch row
+missed, and the model 3.28% off the transistors at ff_hot and code 63, the
+``model_f0`` row missed. The longer mirrors add lag, which raises Q (1.08 at
+ss_hot against 1.02 before) and the calibration's landing error with it, and
+the model scales each copy's lag with the bias as a weak-inversion pole does,
+which the moderate-inversion L = 3 mirrors do not follow. At ss_hot and code
+58 the NMOS cascode of the low-pass copy, which drives rload while the chip
+calibrates, also sat 75 mV in triode. The first row below comes from that
+sign-off run, with the DAC's offset at 37.5 units; the others from calibrate
+runs of the extracted core at ss_hot and model_match runs at ff_hot outside
+the sign-off, with the offset at 35.5 units and cccf1's damping pair at its
+earlier width:
+
+=====================  ===========  ============  ==================
+Mirrors                ss_hot code  ss_hot f0     model at ff_hot
+=====================  ===========  ============  ==================
+L = 3, 74k             58           +4.58%        +3.28% (code 63)
+L = 2, 64k             53           +3.63%        -3.18% (code 0)
+L = 1, 60k             48           +2.35%        -2.39% (code 0)
+=====================  ===========  ============  ==================
+
+The mirrors are back at L = 1 with the 60k cascode level, and cccf1's damping
+pair at its earlier width. The noise gain of this lever (about 8% of the
+power at L = 2) is given up.
+
+vcm settling behind its second pole
+-----------------------------------
+
+The first second pole, 84k and 20 pF behind the 10 pF of the averaging node,
+left vcm 66 mV short of its final value at reset release at tt and 100 mV at
+ss_cold (``vcm_startup``, calibrate bench, extracted core), because the
+180k of the averager charges all 30 pF and the doublers at 2 uA could not
+drive less. vcm now has 1.65 pF on the averaging node and 180k with 3.3 pF
+behind it. A transient of vcmgen alone from the supply ramp, with 0.3 pF for
+the cells' Y inputs (an AC run of the core reads 50 fF), settles to 1 mV in
+15.3 us at ss_cold and ss_hot, and the noise deck gives vcmgen 1.2% of the
+output noise.
+
+Code range after the noise revision
+-----------------------------------
+
+After the first attempts, ss_hot calibrated on code 63 (calibrate bench,
+extracted core) and ss_cold on 57, because the cells needed more bias for
+1 MHz. The bias DAC's step is now 10% larger and its offset higher,
+I = Iref (35.5 + code) / 57.5, which puts tt near code 26 and, with the
+mirrors back at L = 1, ff_cold on code 7 and ss_hot on 48 in the calibrate
+runs of the extracted core.

@@ -45,6 +45,10 @@ The results below come from one run of each target on the working tree on
 top of commit 5926bab, in which the model, its extraction
 (``bench/lib/model.tcl``) and the two model benches were not yet committed.
 Each run's figures are kept in ``build/records/RECORD/spec/BENCH/POINT/command.log``.
+The records were not run again after the noise revision, which changed the
+cells, vcmgen, the bias DAC's law and the model's signs at node B, so the
+tables describe the earlier circuit. The sign-off's ``model_match`` and
+``model_cal`` rows hold for the present one.
 The tables were generated from those logs by ``doc/records_tables.tcl``
 (``tclsh doc/records_tables.tcl build/records``).
 

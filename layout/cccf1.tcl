@@ -7,7 +7,7 @@ source [file join [file dirname [file normalize [info script]]] rows.tcl]
 # Order the trunks of the channel
 # NMOS blocks stand left of a channel of vertical m3 trunks, one for each
 # net, and PMOS blocks right of it.
-set nets {vss vdd ib nb vcp pb p1 n1 y x dn dp cd c1 c2 ad a1 a2 zm1 zm2}
+set nets {vss vdd ib nb vcp pb sbp ssp p1 n1 y x dn dp cd c1 c2 ad a1 a2 zm1 zm2}
 set channel 35.5
 set k 0
 foreach net $nets {
@@ -19,15 +19,18 @@ set right [expr {$channel + 1.0 + 0.8 * $k + 1.4}]
 # Draw the bias resistors
 set edge [expr {$channel - 0.5}]
 set y 0.0
-set y [draw_resistor $y ib nb vss]
-set y [draw_resistor [expr {$y + 0.5}] pb vcp vss]
+set y [draw_resistor $y ib nb vss 57]
+set y [draw_resistor [expr {$y + 0.5}] pb vcp vss 18.5]
+set y [draw_resistor [expr {$y + 0.5}] vdd sbp vss 10]
+set y [draw_resistor [expr {$y + 0.5}] vdd ssp vss 10]
 
 # Draw the NMOS mirrors and cascodes on the substrate
 # Diodes and copies interleave in common-centroid order with a dummy at
 # each end, and each cascode row stands beside its mirrors. The 0.88 copy
-# keeps the finger count and length of the diode and is drawn narrower.
+# keeps the length of the diode and is drawn narrower.
 set y [expr {$y + 1.5}]
-lassign [draw_row left n 5 1 $y {- {vss nb} {vss n1} {vss vcp} {vcp vss} {n1 vss} {nb vss} -} nb vss] a b y
+lassign [draw_row left n 5 1 $y \
+    {- {vss nb} {vss n1} {vss vcp} {vss n1} {vss vcp} {vcp vss} {n1 vss} {vcp vss} {n1 vss} {nb vss} -} nb vss] a b y
 lassign [draw_row left n 5 1 [expr {$y + 0.5}] \
     {- {vss cd} {vss c1} {vss c2 4.4} {c2 vss 4.4} {c1 vss} {cd vss} -} dp vss] a b y
 lassign [draw_row left n 10 2 [expr {$y + 0.5}] \
@@ -36,7 +39,7 @@ lassign [draw_row left n 10 2 [expr {$y + 0.5}] \
 # Draw the body-tied NMOS in one deep n-well
 set edge [expr {$channel - 2.5}]
 draw_isolated_rows $y {
-    {n 5 1 {{n1 vdd} {vdd n1} {n1 vdd} {vdd n1}} y n1}
+    {n 10 1 {{n1 vdd} {vdd n1} {n1 vdd} {vdd n1}} y n1}
     {n 10 1 {- {x dn} {dn x} {x dn} {dn x} -} p1 x}
 }
 
@@ -46,7 +49,8 @@ draw_isolated_rows $y {
 # them across a notch.
 set edge $right
 set y 0.0
-lassign [draw_row right p 10 1 $y {- {vdd pb} {vdd p1} {p1 vdd} {pb vdd} -} pb vdd] a b y
+lassign [draw_row right p 10 1 $y \
+    {- {sbp pb} {ssp p1} {sbp pb} {ssp p1} {p1 ssp} {pb sbp} {p1 ssp} {pb sbp} -} pb vdd] a b y
 lassign [draw_row right p 10 1 [expr {$y + 2.0}] \
     {- {vdd ad} {vdd a1} {vdd a2 8.8} {a2 vdd 8.8} {a1 vdd} {ad vdd} -} dn vdd] a b y
 lassign [draw_row right p 20 2 [expr {$y + 2.0}] \
@@ -54,7 +58,7 @@ lassign [draw_row right p 20 2 [expr {$y + 2.0}] \
 
 # Draw the PMOS with the body on the source, each in its own n-well
 foreach spec {
-    {p 10 1 {{p1 vss} {vss p1} {p1 vss} {vss p1}} y p1}
+    {p 20 1 {{p1 vss} {vss p1} {p1 vss} {vss p1}} y p1}
     {p 10 1 {- {x dp} {dp x} {x dp} {dp x} {x dp} {dp x} {x dp} {dp x} -} n1 x}
 } {
     lassign $spec type w l units gate rail

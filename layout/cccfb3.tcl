@@ -7,7 +7,7 @@ source [file join [file dirname [file normalize [info script]]] rows.tcl]
 # Order the trunks of the channel
 # NMOS blocks stand left of a channel of vertical m3 trunks, one for each
 # net, and PMOS blocks right of it.
-set nets {vss vdd ib nb vcp pb p1 n1 y x dn dp cd c2 c1 e1 t1 t2 zp ad a1 a2 e2 ibw wn1 wpb wp1 node w}
+set nets {vss vdd ib nb vcp pb sbp ssp p1 n1 y x dn dp cd c1 zm ad a1 ibw wn1 wpb swb sws wp1 node w}
 set channel 37.5
 set k 0
 foreach net $nets {
@@ -19,24 +19,27 @@ set right [expr {$channel + 1.0 + 0.8 * $k + 1.4}]
 # Draw the bias resistors
 set edge [expr {$channel - 0.5}]
 set y 0.0
-set y [draw_resistor $y ib nb vss]
-set y [draw_resistor [expr {$y + 0.5}] pb vcp vss]
+set y [draw_resistor $y ib nb vss 57]
+set y [draw_resistor [expr {$y + 0.5}] pb vcp vss 18.5]
+set y [draw_resistor [expr {$y + 0.5}] vdd sbp vss 10]
+set y [draw_resistor [expr {$y + 0.5}] vdd ssp vss 10]
+set y [draw_resistor [expr {$y + 0.5}] vdd swb vss 10]
+set y [draw_resistor [expr {$y + 0.5}] vdd sws vss 10]
 
 # Draw the NMOS mirrors and cascodes on the substrate
 # Diodes and copies interleave in common-centroid order with a dummy at
 # each end, and each cascode row stands beside its mirrors.
 set y [expr {$y + 1.5}]
-lassign [draw_row left n 5 1 $y {- {vss nb} {vss n1} {vss vcp} {vcp vss} {n1 vss} {nb vss} -} nb vss] a b y
-lassign [draw_row left n 5 1 [expr {$y + 0.5}] {- {vss cd} {vss c2} {c2 vss} {cd vss} -} dp vss] a b y
-lassign [draw_row left n 5 1 [expr {$y + 0.5}] {- {vss c1} {vss e1} {e1 vss} {c1 vss} -} t1 vss] a b y
-lassign [draw_row left n 10 2 [expr {$y + 0.5}] \
-    {- {cd dp} {c1 t1} {e1 zp} {c2 t2} {t2 c2} {zp e1} {t1 c1} {dp cd} -} ib vss] a b y
+lassign [draw_row left n 5 1 $y \
+    {- {vss nb} {vss n1} {vss vcp} {vss n1} {vss vcp} {vcp vss} {n1 vss} {vcp vss} {n1 vss} {nb vss} -} nb vss] a b y
+lassign [draw_row left n 5 1 [expr {$y + 0.5}] {- {vss cd} {vss c1} {c1 vss} {cd vss} -} dp vss] a b y
+lassign [draw_row left n 10 2 [expr {$y + 0.5}] {- {cd dp} {c1 zm} {zm c1} {dp cd} -} ib vss] a b y
 lassign [draw_row left n 10 1 [expr {$y + 0.5}] {- {vss ibw} {vss wn1} {vss wpb} {wpb vss} {wn1 vss} {ibw vss} -} ibw vss] a b y
 
 # Draw the body-tied NMOS in one deep n-well
 set edge [expr {$channel - 2.5}]
 draw_isolated_rows $y {
-    {n 5 1 {{n1 vdd} {vdd n1} {n1 vdd} {vdd n1}} y n1}
+    {n 10 1 {{n1 vdd} {vdd n1} {n1 vdd} {vdd n1}} y n1}
     {n 7.75 1 {- {x dn} {dn x} {x dn} {dn x} -} p1 x}
     {n 5 0.5 {{wn1 vdd} {vdd wn1}} node wn1}
     {n 10 0.5 {{w vdd} {vdd w} {w vdd} {vdd w}} wp1 w}
@@ -46,17 +49,16 @@ draw_isolated_rows $y {
 # Rows stand 0.3 um apart so that their n-wells merge.
 set edge $right
 set y 0.0
-lassign [draw_row right p 10 1 $y {- {vdd pb} {vdd p1} {p1 vdd} {pb vdd} -} pb vdd] a b y
+lassign [draw_row right p 10 1 $y \
+    {- {sbp pb} {ssp p1} {sbp pb} {ssp p1} {p1 ssp} {pb sbp} {p1 ssp} {pb sbp} -} pb vdd] a b y
 lassign [draw_row right p 10 1 [expr {$y + 0.3}] {- {vdd ad} {vdd a1} {a1 vdd} {ad vdd} -} dn vdd] a b y
-lassign [draw_row right p 10 1 [expr {$y + 0.3}] {- {vdd a2} {vdd e2} {e2 vdd} {a2 vdd} -} t2 vdd] a b y
-lassign [draw_row right p 20 2 [expr {$y + 0.3}] \
-    {- {ad dn} {a1 t1} {a2 t2} {e2 zp} {zp e2} {t2 a2} {t1 a1} {dn ad} -} vcp vdd] a b y
+lassign [draw_row right p 20 2 [expr {$y + 0.3}] {- {ad dn} {a1 zm} {zm a1} {dn ad} -} vcp vdd] a b y
 lassign [draw_row right p 10 1 [expr {$y + 0.3}] \
-    {- {vdd wpb} {vdd wp1} {wp1 vdd} {wpb vdd} {vdd wpb} {vdd wp1} {wp1 vdd} {wpb vdd} -} wpb vdd] a b y
+    {- {swb wpb} {sws wp1} {swb wpb} {sws wp1} {wp1 sws} {wpb swb} {wp1 sws} {wpb swb} -} wpb vdd] a b y
 
 # Draw the PMOS with the body on the source, each in its own n-well
 foreach spec {
-    {p 10 1 {{p1 vss} {vss p1} {p1 vss} {vss p1}} y p1}
+    {p 20 1 {{p1 vss} {vss p1} {p1 vss} {vss p1}} y p1}
     {p 7.75 1 {- {x dp} {dp x} {x dp} {dp x} {x dp} {dp x} {x dp} {dp x} -} n1 x}
     {p 5 0.5 {{wp1 vss} {vss wp1}} node wp1}
     {p 10 0.5 {{w vss} {vss w} {w vss} {vss w} {w vss} {vss w} {w vss} {vss w}} wn1 w}
@@ -72,7 +74,7 @@ foreach net $nets {
 }
 
 # Label the ports on a patch at the foot of each trunk
-foreach net {y x zp node w ib ibw vdd vss} {
+foreach net {y x zm node w ib ibw vdd vss} {
     lassign $reach($net) lo hi
     set t $trunk($net)
     paint_um metal3 [expr {$t - 0.21}] [expr {$lo - 0.25}] [expr {$t + 0.21}] [expr {$lo + 0.25}]

@@ -57,13 +57,19 @@ proc wire_out {side net x y} {
 }
 
 # Make one unit finger, or its dummy with the gate contact below
+# A switch is a standard-threshold finger whose ring carries no metal1.
 proc unit_cell {type w l kind} {
     global unitcell made top
     set key "$type/$w/$l/$kind"
     if {![info exists unitcell($key)]} {
-        if {$kind eq "dummy"} {set tc 0; set bc 1} else {set tc 1; set bc 0}
-        set unitcell($key) [magic::gencell_makecell sky130::sky130_fd_pr__${type}fet_01v8_lvt \
-            w $w l $l nf 1 topc $tc botc $bc glc 0 grc 0 viagb 100]
+        if {$kind eq "switch"} {
+            set unitcell($key) [magic::gencell_makecell sky130::sky130_fd_pr__${type}fet_01v8 \
+                w $w l $l nf 1 topc 1 botc 0 glc 0 grc 0]
+        } else {
+            if {$kind eq "dummy"} {set tc 0; set bc 1} else {set tc 1; set bc 0}
+            set unitcell($key) [magic::gencell_makecell sky130::sky130_fd_pr__${type}fet_01v8_lvt \
+                w $w l $l nf 1 topc $tc botc $bc glc 0 grc 0 viagb 100]
+        }
         lappend made $unitcell($key)
         load $top
     }
@@ -170,31 +176,146 @@ proc draw_row {side type w l y0 units gate rail} {
     return [list $x0 $x1 [expr {$cy + $h + $ring}]]
 }
 
-# Fold a poly resistor into two series halves laid on their sides
-# The kit draws each half upright with its ring strap on the left, which the
-# rotation turns to the top edge. The halves join at their left ends.
-proc draw_resistor {y a b body} {
-    global made top edge half
-    if {![info exists half]} {
-        set half [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 l 28.5 nx 1 viagl 100]
-        lappend made $half
+# Draw a row of small switches, each with a gate of its own
+# Each unit is {left right width gate}, the units standing on a common
+# bottom ring. The rings carry no metal1, so every strip runs down across
+# its ring to an m2 track below the row, and every gate rises to a track
+# above it. A contact at the channel end ties the ring to the rail track.
+proc draw_switches {side type l y0 units rail} {
+    global edge
+    if {$type eq "n"} {
+        set dy 0.155; set gl 0.005; set ring 0.715
+    } else {
+        set dy 0.18; set gl 0.025; set ring 0.74
+    }
+    set pitch [expr {$l + 1.6}]
+    set n [llength $units]
+    if {$side eq "left"} {
+        set x0 [expr {$edge - $n * $pitch}]
+    } else {
+        set x0 $edge
+    }
+    set x1 [expr {$x0 + $n * $pitch}]
+    set strip [expr {$l / 2.0 + 0.145}]
+
+    # assign tracks
+    set tracks [list $rail]
+    set gates {}
+    set widest 0
+    foreach u $units {
+        lassign $u left right w gate
+        foreach net [list $left $right] {
+            if {[lsearch $tracks $net] < 0} {lappend tracks $net}
+        }
+        if {[lsearch $gates $gate] < 0} {lappend gates $gate}
+        set widest [expr {max($widest, $w)}]
+    }
+    set base [expr {$y0 + 0.45 + 0.8 * ([llength $tracks] - 1) + 0.3}]
+    array set ytrack {}
+    set k 0
+    foreach net $tracks {
+        set ytrack(strip,$net) [expr {$base - 0.3 - 0.8 * $k}]
+        incr k
+    }
+    set ygate0 [expr {$base + $widest + $dy + $gl + 0.23 + 0.35}]
+    set k 0
+    foreach net $gates {
+        set ytrack(gate,$net) [expr {$ygate0 + 0.8 * $k}]
+        incr k
+    }
+
+    # place units
+    array set ends {}
+    set crown [expr {$base + $widest + $dy + $ring}]
+    for {set i 0} {$i < $n} {incr i} {
+        lassign [lindex $units $i] left right w gate
+        set cx [expr {$x0 + ($i + 0.5) * $pitch}]
+        set cy [expr {$base + $dy + $w / 2.0}]
+        box values 0 0 0 0
+        getcell [unit_cell $type $w $l switch] child 0 0 parent [on_grid $cx]um [on_grid $cy]um
+        foreach net [list $left $right] xs [list [expr {$cx - $strip}] [expr {$cx + $strip}]] {
+            set yt $ytrack(strip,$net)
+            paint_um metal1 [expr {$xs - 0.115}] [expr {$yt - 0.13}] [expr {$xs + 0.115}] $base
+            drop_via via1 $xs $yt 0.26
+            lappend ends(strip,$net) $xs
+        }
+        set yc [expr {$cy + $w / 2.0 + $gl}]
+        set yt $ytrack(gate,$gate)
+        paint_um metal1 [expr {$cx - 0.115}] $yc [expr {$cx + 0.115}] [expr {$yt + 0.13}]
+        drop_via via1 $cx $yt 0.26
+        lappend ends(gate,$gate) $cx
+    }
+
+    # tie the ring to the rail
+    if {$side eq "left"} {set rx [expr {$x1 - 0.15}]} else {set rx [expr {$x0 + 0.15}]}
+    set yr [expr {$base - $ring + $dy + 0.085}]
+    set yt $ytrack(strip,$rail)
+    drop_via mcon $rx $yr 0.17
+    paint_um metal1 [expr {$rx - 0.115}] [expr {min($yr, $yt)}] [expr {$rx + 0.115}] [expr {max($yr, $yt)}]
+    drop_via via1 $rx $yt 0.26
+    lappend ends(strip,$rail) $rx
+
+    # merge the n-wells of the ragged top
+    if {$type eq "p"} {
+        paint_um nwell [expr {$x0 - 0.18}] [expr {$base - $ring + $dy - 0.18}] [expr {$x1 + 0.18}] [expr {$crown + 0.18}]
+    }
+
+    # take the tracks out
+    foreach key [lsort [array names ends]] {
+        lassign [split $key ,] kind net
+        set xs [lsort -real $ends($key)]
+        if {$side eq "left"} {set xe [lindex $xs 0]} else {set xe [lindex $xs end]}
+        wire_out $side $net $xe $ytrack($key)
+    }
+    set ytop [expr {max($crown, $ygate0 + 0.8 * ([llength $gates] - 1) + 0.45)}]
+    return [list $x0 $x1 $ytop]
+}
+
+# Fold a poly resistor into pieces laid on their sides, in series
+# The kit draws each piece upright with its ring strap on the left, which
+# the rotation turns to the top edge. An even count of pieces, none longer
+# than 28.5 um, puts both ends on the right. Neighbours join at their left
+# ends on m2, or at their right ends on m3, where the body wires cross m2.
+proc draw_resistor {y a b body {length 57}} {
+    global made top edge piece
+    set count [expr {2 * int(ceil($length / 57.0))}]
+    set l [on_grid [expr {double($length) / $count}]]
+    if {![info exists piece($l)]} {
+        set piece($l) [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 l $l nx 1 viagl 100]
+        lappend made $piece($l)
         load $top
     }
-    set cx [expr {$edge - 17.0}]
-    set end 15.25
-    set ya [expr {$y + 2.0}]
-    set yb [expr {$y + 4.2}]
-    foreach net [list $a $b] cy [list $ya $yb] {
+    set end [expr {$l / 2.0 + 1.0}]
+    set cx [expr {$edge - 1.75 - $end}]
+    set tie [expr {$cx + max($end - 5.25, 0.0)}]
+    set ys {}
+    for {set i 0} {$i < $count} {incr i} {
+        set cy [expr {$y + 2.0 + 2.2 * $i}]
+        lappend ys $cy
         box values 0 0 0 0
-        getcell $half 90 child 0 0 parent [on_grid $cx]um [on_grid $cy]um
+        getcell $piece($l) 90 child 0 0 parent [on_grid $cx]um [on_grid $cy]um
         drop_via via1 [expr {$cx + $end}] $cy 0.26
-        wire_out left $net [expr {$cx + $end}] $cy
         drop_via via1 [expr {$cx - $end}] $cy 0.26
-        drop_via via1 [expr {$cx + 10}] [expr {$cy + 0.74}] 0.26
-        wire_out left $body [expr {$cx + 10}] [expr {$cy + 0.74}]
+        drop_via via1 $tie [expr {$cy + 0.74}] 0.26
+        wire_out left $body $tie [expr {$cy + 0.74}]
     }
-    paint_um metal2 [expr {$cx - $end - 0.15}] $ya [expr {$cx - $end + 0.15}] $yb
-    return [expr {$yb + 1.1}]
+    wire_out left $a [expr {$cx + $end}] [lindex $ys 0]
+    wire_out left $b [expr {$cx + $end}] [lindex $ys end]
+
+    # join the pieces
+    for {set i 0} {$i < $count - 1} {incr i} {
+        set y0 [lindex $ys $i]
+        set y1 [lindex $ys [expr {$i + 1}]]
+        if {$i % 2 == 0} {
+            paint_um metal2 [expr {$cx - $end - 0.15}] $y0 [expr {$cx - $end + 0.15}] $y1
+        } else {
+            set x [expr {$cx + $end}]
+            drop_via via2 $x $y0 0.28
+            drop_via via2 $x $y1 0.28
+            paint_um metal3 [expr {$x - 0.2}] $y0 [expr {$x + 0.2}] $y1
+        }
+    }
+    return [expr {[lindex $ys end] + 1.1}]
 }
 
 # Draw rows of body-tied NMOS in one deep n-well above height y

@@ -150,12 +150,14 @@ module sesquad_biquad(in, a, lp, bp, code);
         I(copy_out_bp) <+ V(copy_out_bp) / scale - i1 + ddt(tau_bp * slow1 * V(copy_out_bp) / scale);
 
         // integrators and damping
+        // The loop's inversion is cccfb2's Z+ into node A, so node B carries
+        // the opposite sign of the chip's other nodes.
         I(a) <+ ddt(c1 * V(a)) - copy0 * V(copy_a0) / scale + copy1 * V(copy_a1) / scale
-                + copy2 * V(copy_a2) / scale;
-        I(b) <+ ddt(c2 * V(b)) - copy3 * V(copy_b3) / scale;
+                - copy2 * V(copy_a2) / scale;
+        I(b) <+ ddt(c2 * V(b)) + copy3 * V(copy_b3) / scale;
 
         // outputs, pushed into lp and bp as the cells push them into ilp and ibp
-        I(lp) <+ -copy_lp * V(copy_out_lp) / scale;
+        I(lp) <+ copy_lp * V(copy_out_lp) / scale;
         I(bp) <+ copy_bp * V(copy_out_bp) / scale;
     end
 endmodule

@@ -2,11 +2,11 @@
 .subckt biasdac iref code0 code1 code2 code3 code4 code5 ib0 ibpd ibcm ib1 ib2 ib3 ibw2 ibw3 ibinj ibtrim vdd vss
 
 * reference diode
-Xref_casc iref vcn ref_mid vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 m=126 mult=126 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 126 units, so one unit is Iref/126, half an LSB
-Xref_diode ref_mid iref vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=8 m=126 mult=126 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ L=8 against DIBL, weak inversion at 32 nA
+Xref_casc iref vcn ref_mid vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 m=115 mult=115 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 115 units, so one unit is Iref/115, half an LSB
+Xref_diode ref_mid iref vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=8 m=115 mult=115 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ L=8 against DIBL, weak inversion at 35 nA
 
 * pmos cascode bias
-Xbias_sink vpc iref vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=8 m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 16 units draw 0.5 uA
+Xbias_sink vpc iref vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=8 m=14 mult=14 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 14 units draw 0.49 uA
 XRbias_p vdd bias_ps vss sky130_fd_pr__res_high_po_0p35 l=760 $ 760 kOhm, leaves 0.4 V across the pmos mirrors
 Xbias_preplica vpc vpc bias_ps vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same density as the pmos cascodes
 
@@ -17,8 +17,9 @@ Xbias_nreplica vcn vcn bias_ns vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 m=16 mult
 XRbias_n bias_ns vss vss sky130_fd_pr__res_high_po_0p35 l=280 $ 280 kOhm, leaves 0.15 V across the nmos mirrors, below their Vgs at ff_hot
 
 * fixed copy of Iref/2 into pg0
-Xfix_mirror fix_mid iref vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=8 m=63 mult=63 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the reference
-Xfix_casc pg0 vcn fix_mid vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 m=63 mult=63 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode units
+Xfix_mirror fix_mid iref vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=8 m=57 mult=57 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the reference with the half unit below
+Xfix_frac fix_mid iref vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half a unit
+Xfix_casc pg0 vcn fix_mid vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 m=58 mult=58 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode units
 Xp0_mirror p0_mid pg0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pmos unit, L=4 keeps Vsg above the mirror Vsd at ff_hot
 Xp0_casc pg0 vpc p0_mid vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode unit, L=2 against DIBL
 
@@ -27,8 +28,8 @@ Xib0_mirror ib0_mid pg0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 m=2 mult=2 a
 Xib0_casc ib0 vpc ib0_mid vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xibpd_mirror ibpd_mid pg0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two units give Iref
 Xibpd_casc ibpd vpc ibpd_mid vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xibcm_mirror ibcm_mid pg0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two units give Iref for vcmgen
-Xibcm_casc ibcm vpc ibcm_mid vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xibcm_mirror ibcm_mid pg0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit gives Iref/2 for vcmgen
+Xibcm_casc ibcm vpc ibcm_mid vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * code complements
 Xinv0_n code0_n code0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum inverter
@@ -44,10 +45,12 @@ Xinv4_p code4_n code4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=
 Xinv5_n code5_n code5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum inverter
 Xinv5_p code5_n code5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum inverter
 
-* offset of 37.8 units, always on
-Xoff_mirror off_mid iref vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=8 m=37 mult=37 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 37 whole units
-Xoff_frac off_mid iref vss vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=8 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ 0.8 unit, off by a few percent of itself at worst
-Xoff_casc off_top vcn off_mid vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 m=38 mult=38 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode units
+* offset of 35.5 units, always on
+* I = Iref (0.617 + 1.096 code/63). The step is 10% above Iref/63, so that the
+* range covers ff_cold and ss_hot with the same margin at both ends.
+Xoff_mirror off_mid iref vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=8 m=35 mult=35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 35 whole units
+Xoff_frac off_mid iref vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half a unit, off by a few percent of itself at worst
+Xoff_casc off_top vcn off_mid vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 m=36 mult=36 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode units
 Xoff_switch sum vdd off_top vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dummy of the bit switches
 
 * binary bits, steered to sum or dumped to vdd
@@ -81,12 +84,16 @@ Xp1_mirror p1_mid sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.1
 Xp1_casc sum vpc p1_mid vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * code outputs, 1:2
+* ib1 comes straight from the summing diode like ib2 and ib3, because a
+* fixed mirror in its path added its own noise to the damping cell.
+Xib1_mirror ib1_mid sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two units give I
+Xib1_casc ib1 vpc ib1_mid vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xib2_mirror ib2_mid sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two units give I
 Xib2_casc ib2 vpc ib2_mid vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xib3_mirror ib3_mid sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two units give I
 Xib3_casc ib3 vpc ib3_mid vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xibw2_mirror ibw2_mid sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two units give I
-Xibw2_casc ibw2 vpc ibw2_mid vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xibw2_mirror ibw2_mid sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit, I/2 for the buffer's bias
+Xibw2_casc ibw2 vpc ibw2_mid vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xibw3_mirror ibw3_mid sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two units give I
 Xibw3_casc ibw3 vpc ibw3_mid vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xibinj_mirror ibinj_mid sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two units give I
@@ -94,18 +101,6 @@ Xibinj_casc ibinj vpc ibinj_mid vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=2 mult
 
 Xibtrim_mirror ibtrim_mid sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit gives I/2 for the trim
 Xibtrim_casc ibtrim vpc ibtrim_mid vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* ib1 through a fixed 1:1 mirror, at I/2 inside
-Xhalf_mirror half_mid sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit, I/2
-Xhalf_casc n2 vpc half_mid vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xn2_casc n2 vcn n2_mid vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 m=63 mult=63 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode units
-Xn2_diode n2_mid n2 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=8 m=63 mult=63 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 63 units keep near the reference density
-Xn2o_mirror n2o_mid n2 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=8 m=63 mult=63 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1:1 with its diode
-Xn2o_casc pg2 vcn n2o_mid vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 m=63 mult=63 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode units
-Xp2_mirror p2_mid pg2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit, I/2
-Xp2_casc pg2 vpc p2_mid vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xib1_mirror ib1_mid pg2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two units give I
-Xib1_casc ib1 vpc ib1_mid vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * wire estimates
 Cw_vcn vcn vss 10f $ wire estimate
@@ -148,11 +143,5 @@ Cw_ibw2_mid ibw2_mid vss 2f $ wire estimate
 Cw_ibw3_mid ibw3_mid vss 2f $ wire estimate
 Cw_ibinj_mid ibinj_mid vss 2f $ wire estimate
 Cw_ibtrim_mid ibtrim_mid vss 2f $ wire estimate
-Cw_half_mid half_mid vss 2f $ wire estimate
-Cw_n2 n2 vss 5f $ wire estimate
-Cw_n2_mid n2_mid vss 2f $ wire estimate
-Cw_n2o_mid n2o_mid vss 2f $ wire estimate
-Cw_pg2 pg2 vss 5f $ wire estimate
-Cw_p2_mid p2_mid vss 2f $ wire estimate
 Cw_ib1_mid ib1_mid vss 2f $ wire estimate
 .ends

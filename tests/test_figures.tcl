@@ -142,16 +142,18 @@ foreach f $log_frequencies {
     }
 }
 close $channel
-set printed [exec tclsh [file join $root bench noise_post.tcl] $table]
+set summary [file join $cases noise_summary.txt]
+set printed [exec tclsh [file join $root bench noise_post.tcl] $table $summary]
 check "flat noise prints about 0.9995 uA" {[regexp {(^|\n)in_rms_ua = 0\.999[45]\n} $printed]}
 check "its 10 us average about 0.2225 uA, the weight above 1 MHz left out" {[regexp {\nzero_10us_rms_ua = 0\.222[45]\n} $printed]}
 check "its 100 us average about 0.0706 uA" {[regexp {\nzero_100us_rms_ua = 0\.070[56]\n} $printed]}
 check "two such averages apart about 0.0998 uA" {[regexp {\nzeroed_dark_rms_ua = 0\.099[789]\n} $printed]}
-check "and three times that" {[regexp {\nzeroed_dark_3sigma_ua = 0\.299[4-9]$} $printed]}
-must_fail "sweep that starts above 10 Hz" {exec tclsh [file join $root bench noise_post.tcl] $table_1k}
-must_fail "missing table" {exec tclsh [file join $root bench noise_post.tcl] [file join $work absent.txt]}
-must_fail "garbled table" {exec tclsh [file join $root bench noise_post.tcl] [file join $cases garbled.txt]}
-must_fail "table without the spectrum" {exec tclsh [file join $root bench noise_post.tcl] [file join $cases header_only.txt]}
+check "and three times that" {[regexp {\nzeroed_dark_3sigma_ua = 0\.299[4-9]\n} $printed]}
+check "then the shares of the summary" {[regexp {\nnoise_share_cccfb3_pct = 40\.00\n} $printed]}
+must_fail "sweep that starts above 10 Hz" {exec tclsh [file join $root bench noise_post.tcl] $table_1k $summary}
+must_fail "missing table" {exec tclsh [file join $root bench noise_post.tcl] [file join $work absent.txt] $summary}
+must_fail "garbled table" {exec tclsh [file join $root bench noise_post.tcl] [file join $cases garbled.txt] $summary}
+must_fail "table without the spectrum" {exec tclsh [file join $root bench noise_post.tcl] [file join $cases header_only.txt] $summary}
 
 if {$failures} {
     puts "$failures figure checks failed"

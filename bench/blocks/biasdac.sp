@@ -35,12 +35,12 @@ Vsh_ibw3 ibw3 ibw3_ld 0
 Vsh_ibinj ibinj ibinj_ld 0
 Xld_ib0 ib0_ld ib0_ld 0 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 Xld_ibpd ibpd_ld ibpd_ld 0 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* vcmgen bias, 4 uA into its diode
-Xld_ibcm ibcm ibcm 0 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* vcmgen bias, Iref/2 into its diode
+Xld_ibcm ibcm ibcm 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xld_ib1 ib1_ld ib1_ld 0 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 Xld_ib2 ib2_ld ib2_ld 0 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 Xld_ib3 ib3_ld ib3_ld 0 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xld_ibw2 ibw2_ld ibw2_ld 0 0 sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xld_ibw2 ibw2_ld ibw2_ld 0 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 Xld_ibw3 ibw3_ld ibw3_ld 0 0 sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 Xld_ibinj ibinj_ld ibinj_ld 0 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * trim DAC reference diode, eleven units as in trimdac
@@ -64,7 +64,8 @@ let code = 0
 op
 let supply = v(vdd)
 set vsup = "$&supply"
-set dac_pins = ( ib1 ib2 ib3 ibw2 ibw3 ibinj )
+set dac_pins = ( ib1 ib2 ib3 ibw3 ibinj )
+set half_pins = ( ibw2 )
 set fixed_pins = ( ib0 ibpd )
 set all_pins = ( ib0 ibpd ib1 ib2 ib3 ibw2 ibw3 ibinj )
 
@@ -78,7 +79,7 @@ while code < 64
     let rest = floor(rest / 2)
   end
   op
-  let ideal = i(viref) * (0.6 + code / 63)
+  let ideal = i(viref) * (35.5 + code) / 57.5
   let const.ratio[code] = i(vsh_ib2) / i(viref)
   let const.iref_ua = 1e6 * i(viref)
   foreach pin $dac_pins
@@ -87,6 +88,16 @@ while code < 64
       let const.ideal_err = dev
     end
     let dev = 100 * abs(i(vsh_{$pin}) / i(vsh_ib2) - 1)
+    if dev > copy_err
+      let const.copy_err = dev
+    end
+  end
+  foreach pin $half_pins
+    let dev = 100 * abs(2 * i(vsh_{$pin}) / ideal - 1)
+    if dev > ideal_err
+      let const.ideal_err = dev
+    end
+    let dev = 100 * abs(2 * i(vsh_{$pin}) / i(vsh_ib2) - 1)
     if dev > copy_err
       let const.copy_err = dev
     end
@@ -112,8 +123,8 @@ while code < 64
 end
 setplot const
 
-* Linearity against 0.6 + code/63
-let steps = 63 * (ratio[1,63] - ratio[0,62])
+* Linearity against (35.5 + code)/57.5
+let steps = 57.5 * (ratio[1,63] - ratio[0,62])
 let dnl_max_lsb = vecmax(abs(steps - 1))
 let min_step_lsb = vecmin(steps)
 let ib2_code0_ua = iref_ua * ratio[0]
@@ -145,9 +156,15 @@ foreach code 0 32 63
       let index = index + 1
     end
     op
-    let dac_ideal = i(viref) * (0.6 + $code / 63)
+    let dac_ideal = i(viref) * (35.5 + $code) / 57.5
     foreach pin $dac_pins
       let dev = 100 * abs(i(vsh_{$pin}) / dac_ideal - 1)
+      if dev > compliance_err
+        let const.compliance_err = dev
+      end
+    end
+    foreach pin $half_pins
+      let dev = 100 * abs(2 * i(vsh_{$pin}) / dac_ideal - 1)
       if dev > compliance_err
         let const.compliance_err = dev
       end

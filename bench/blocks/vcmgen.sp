@@ -4,7 +4,7 @@ vcmgen levels, follower headroom and current
 Vdd vdd 0 {vdd}
 * bias as from the DAC, off its own supply so that idd stays the block's
 Vddb vddb 0 {vdd}
-Icm vddb ibcm 4u
+Icm vddb ibcm 2u
 X1 vcm vref ibcm vdd 0 vcmgen
 
 * Follower replicas of the cells at their bias, 2 uA each, from a separate supply

@@ -3,9 +3,9 @@ cccfb2 input resistance at X
 
 Vdd vdd 0 {vdd}
 
-* Bias both inputs at the nominal code
+* Bias both inputs at the nominal code, the buffer at half
 Iib vdd ib 4u
-Iibw vdd ibw 4u
+Iibw vdd ibw 2u
 
 * Centre Y and node in the follower window from replica diodes, as vcmgen does
 * A fixed 0.85 V sits near the top of the window at ss_cold and reads a far
@@ -19,17 +19,17 @@ Vy y cm 0
 Vnode node cm 0
 
 * Hold the outputs at mid supply with the calibration copies off
-Vzm zm 0 {vdd/2}
-Vzp zp 0 {vdd/2}
+Vza za 0 {vdd/2}
+Vzlp zlp 0 {vdd/2}
 Vzr zr 0 {vdd/2}
-Vzn zn 0 {vdd/2}
+Vzret zret 0 {vdd/2}
 Vcal cal 0 0
 Rw w 0 1e9
 
 * Drive X with a unit AC current at zero DC
 Ix 0 x dc 0 ac 1
 
-X1 y x zm zp zr zn cal node w ib ibw vdd 0 cccfb2
+X1 y x za zlp zr zret cal node w ib ibw vdd 0 cccfb2
 
 .control
 set num_threads=1

@@ -451,3 +451,193 @@ proc figures::complex_divide {a b} {
     }
     return [list [expr {($ar * $br + $ai * $bi) / $norm}] [expr {($ai * $br - $ar * $bi) / $norm}]]
 }
+
+# Read the per-device summary that ngspice prints for a noise analysis
+# Every line must read "name = number". A part of a device is named after it
+# plus a dot and one word (MOSFETs) or plus _thermal or _1overf (resistors).
+# Every output entry must have its input-referred twin, every device must
+# equal its parts and the devices the total, in power and within 1%, because
+# a lost or garbled line would otherwise shift a share without a trace.
+# Returns the output total and a dict of device names and their rms values.
+proc figures::noise_summary {path} {
+    if {![file exists $path]} {
+        error "noise_summary: $path does not exist"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    # Read the entries
+    set entries [dict create]
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {![regexp {^\s*([io]noise_total(?:[._]\S+)?)\s+=\s+(\S+)\s*$} $line -> name field]} {
+            error "noise_summary: $path line $number is not a noise entry ('[string trim $line]')"
+        }
+        set value [measure::number $field]
+        if {$value eq "" || $value < 0} {
+            error "noise_summary: $path line $number gives $name as '$field', not an rms value"
+        }
+        if {[dict exists $entries $name]} {
+            error "noise_summary: $path gives $name twice"
+        }
+        dict set entries $name $value
+    }
+    if {![dict exists $entries onoise_total]} {
+        error "noise_summary: $path has no onoise_total"
+    }
+
+    # Pair the output entries with the input-referred ones
+    dict for {name value} $entries {
+        regexp {^[io](.*)$} $name -> stem
+        foreach side {i o} {
+            if {![dict exists $entries $side$stem]} {
+                error "noise_summary: $path has [string index $name 0]$stem without $side$stem"
+            }
+        }
+    }
+
+    # Sort the output entries into devices and parts
+    set devices [dict create]
+    set parts [dict create]
+    dict for {name value} $entries {
+        if {![regexp {^onoise_total([._].+)$} $name -> key]} {
+            continue
+        }
+        if {([regexp {^(.+)\.[a-z0-9]+$} $key -> owner] || [regexp {^(.+)_(?:thermal|1overf)$} $key -> owner])
+                && [dict exists $entries onoise_total$owner]} {
+            dict lappend parts $owner $value
+        } else {
+            dict set devices $key $value
+        }
+    }
+    if {[dict size $devices] == 0} {
+        error "noise_summary: $path names no device"
+    }
+
+    # Check the devices against their parts and the total
+    set sum 0.0
+    dict for {key value} $devices {
+        if {[dict exists $parts $key]} {
+            set power 0.0
+            foreach part [dict get $parts $key] {
+                set power [expr {$power + $part * $part}]
+            }
+            if {abs($power - $value * $value) > 0.01 * $value * $value} {
+                error "noise_summary: $path gives [string range $key 1 end] as $value, its parts as [expr {sqrt($power)}]"
+            }
+        }
+        set sum [expr {$sum + $value * $value}]
+    }
+    set total [dict get $entries onoise_total]
+    if {$total == 0} {
+        error "noise_summary: $path gives onoise_total as zero"
+    }
+    if {abs($sum - $total * $total) > 0.01 * $total * $total} {
+        error "noise_summary: $path gives onoise_total as $total, its devices as [expr {sqrt($sum)}]"
+    }
+
+    set result [dict create]
+    dict for {key value} $devices {
+        dict set result [string range $key 1 end] $value
+    }
+    return [list $total $result]
+}
+
+# Map each subcircuit of netlists to its instances and their subcircuits
+# Names come back in lower case, as ngspice prints them.
+proc figures::cell_instances {paths} {
+    set cells [dict create]
+    foreach path $paths {
+        if {![file exists $path]} {
+            error "cell_instances: $path does not exist"
+        }
+        set channel [open $path r]
+        set text [string map [list "\n+" " "] [read $channel]]
+        close $channel
+        set cell ""
+        foreach line [split [string tolower $text] \n] {
+            set fields [regexp -all -inline {\S+} $line]
+            if {[llength $fields] == 0} {
+                continue
+            }
+            switch -glob -- [lindex $fields 0] {
+                .subckt {
+                    set cell [lindex $fields 1]
+                    dict set cells $cell [dict create]
+                }
+                .ends {
+                    set cell ""
+                }
+                x* {
+                    if {$cell eq ""} {
+                        continue
+                    }
+                    set model ""
+                    foreach field [lrange $fields 1 end] {
+                        if {[string first = $field] < 0} {
+                            set model $field
+                        }
+                    }
+                    dict set cells $cell [lindex $fields 0] $model
+                }
+            }
+        }
+    }
+    if {[dict size $cells] == 0} {
+        error "cell_instances: no subcircuit in $paths"
+    }
+    return $cells
+}
+
+# Split the output noise power of a summary among blocks, in percent
+# The subcircuits of the netlists are the hierarchy above the blocks: a
+# device below the instance path prefix is followed down from the top cell
+# until it reaches a subcircuit that they do not define, which names its
+# block. Every other device belongs to the testbench (block "bench").
+proc figures::noise_shares {path netlists top prefix} {
+    lassign [noise_summary $path] total devices
+    set cells [cell_instances $netlists]
+    if {![dict exists $cells $top]} {
+        error "noise_shares: $netlists define no $top"
+    }
+    set depth [llength $prefix]
+    set powers [dict create]
+    dict for {device value} $devices {
+        # ngspice puts the device letter ahead of a path through subcircuits
+        set components [split $device .]
+        if {[llength $components] > 1} {
+            set components [lrange $components 1 end]
+        }
+        if {[lrange $components 0 [expr {$depth - 1}]] ne $prefix} {
+            set block bench
+        } else {
+            set block $top
+            foreach component [lrange $components $depth end] {
+                if {![dict exists $cells $block $component]} {
+                    error "noise_shares: $device lies in no block ($component is no instance of $block)"
+                }
+                set block [dict get $cells $block $component]
+                if {![dict exists $cells $block]} {
+                    break
+                }
+            }
+            if {[dict exists $cells $block]} {
+                error "noise_shares: $device lies in no block"
+            }
+        }
+        if {![dict exists $powers $block]} {
+            dict set powers $block 0.0
+        }
+        dict set powers $block [expr {[dict get $powers $block] + $value * $value}]
+    }
+    set shares [dict create]
+    dict for {block power} $powers {
+        dict set shares $block [expr {100.0 * $power / ($total * $total)}]
+    }
+    return $shares
+}

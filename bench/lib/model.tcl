@@ -69,10 +69,10 @@ VZ1A z1a level_x 0
 VZ1B z1b bp_x 0
 XBP bp_x vdd 0 nextstage
 IX2 0 x2 dc 0 ac 1
-XC2 vcm_x x2 z2m z2p level_x level_x off level_x w2_x ib2_x ibw2_x vdd 0 cccfb2
+XC2 vcm_x x2 z2a z2lp level_x level_x off level_x w2_x ib2_x ibw2_x vdd 0 cccfb2
 RW2 w2_x 0 1e9
-VZ2M z2m level_x 0
-VZ2P z2p lp_x 0
+VZ2A z2a level_x 0
+VZ2LP z2lp lp_x 0
 XLP lp_x vdd 0 nextstage
 IX3 0 x3 dc 0 ac 1
 XC3 vcm_x x3 z3 level_x w3_x ib3_x ibw3_x vdd 0 cccfb3
@@ -134,15 +134,15 @@ RL3 wl3_d 0 $w_load"
         copy0 {real(i(vz0)[0])}
         copy1 {-real(i(vz1a)[0])}
         copy_bp {-real(i(vz1b)[0])}
-        copy2 {-real(i(vz2m)[0])}
-        copy_lp {real(i(vz2p)[0])}
-        copy3 {real(i(vz3)[0])}
+        copy2 {real(i(vz2a)[0])}
+        copy_lp {-real(i(vz2lp)[0])}
+        copy3 {-real(i(vz3)[0])}
         phase_0 {-ph(i(vz0)[2])}
         phase_1 {-ph(-i(vz1a)[2] / v(x1)[2])}
         phase_bp {-ph(-i(vz1b)[2] / v(x1)[2])}
-        phase_2 {-ph(-i(vz2m)[2] / v(x2)[2])}
-        phase_lp {-ph(i(vz2p)[2] / v(x2)[2])}
-        phase_3 {-ph(i(vz3)[2] / v(x3)[2])}
+        phase_2 {-ph(i(vz2a)[2] / v(x2)[2])}
+        phase_lp {-ph(-i(vz2lp)[2] / v(x2)[2])}
+        phase_3 {-ph(-i(vz3)[2] / v(x3)[2])}
     }
     dict set readings g {
         gain_w2 {real(v(w2_g)[0])}
@@ -533,10 +533,10 @@ BCODE code 0 V = (v(code0) + 2 * v(code1) + 4 * v(code2) + 8 * v(code3) + 16 * v
 
 * filter, its input fed by the injector, the ilp copy on rload
 [instance bq in a zr bp_sense code]
-BINJ 0 in I = v(inj_en) / {vdd} * (2 * v(inj_pol) / {vdd} - 1) * 4u * (0.6 + v(code) / 63)
-BTRIM 0 a I = $trim_step * (0.6 + v(code) / 63) / (0.6 + 32 / 63) * (1 - 2 * v(trim5) / {vdd})
+BINJ 0 in I = v(inj_en) / {vdd} * (2 * v(inj_pol) / {vdd} - 1) * 4u * (35.5 + v(code)) / 57.5
+BTRIM 0 a I = $trim_step * (35.5 + v(code)) / (35.5 + 32) * (1 - 2 * v(trim5) / {vdd})
 + * ((v(trim0) + 2 * v(trim1) + 4 * v(trim2) + 8 * v(trim3) + 16 * v(trim4)) / {vdd} - 0.5 * v(cal) / {vdd})
-BOFF 0 a I = $path_offset * (0.6 + v(code) / 63) / (0.6 + 32 / 63)
+BOFF 0 a I = $path_offset * (35.5 + v(code)) / (35.5 + 32)
 VBP bp_sense 0 0
 VREF vref 0 {vdd / 2}
 RLOAD zr vref $rload

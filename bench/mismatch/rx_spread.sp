@@ -21,15 +21,15 @@ X1 y x1 z1a z1b ib1 vdd 0 cccf1
 
 * Low-pass cell, calibration copies off
 Ib2 vdd ib2 4u
-Ibw2 vdd ibw2 4u
-Vz2m z2m 0 {vdd/2}
-Vz2p z2p 0 {vdd/2}
+Ibw2 vdd ibw2 2u
+Vz2a z2a 0 {vdd/2}
+Vz2lp z2lp 0 {vdd/2}
 Vz2r z2r 0 {vdd/2}
-Vz2n z2n 0 {vdd/2}
+Vz2ret z2ret 0 {vdd/2}
 Vcal cal 0 0
 Rw2 w2 0 1e9
 Ix2 0 x2 dc 0 ac 1
-X2 y x2 z2m z2p z2r z2n cal y w2 ib2 ibw2 vdd 0 cccfb2
+X2 y x2 z2a z2lp z2r z2ret cal y w2 ib2 ibw2 vdd 0 cccfb2
 
 * Integrator cell
 Ib3 vdd ib3 4u
@@ -42,14 +42,16 @@ X3 y x3 z3 y w3 ib3 ibw3 vdd 0 cccfb3
 .control
 set num_threads=1
 
-* Set the DAC current of each code, Iref (0.6 + code/63) with Iref = 4 uA
+* Set the DAC current of each code, Iref (35.5 + code)/57.5 with Iref = 4 uA
 foreach code 0 25 63
-  let ib = 4e-6 * (0.6 + $code / 63)
+  let ib = 4e-6 * (35.5 + $code) / 57.5
   set ibv = "$&ib"
+  let ibw_half = ib / 2
+  set ibwv = "$&ibw_half"
   alter ib0 dc = $ibv
   alter ib1 dc = $ibv
   alter ib2 dc = $ibv
-  alter ibw2 dc = $ibv
+  alter ibw2 dc = $ibwv
   alter ib3 dc = $ibv
   alter ibw3 dc = $ibv
   ac lin 1 10k 10k

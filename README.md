@@ -16,12 +16,12 @@ the system can read and subtract the remaining dark output.
 ```
  ipd ─► steer ─► pdmirror 1:100 (pedestal in, image out) ─► in ─► cccf0 ─► A
         (steered: photodiode to a dummy diode, pedestal kept)
- injector ±Ib ─► in        A: C1, cccf1 Z-, cccfb2 Z-, trimdac    B: C2, cccfb3 Z+
+ injector ±Ib ─► in        A: C1, cccf1 Z-, cccfb2 Z+, trimdac    B: C2, cccfb3 Z-
  cccfb2 W2 = V(A) ─► X of cccf1, cccfb3        cccfb3 W3 = V(B) ─► X of cccfb2
- cccf1 Z- ─► ibp           cccfb2 Z+ ─► ilp, or ─► rload ─► vref while calibrating
+ cccf1 Z- ─► ibp           cccfb2 Z- ─► ilp, or ─► rload ─► vref while calibrating
+ iref ─► biasdac          vcmgen ─► two poles ─► vcm (Y of every cell), vref
  rload, vref ─► samplehold (s1, s3; sref puts vref on h3) ─► strongarm ─► cmp ─► logic
  logic ─► trim[5:0] ─► trimdac;  code[5:0] ─► biasdac ─► Ib0..Ib3, buffer, injector and trim bias
- iref ─► biasdac          vcmgen ─► vcm (Y of every cell), vref
 ```
 
 ## Results
@@ -42,49 +42,54 @@ tt and report the mean plus or minus three sigma. Noise rows come from the
 
 | Row | Limit | Worst figure | Where | View |
 |---|---|---|---|---|
-| f0 after calibration (`f0_calibrated`) | ±6% | +2.64% | ss_cold, 50 uA | extracted core |
-| f0 after calibration, stretch | ±3% | +2.64% | ss_cold, 50 uA | extracted core |
-| f0 before calibration, code 25 (reported) | none | -24.6% to +27.6% | ss_cold to ff_cold | extracted core |
-| Q at the calibrated code (`q_calibrated`) | 0.85 to 1.15 | 1.069 | ff_hot, 50 uA | extracted core |
-| Low-pass gain at 10 kHz, the farthest from -40 dB of 1, 25 and 50 uA (`lp_gain`) | -40 ±1 dB | -39.71 dB | ff_hot, 50 uA | extracted core |
-| Low-pass THD, 0 to 50 uA at 100 kHz (`lp_thd`) | < -40 dB | -45.9 dB | ss_hot | extracted core |
-| Low-pass THD, stretch | < -50 dB | -45.9 dB (missed) | ss_hot | extracted core |
-| Input noise, 1 kHz to 1 MHz (`input_noise`) | < 1 uA rms | 1.46 uA (missed) | tt, 25 uA | extracted core, .noise |
+| f0 after calibration (`f0_calibrated`) | ±6% | +2.54% | ss_cold, 0 uA | extracted core |
+| f0 after calibration, stretch | ±3% | +2.54% | ss_cold, 0 uA | extracted core |
+| f0 before calibration, code 25 (reported) | none | -21.1% to +33.7% | ss_hot to ff_cold | extracted core |
+| Q at the calibrated code (`q_calibrated`) | 0.85 to 1.15 | 1.057 | ff_hot, 0 uA | extracted core |
+| Low-pass gain at 10 kHz, the farthest from -40 dB of 1, 25 and 50 uA (`lp_gain`) | -40 ±1 dB | -39.96 dB | ff_hot | extracted core |
+| Low-pass THD, 0 to 50 uA at 100 kHz (`lp_thd`) | < -40 dB | -46.6 dB | ss_hot | extracted core |
+| Low-pass THD, stretch | < -50 dB | -46.6 dB (missed) | ss_hot | extracted core |
+| Input noise, 1 kHz to 1 MHz (`input_noise`) | < 1 uA rms | 1.11 uA (missed) | tt, 25 uA | extracted core, .noise |
 | Calibration time (`cal_time`) | < 40 us | 37.0 us | every corner | extracted core |
-| Supply current after calibration (`supply_current`) | < 300 uA | 295.3 uA | tt | extracted core |
-| Tone gain at 1 MHz (`function`, `function_tt`) | -40 ±1 dB | -40.58 dB | ss_cold | extracted core |
-| vcmgen loop phase margin (`vcm_loop_margin`) | > 60 deg | 86.3 deg | ss_hot | extracted core |
-| Calibrated code and its margin to 0 or 63 | printed | 10 (codes 10 to 53) | ff_cold, ss_cold | extracted core |
-| Dark offset before the trim, at the photodiode | printed | -389 to +316 uA | tt, mismatch | extracted core |
-| Dark offset at ilp after calibration (`offset_trimmed`) | ±0.5 uA | -0.27 to +0.34 uA | tt, mismatch | extracted core |
-| Dark reading after the zero read, 3 sigma of its noise (`zero_dark`) | < 1 uA | 0.87 uA | tt, 25 uA | extracted core, .noise |
-| Noise of one 100 us average, and of 10 us, rms (printed) | none | 0.44 uA, 0.55 uA | tt, 25 uA | extracted core, .noise |
-| Reading of 1 uA after the zero read (`zero_reading_1u`) | ±1 uA | -0.15 to +0.17 uA | tt, mismatch | extracted core |
-| Reading of 5 uA after the zero read (`zero_reading_5u`) | ±1 uA | -0.74 to +0.86 uA | tt, mismatch | extracted core |
-| Zeroed dark reading, change to -40 C and to 85 C | printed | -24.8 to +24.3 uA | tt, mismatch | extracted core |
-| Band-pass DC after calibration, at ibp | printed | -1.87 to +2.79 uA | tt, mismatch | extracted core |
-| Code margin under mismatch | printed | 19 | tt, mismatch | extracted core |
-| f0 with 4.2 uA forced into or out of node A (`f0_offset_crossing`) | ±6% | +2.12% | ss_cold | extracted core |
+| Supply current after calibration (`supply_current`) | < 300 uA | 285.9 uA | tt | extracted core |
+| Tone gain at 1 MHz (`function`, `function_tt`) | -40 ±1 dB | -40.51 dB | ss_cold | extracted core |
+| vcmgen loop phase margin (`vcm_loop_margin`) | > 60 deg | 75.8 deg | ff_hot | extracted core |
+| vcm at reset release, 20 us after the supply, against its final value (`vcm_startup`) | < 1 mV | 0.039 mV | ss_cold | extracted core |
+| Calibrated code and its margin to 0 or 63 | printed | 7 (codes 7 to 48) | ff_cold, ss_hot | extracted core |
+| Dark offset before the trim, at the photodiode | printed | -238 to +274 uA | tt, mismatch | extracted core |
+| Dark offset at ilp after calibration (`offset_trimmed`) | ±0.5 uA | -0.23 to +0.27 uA | tt, mismatch | extracted core |
+| Dark reading after the zero read, 3 sigma of its noise (`zero_dark`) | < 1 uA | 0.67 uA | tt, 25 uA | extracted core, .noise |
+| Noise of one 100 us average, and of 10 us, rms (printed) | none | 0.35 uA, 0.43 uA | tt, 25 uA | extracted core, .noise |
+| Reading of 1 uA after the zero read (`zero_reading_1u`) | ±1 uA | -0.16 to +0.14 uA | tt, mismatch | extracted core |
+| Reading of 5 uA after the zero read (`zero_reading_5u`) | ±1 uA | -0.82 to +0.72 uA | tt, mismatch | extracted core |
+| Zeroed dark reading, change to -40 C and to 85 C | printed | -17.9 to +18.1 uA | tt, mismatch | extracted core |
+| Band-pass DC after calibration, at ibp | printed | -2.25 to +2.26 uA | tt, mismatch | extracted core |
+| Code margin under mismatch | printed | 20 | tt, mismatch | extracted core |
+| f0 with 4.2 uA forced into or out of node A (`f0_offset_crossing`) | ±6% | +3.98% | ss_cold | extracted core |
 | Latch offset with its hold pair (`latch_offset`) | ±10 mV | -6.6 to +9.5 mV | tt, mismatch | schematic |
 | Latch at vref ± 0.35 V, ±2 mV (`latch_cm`) | no wrong decision | none wrong | ss_cold and ff_hot | schematic |
 | Latch decision time there (`latch_cm_time`) | < 100 ns | 73.8 ns | ss_cold, vref - 0.35 V | schematic |
 | Photodiode mirror slope (`mirror_gain`) | ±2% | +0.15% | ff_cold | schematic |
-| Rx spread at code 25, sigma/mean | printed | 4.4% (cccf1) to 4.8% (cccfb3) | tt, mismatch | schematic |
-| Headroom, least Vds - Vdsat (own stretch row) | > 0 V | -0.063 V (missed) | ff_hot, code 63 | extracted core |
-| f0 after calibration under mismatch (`f0_mismatch`) | ±6%, 3 sigma | -1.68% to +1.05% | tt, mismatch | model |
-| f0 after the model's calibration at the typical draw (own row `f0_model_cal_typical`) | ±6% | -0.27% | tt | model |
-| Model f0 against the transistors at codes 0, 25 and 63 (`model_f0`) | ±3% | +2.19% | ff_hot, code 63 | model and extracted core |
-| Model code margin to 0 or 63 under mismatch (printed) | none | 23 | tt, mismatch | model |
+| Rx spread at code 25, sigma/mean | printed | 4.0% (cccfb3) to 6.0% (cccfb2) | tt, mismatch | schematic |
+| Headroom, least Vds - Vdsat (own stretch row) | > 0 V | -0.142 V (missed) | ff_hot, code 63 | extracted core |
+| f0 after calibration under mismatch (`f0_mismatch`) | ±6%, 3 sigma | -1.66% to +0.66% | tt, mismatch | model |
+| f0 after the model's calibration at the typical draw (own row `f0_model_cal_typical`) | ±6% | -0.03% | tt | model |
+| Model f0 against the transistors at codes 0, 25 and 63 (`model_f0`) | ±3% | -2.39% | ff_hot, code 0 | model and extracted core |
+| Model code margin to 0 or 63 under mismatch (printed) | none | 18 | tt, mismatch | model |
 | Logic testbench failures, unknown outputs after reset (`logic_bench`, `logic_reset`) | 0 | 0 and 0 | Icarus | RTL |
 | Logic setup slack, 5% derate (`flow_setup_slack`) | > 0 ns | 6.43 ns | ss_100C_1v60 | routed logic |
 | Logic hold slack, 5% derate (`flow_hold_slack`) | > 0 ns | 0.095 ns | ff_n40C_1v95 | routed logic |
 | Logic routing DRC and antenna violations (`flow_violations`) | 0 | 0 | routed | routed logic |
 
 The headroom figure leaves out cccfb2's output steering switches, which carry
-the low-pass current in triode by design; the least headroom is in a PMOS of
-cccfb2 at code 63 (-0.063 V) and in cccf1 at code 0 (-0.044 V), both at
-ff_hot; ss_hot reads -0.003 V, and tt, ff_cold and ss_cold 0.003 to 0.015 V,
-so the cells run at the edge of saturation at the ends of the code range. The
+the low-pass current in triode by design. The least headroom is at code 63,
+which now gives 1.7 Iref against 1.6 before: -0.142 V in a PMOS cascode of
+cccfb3 at ff_hot and -0.025 V at ss_hot; at code 0 the figure is -0.014 V at
+ff_hot and 0.026 to 0.050 V elsewhere. At the codes that the chip calibrates
+to, an operating point of the schematic core at each of the five corners
+keeps every conducting device of the cells in saturation, by 0.011 V at
+least (ff_hot and ss_cold), so the cells run at the edge of saturation only
+at the ends of the code range. The
 dark reading after the zero read holds no static part: at dark the zero read
 steers no current, so the offset bench finds the two equal at every draw, and
 what remains is the noise of the two averages.
@@ -94,15 +99,18 @@ deck and Magic's rules, an LVS match, its row at tt, ss_cold and ff_hot).
 
 | Cell | Row | tt | ss_cold | ff_hot | Area |
 |---|---|---|---|---|---|
-| cccf0 | Rx at 4 uA, 4.0 to 7.0 kOhm | 5.12 kOhm | 5.90 kOhm | 4.88 kOhm | 10,945 um2 |
-| cccf1 | Rx at 4 uA, 3.4 to 6.0 kOhm | 3.99 kOhm | 5.26 kOhm | 3.81 kOhm | 6,211 um2 |
-| cccfb2 | Rx at 4 uA, 4.0 to 8.0 kOhm | 5.01 kOhm | 6.32 kOhm | 4.74 kOhm | 8,215 um2 |
-| cccfb3 | Rx at 4 uA, 4.4 to 7.2 kOhm | 5.14 kOhm | 6.36 kOhm | 4.89 kOhm | 11,379 um2 |
+| cccf0 | Rx at 4 uA, 4.0 to 7.0 kOhm | 5.14 kOhm | 5.95 kOhm | 4.89 kOhm | 7,665 um2 |
+| cccf1 | Rx at 4 uA, 3.4 to 6.0 kOhm | 3.98 kOhm | 5.22 kOhm | 3.82 kOhm | 7,168 um2 |
+| cccfb2 | Rx at 4 uA, 4.0 to 8.0 kOhm | 5.14 kOhm | 6.36 kOhm | 4.89 kOhm | 13,574 um2 |
+| cccfb3 | Rx at 4 uA, 4.4 to 7.2 kOhm | 5.13 kOhm | 6.31 kOhm | 4.90 kOhm | 10,519 um2 |
 | mim20p | capacitance at typical MIM density, 19.4 to 21.4 pF | 20.93 pF | 20.83 pF | 21.05 pF | 12,215 um2 |
 
 The cell figures come from each cell's `signoff run signoff/CELL.toml` on its
-extracted layout, in the same CI run; the tt and ss_cold columns agree with
-the runs made when the cells were drawn. The pictures are in `doc/layout/`.
+extracted layout, in the same CI run. All four follower cells draw their unit
+rows and channel trunks through `layout/rows.tcl`; cccfb2 grew by 65% with its
+single channel of 41 trunks, and its Rx rose by 2.6% at tt from the drawing
+alone, since its X pair now uses the same 7.75 um fingers as cccfb3. The
+pictures are in `doc/layout/`.
 
 The rows still open, with their reasons, are in `signoff/pending`.
 
@@ -152,45 +160,23 @@ while calibrating and while `zero` is high after calibration.
 | six bits of the f0 search, 4 us each | 24 us |
 | total, from reset release to cal_done | 37.0 us |
 
-Release reset at least 10 us after the supply is up, because vcm settles for
-several microseconds after the supply ramp, and its slew across the grounded
-capacitors reaches the output while the trim decides.
+Release reset at least 20 us after the supply is up. vcm sits behind two
+poles and settles to 1 mV about 15 us after the supply ramp, and its slew
+across the grounded capacitors would reach the output while the trim decides.
 
 To read the remaining dark output, hold `zero` high. The photodiode is then
 switched to its dummy diode while the mirror's pedestal keeps flowing, so the
 low-pass output carries the chip's own dark error. Wait 10 us, average for at
 least 100 us, and subtract that reading afterwards. The output noise is
 flicker noise up to about 30 kHz, so a longer average gains little (one
-100 us average carries 0.44 uA rms at the photodiode); what cancels the slow
+100 us average carries 0.35 uA rms at the photodiode); what cancels the slow
 part is subtracting it from a reading of the same length taken right after
-zero falls and 10 us of settling, whose difference carries 0.29 uA rms
+zero falls and 10 us of settling, whose difference carries 0.22 uA rms
 (`zero_dark` reads three times that; noise bench at tt, from the `.noise`
 density of the extracted core). Repeat the zero read as the temperature moves: the zeroed dark reading moves by the
 amounts in the table above between 27 C and the ends of the range.
 
 ## Design notes
-
-Supply current by block at tt, after calibration, from the `budget` bench
-(`make sim BENCH=budget`), which runs the calibration and then a transient with
-each leaf block on its own supply sense:
-
-| Block | Current (uA) |
-|---|---|
-| cccfb2, low-pass cell with buffer | 74.9 |
-| cccfb3, integrator cell with buffer | 74.7 |
-| biasdac, with the trim reference | 47.3 |
-| cccf1, damping cell | 34.2 |
-| cccf0, input cell | 27.4 |
-| pdmirror, with its 12 uA pedestal | 21.4 |
-| vcmgen | 14.6 |
-| interface buffers, trim DAC switches, injector, latch, sample switches | 0.0 |
-| total | 294.4 |
-
-These figures come from the extracted core with the other blocks as
-schematics, at the code 29 that the calibration reaches at tt. Every cell runs
-its X pair at 1.55 to 2 times Ib and every copy follows it, so the cells' share
-grows with the code. The trim DAC draws its reference (Ib/2) through the bias
-DAC and its magnitude, under 5.6 uA, from node A.
 
 The calibration logic is placed and routed with the kit's OpenROAD flow
 (ORFS, platform sky130hd) from `flow/config.mk` and `flow/sesquad_cal.sdc`,
@@ -219,6 +205,91 @@ model with the sequencer in `d_cosim`, with the injector, the trim DAC, the
 sample switches and the latch as behavioural elements that carry those
 figures. At the typical draw the model's calibration lands one to three codes
 below the transistors' at every corner.
+
+### Noise and supply
+
+The noise revision changed the cells against the plan in four places, each
+paid for with current freed elsewhere:
+
+- The loop's one inversion is cccfb2's Z+ into node A, through turnarounds,
+  and cccfb3 feeds node B with a direct Z-. Noise injected at node B reaches
+  the low-pass output with more weight than noise at node A (Rx3/Rx1 at low
+  frequencies, rising towards f0), so the turnaround left node B. The low-pass copy of cccfb2 is now direct (Z-),
+  which keeps ilp in phase with the photocurrent, and the calibration's return
+  copy into vref is taken from cccfb2's turnarounds. The Verilog-A model
+  carries the same signs.
+- The followers of cccf1 and cccfb3, whose X voltage noise reaches the
+  integrators through W2, run at 2 Ib with their sinks and PMOS bias chains,
+  at the same density as before.
+- The PMOS mirror that biases each PMOS follower source in cccf1 and cccfb3,
+  and cccfb3's buffer, has 0.1 V of source degeneration, which cuts the own
+  noise of its diode and copy to about a third.
+- vcm has two poles, at 540 kHz and 270 kHz, and settles to 1 mV about 15 us
+  after the supply; reset waits 20 us. ib1 comes straight from the bias DAC's
+  summing diode like ib2 and ib3, without the plan's fixed mirror, which added
+  its own noise to the damping cell.
+
+The current came from cccfb2's buffer, whose four bias branches run at Ibw/2
+because node A's buffer drives only X of cccf1 and cccfb3, from cccfb3's
+removed turnaround, from vcmgen's doublers (2 uA each, since the second pole
+filters their noise) and from the plan's fixed mirror. The bias DAC's step is
+10% above Iref/63 and its offset is 35.5 units, I = Iref (35.5 + code) / 57.5,
+so that the range covers ff_cold and ss_hot.
+
+Supply current by block at tt, after calibration, from the `budget` bench
+(`make sim BENCH=budget`), which runs the calibration and then a transient with
+each leaf block on its own supply sense:
+
+| Block | Current (uA) |
+|---|---|
+| cccfb3, integrator cell with buffer | 76.7 |
+| cccfb2, low-pass cell with buffer | 65.6 |
+| cccf1, damping cell | 47.8 |
+| biasdac, with the trim reference | 38.9 |
+| cccf0, input cell | 27.2 |
+| pdmirror, with its pedestal | 21.4 |
+| vcmgen | 8.4 |
+| interface buffers, trim DAC switches, injector, latch, sample switches | 0.0 |
+| total | 285.9 |
+
+These figures come from the extracted core with the other blocks as
+schematics, at the code 25 that the calibration reaches at tt, from a run of
+`signoff sim signoff/sesquad.toml budget --corner tt` on this revision.
+
+Branch currents at tt and code 26, one code above the calibrated one,, from an operating point of the schematic
+core in the noise bench's deck (uA). The trim DAC draws its reference (Ib/2)
+through the bias DAC and its magnitude, under 5.6 uA, from node A.
+
+| Block | Branches | Total |
+|---|---|---|
+| cccf0 | follower sink 2.04, PMOS bias branch 2.36, follower source 2.33, X pair 5.48, turnaround diodes 5.50 and 5.24, Z+ into A 5.25 | 28.2 |
+| cccf1 | follower sink 8.73, PMOS bias branch 9.82, follower source 9.66, X pair 7.13, Z- into A 7.14, Z- to ibp 6.31 | 48.8 |
+| cccfb2 | follower sink 2.18, PMOS bias branch 2.51, follower source 2.47, X pair 5.52, Z- to ilp 5.54, turnaround diodes 5.54 and 5.80, Z+ into A 5.81, buffer bias 2.20, 2.70 and 2.66, buffer output 24.2 | 67.1 |
+| cccfb3 | follower sink 8.73, PMOS bias branch 9.82, follower source 9.66, X pair 5.55, Z- into B 5.56, buffer bias 4.41, 5.33 and 5.22, buffer output 24.6 | 78.9 |
+| biasdac | cascode bias replicas 0.55 and 0.55, fixed half 2.07, ib0 4.14, ibpd 4.14, ibcm 2.07, summing diode 2.21, ib1, ib2, ib3 and ibw3 4.43 each, ibw2 2.22, ibtrim 2.22 (ibinj is cut after calibration) | 37.9 |
+| pdmirror | PMOS diode 3.74, cascode biases 1.15 and 1.30, pedestal 15.03, image 0.15 | 21.4 |
+| vcmgen | doubler feeds 2.12 and 2.18, PMOS bias 2.16, vref divider and the doublers' own resistors 1.94 | 8.4 |
+
+The noise budget by device class, from the same deck's `.noise` summary at
+code 26 (1.11 uA there), and what each lever has left at ss_cold and code 63
+(least Vds - Vdsat of the schematic core, 25 uA):
+
+| Devices | Share | Lever and its limit |
+|---|---|---|
+| NMOS mirrors, copies and turnarounds | 33.4% | more Vgs (longer L): at L = 2 and 3 the mirrors' lag raised Q and the calibration error at ss_hot and moved the model off the transistors (design failures), so they stay at L = 1 |
+| PMOS-follower bias chains | 14.8% | degeneration: the follower source keeps 0.021 V |
+| PMOS mirrors, copies and turnarounds | 12.5% | more Vgs: the X pair's NMOS keeps 0.001 V |
+| X pairs | 10.3% | none: their gm sets Rx and f0 |
+| buffers | 9.6% | bias current: cccfb2's buffer at Ibw/2 is what the supply allows |
+| followers | 7.9% | current: 2 Ib in cccf1 and cccfb3; cccfb2's at Ib would give 4.4% of the power for 6.3 uA |
+| ib diodes and their resistors | 3.8% | a larger hand-over from the DAC, at its own current |
+| follower NMOS sinks | 3.6% | more overdrive: they keep 0.063 V |
+| bias DAC | 2.6% | |
+| vcmgen | 1.2% | a lower pole would not settle within 20 us |
+
+The floor is the noise of the devices that carry the signal (the X pairs and
+every copy behind them) at the current that sets Rx, and it leaves the input
+noise at about 1.1 uA within 300 uA.
 
 ### Sign-off run time
 
@@ -320,7 +391,8 @@ Run the project's tests:
 (`bench/blocks/`) run the same way, for example `make sim BENCH=biasdac`.
 `make crossings` runs every block and cell bench at the crossings of the
 specification's ranges, outside CI; `doc/crossings.rst` records the last such
-run.
+run. `make tuning` calibrates the chip at every process corner, both
+temperature ends and both supplies, outside CI, as that page describes.
 
 `make records` runs the filter model's records, which are too long for CI:
 `make record-codes` (model against the transistor core at every code),
