@@ -24,7 +24,7 @@ Corner           Process  Supply  Temp   Resistance and capacitance
 ``ss_cold_low`` is the locked ``ss_cold`` corner. It is repeated here because
 the block benches carry no rows in ``signoff/sesquad.toml``, so CI never runs
 them. The cccf0 bench holds Y at a ``vcm`` parameter. Each crossing corner sets
-it to what the vcmgen bench reads there (0.651, 0.881, 0.804 and 0.914 V).
+it to what the vcmgen bench reads there (0.663, 0.882, 0.811 and 0.916 V).
 
 Running
 -------
@@ -46,7 +46,11 @@ cell's output steering changed, and read the same. The samplehold and
 strongarm benches were run again (``make crossings CROSSING_BENCHES="samplehold
 strongarm"``) on the working tree on top of commit 5db8ad9, after the latch got
 its lift capacitors and the hold capacitors were made smaller; their tables
-are from that run. No run failed to simulate.
+are from that run. No run failed to simulate. The whole set was run again on
+commit 2c559eb, after the noise revision; the tables of biasdac, vcmgen, cccf1
+and cccfb3, whose circuits changed, are from that run, and that of cccf0 from
+a run of its bench at the new vcm of each corner, and the other tables
+were not compared with it line by line.
 The block benches have no limits of their own, so each block is compared with
 its budget in the plan of the architecture, and each cell with the rows of its
 own configuration.
@@ -62,25 +66,26 @@ biasdac
 ========================  ===========  ==========  =========  ==========
 Figure                    ss_cold_low  ff_hot_low  ss_rc_low  ff_rc_high
 ========================  ===========  ==========  =========  ==========
-``settle_up_ns``          388.4        551.3       485.6      421.4
-``settle_down_ns``        433.6        617.9       518.0      537.4
-``iref_ua``               4.110        4.123       4.133      4.138
-``ib2_code0_ua``          2.465        2.488       2.484      2.490
-``ib2_code63_ua``         6.576        6.641       6.630      6.638
-``dnl_max_lsb``           7.11e-04     9.07e-03    4.44e-03   3.71e-03
-``min_step_lsb``          0.9995       1.004       1.002      1.001
-``ideal_err_pct``         0.0835       1.495       0.6985     0.6938
-``copy_err_pct``          0.1146       0.8182      0.4247     0.3790
-``ib1_ib2_mismatch_pct``  0.1146       0.8182      0.4247     0.3790
-``fixed_err_pct``         0.0820       0.6038      0.2844     0.2866
-``compliance_err_pct``    0.0934       1.583       0.7750     0.6974
-``idd_ua``                16.68        16.93       16.88      16.89
+``settle_up_ns``          320.2        489.5       406.3      367.9
+``settle_down_ns``        409.6        586.5       486.0      517.7
+``iref_ua``               4.11         4.123       4.132      4.137
+``ib2_code0_ua``          2.531        2.56        2.552      2.561
+``ib2_code63_ua``         7.035        7.113       7.098      7.108
+``dnl_max_lsb``           7.24e-04     9.85e-03    5.03e-03   4.76e-03
+``min_step_lsb``          0.9994       1.005       1.002      1.001
+``ideal_err_pct``         0.2426       0.7492      0.2869     0.2973
+``copy_err_pct``          4.00e-03     0.0275      0.0163     4.99e-03
+``ib1_ib2_mismatch_pct``  9.15e-10     6.47e-10    0          7.47e-10
+``fixed_err_pct``         0.1279       0.6402      0.1464     0.2563
+``compliance_err_pct``    0.2543       0.8362      0.3798     0.3202
+``idd_ua``                10.82        11.02       10.97      10.98
 ========================  ===========  ==========  =========  ==========
 
-The DAC stays monotonic (least step 0.9995 LSB). Ib2 reads 2.465 to 2.490 uA
-at code 0 and 6.576 to 6.641 uA at code 63 across the crossings. The largest
-errors are at ``ff_hot_low``: 1.5% against the ideal law and 1.6% over the
-output compliance range. A code step settles within 618 ns.
+The DAC follows I = Iref (35.5 + code) / 57.5 and stays monotonic (least step
+0.9994 LSB). Ib2 reads 2.531 to 2.561 uA at code 0 and 7.035 to 7.113 uA at
+code 63 across the crossings. The largest errors are at ``ff_hot_low``: 0.75%
+against the ideal law and 0.84% over the output compliance range. A code step
+settles within 587 ns.
 
 ifbuf
 ~~~~~
@@ -223,15 +228,15 @@ vcmgen
 ===================  ===========  ==========  =========  ==========
 Figure               ss_cold_low  ff_hot_low  ss_rc_low  ff_rc_high
 ===================  ===========  ==========  =========  ==========
-``vcm``              0.6510       0.8814      0.8035     0.9140
+``vcm``              0.6628       0.8823      0.8107     0.9160
 ``vref``             0.8100       0.8100      0.9000     0.9000
-``vcm_window_low``   0.1308       0.4857      0.3298     0.4822
-``vcm_window_high``  0.3010       0.4716      0.4567     0.5164
-``idd_ua``           11.95        14.90       13.95      14.41
+``vcm_window_low``   0.1426       0.4866      0.3370     0.4842
+``vcm_window_high``  0.2894       0.4707      0.4496     0.5144
+``idd_ua``           6.906        8.546       8.327      8.164
 ===================  ===========  ==========  =========  ==========
 
 ``vcm_window_low`` and ``vcm_window_high`` are the room that the replica
-followers leave to ground and to the supply. The least is 0.131 V at
+followers leave to ground and to the supply. The least is 0.143 V at
 ``ss_cold_low``, above the 0.1 V that the cells need.
 
 cccf0
@@ -240,9 +245,9 @@ cccf0
 ===========  ===========  ==========  =========  ==========
 Figure       ss_cold_low  ff_hot_low  ss_rc_low  ff_rc_high
 ===========  ===========  ==========  =========  ==========
-``vx``       0.7961       0.7617      0.8738     0.8593
-``iz_ua``    3.25e-03     6.81e-03    9.34e-03   1.89e-03
-``rx_kohm``  6.212        4.884       5.270      4.686
+``vx``       0.8073       0.7627      0.8804     0.8612
+``iz_ua``    3.24e-03     6.81e-03    9.34e-03   1.89e-03
+``rx_kohm``  6.241        4.884       5.271      4.686
 ===========  ===========  ==========  =========  ==========
 
 cccf1
@@ -252,10 +257,10 @@ cccf1
 Figure       ss_cold_low  ff_hot_low  ss_rc_low  ff_rc_high
 ===========  ===========  ==========  =========  ==========
 ``y_v``      0.7030       0.8324      0.8256     0.8902
-``x_v``      0.8430       0.7140      0.8939     0.8356
-``iz1_ua``   1.56e-03     -0.0503     -9.45e-03  -0.0109
-``iz2_ua``   -0.0157      -0.1421     -0.0737    -0.0379
-``rx_kohm``  5.222        4.047       4.151      3.758
+``x_v``      0.8447       0.7124      0.8944     0.8344
+``iz1_ua``   1.98e-03     -0.0401     -4.16e-03  -7.39e-03
+``iz2_ua``   -0.0119      -0.0925     -0.0463    -0.0236
+``rx_kohm``  5.088        4.12        4.097      3.821
 ===========  ===========  ==========  =========  ==========
 
 cccfb2
@@ -276,11 +281,11 @@ cccfb3
 Figure       ss_cold_low  ff_hot_low  ss_rc_low  ff_rc_high
 ===========  ===========  ==========  =========  ==========
 ``y_v``      0.7030       0.8324      0.8256     0.8902
-``x_v``      0.8443       0.7139      0.8939     0.8356
-``w_v``      0.7849       0.6422      0.8284     0.7652
-``iz_ua``    2.83e-03     8.66e-03    9.34e-03   2.28e-03
-``rx_kohm``  6.285        5.172       5.325      4.821
-``rw_kohm``  1.302        1.278       1.255      1.162
+``x_v``      0.8462       0.7124      0.8944     0.8344
+``w_v``      0.7866       0.6398      0.8282     0.7630
+``iz_ua``    1.69e-03     -0.0298     -2.19e-03  -5.50e-03
+``rx_kohm``  6.083        5.27        5.259      4.904
+``rw_kohm``  1.266        1.315       1.259      1.196
 ===========  ===========  ==========  =========  ==========
 
 mim20p

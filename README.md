@@ -99,7 +99,7 @@ deck and Magic's rules, an LVS match, its row at tt, ss_cold and ff_hot).
 
 | Cell | Row | tt | ss_cold | ff_hot | Area |
 |---|---|---|---|---|---|
-| cccf0 | Rx at 4 uA, 4.0 to 7.0 kOhm | 5.14 kOhm | 5.95 kOhm | 4.89 kOhm | 7,665 um2 |
+| cccf0 | Rx at 4 uA, 4.0 to 7.0 kOhm | 5.14 kOhm | 5.98 kOhm | 4.89 kOhm | 7,665 um2 |
 | cccf1 | Rx at 4 uA, 3.4 to 6.0 kOhm | 3.98 kOhm | 5.22 kOhm | 3.82 kOhm | 7,168 um2 |
 | cccfb2 | Rx at 4 uA, 4.0 to 8.0 kOhm | 5.14 kOhm | 6.36 kOhm | 4.89 kOhm | 13,574 um2 |
 | cccfb3 | Rx at 4 uA, 4.4 to 7.2 kOhm | 5.13 kOhm | 6.31 kOhm | 4.90 kOhm | 10,519 um2 |
