@@ -205,43 +205,6 @@ proc tuning::results {folder corners} {
     return [list $rows $reasons]
 }
 
-# Table of reStructuredText
-proc tuning::table {header rows} {
-    set widths {}
-    foreach cell $header {
-        lappend widths [string length $cell]
-    }
-    foreach row $rows {
-        if {[llength $row] != [llength $header]} {
-            error "table: row '$row' has [llength $row] cells, not [llength $header]"
-        }
-        set index 0
-        foreach cell $row {
-            lset widths $index [expr {max([lindex $widths $index], [string length $cell])}]
-            incr index
-        }
-    }
-    set rule {}
-    foreach width $widths {
-        lappend rule [string repeat = $width]
-    }
-    set rule [join $rule "  "]
-    set lines [list $rule]
-    foreach row [concat [list $header] [list {}] $rows] {
-        if {$row eq {}} {
-            lappend lines $rule
-            continue
-        }
-        set cells {}
-        foreach cell $row width $widths {
-            lappend cells [format "%-*s" $width $cell]
-        }
-        lappend lines [string trimright [join $cells "  "]]
-    }
-    lappend lines $rule
-    return [join $lines \n]
-}
-
 # Run a command unless a test sources the procedures
 if {[info script] ne $::argv0} {
     return
@@ -273,7 +236,7 @@ if {$command eq "select" && $argc >= 3} {
     lassign $argv -> untrimmed list
     if {[catch {
         lassign [tuning::select $untrimmed [tuning::points [lrange $argv 3 end]]] rows corners
-        set text [tuning::table {Point "High, codes 0, 25, 63 (%)" "Low, codes 0, 25, 63 (%)" Calibrated} $rows]
+        set text [figures::rst_table {Point "High, codes 0, 25, 63 (%)" "Low, codes 0, 25, 63 (%)" Calibrated} $rows]
     } message]} {
         puts stderr "tuning: $message"
         exit 1
@@ -292,7 +255,7 @@ if {$command eq "table" && $argc >= 3} {
     if {[catch {
         set corners [lindex [tuning::select $untrimmed [tuning::points [lrange $argv 3 end]]] 1]
         lassign [tuning::results $calibrate $corners] rows reasons
-        set text [tuning::table {Corner Process "Supply (V)" "Temp (C)" "Res and cap" "Untrimmed (%)" Code Margin \
+        set text [figures::rst_table {Corner Process "Supply (V)" "Temp (C)" "Res and cap" "Untrimmed (%)" Code Margin \
             "f0 error (%)" "Cal time (us)" Verdict} $rows]
     } message]} {
         puts stderr "tuning: $message"

@@ -85,42 +85,6 @@ proc records::worst_code {errors} {
     }
 }
 
-# Simple table of reStructuredText
-proc records::table {header rows} {
-    set widths {}
-    foreach cell $header {
-        lappend widths [string length $cell]
-    }
-    foreach row $rows {
-        if {[llength $row] != [llength $header]} {
-            error "table: row '$row' has [llength $row] cells, not [llength $header]"
-        }
-        set index 0
-        foreach cell $row {
-            lset widths $index [expr {max([lindex $widths $index], [string length $cell])}]
-            incr index
-        }
-    }
-    set rule {}
-    foreach width $widths {
-        lappend rule [string repeat = $width]
-    }
-    set lines [list [join $rule "  "]]
-    foreach row [concat [list $header] [list {}] $rows] {
-        if {$row eq {}} {
-            lappend lines [join $rule "  "]
-            continue
-        }
-        set cells {}
-        foreach cell $row width $widths {
-            lappend cells [format "%-*s" $width $cell]
-        }
-        lappend lines [string trimright [join $cells "  "]]
-    }
-    lappend lines [join $rule "  "]
-    return [join $lines \n]
-}
-
 # Read a figure of a run, or note why the run has none
 # Returns the value and the failure's reason, one of them empty.
 proc records::figure_of {path bench name} {
@@ -183,7 +147,7 @@ proc records::codes_table {folder} {
         lappend rows $row
     }
     lappend rows $worst_row $code_row
-    return [list [table [concat code $code_corners] $rows] $notes]
+    return [list [figures::rst_table [concat code $code_corners] $rows] $notes]
 }
 
 # Calibration over supply and temperature, a table a process
@@ -225,7 +189,7 @@ proc records::sweep_tables {folder} {
         foreach temp $temps {
             lappend header "$temp C"
         }
-        lappend tables $process [table $header $rows]
+        lappend tables $process [figures::rst_table $header $rows]
         if {[llength $errors] > 0} {
             dict set ranges $process [list [tcl::mathfunc::min {*}$errors] [tcl::mathfunc::max {*}$errors] \
                 [tcl::mathfunc::min {*}$margins] [llength $errors]]
@@ -278,7 +242,7 @@ proc records::drift_table {folder} {
         }
         lappend rows $row
     }
-    return [list [table [concat figure $processes] $rows] $notes]
+    return [list [figures::rst_table [concat figure $processes] $rows] $notes]
 }
 
 # Print the tables unless a test sources the procedures

@@ -5,16 +5,9 @@ load $top
 source [file join [file dirname [file normalize [info script]]] rows.tcl]
 
 # Order the trunks of the channel
-# NMOS blocks stand left of a channel of vertical m3 trunks, one for each
-# net, and PMOS blocks right of it.
 set nets {vss vdd ib nb vcp pb sbp ssp p1 n1 y x dn dp cd c1 c2 ad a1 a2 zm1 zm2}
 set channel 35.5
-set k 0
-foreach net $nets {
-    set trunk($net) [expr {$channel + 1.0 + 0.8 * $k}]
-    incr k
-}
-set right [expr {$channel + 1.0 + 0.8 * $k + 1.4}]
+set right [place_trunks $nets $channel]
 
 # Draw the bias resistors
 set edge [expr {$channel - 0.5}]
@@ -65,23 +58,6 @@ foreach spec {
     lassign [draw_row right $type $w $l [expr {$y + 2.0}] $units $gate $rail] a b y
 }
 
-# Paint the trunks
-foreach net $nets {
-    lassign $reach($net) lo hi
-    paint_um metal3 [expr {$trunk($net) - 0.21}] [expr {$lo - 0.25}] [expr {$trunk($net) + 0.21}] [expr {$hi + 0.25}]
-}
-
-# Label the ports on a patch at the foot of each trunk
-foreach net {y x zm1 zm2 ib vdd vss} {
-    lassign $reach($net) lo hi
-    set t $trunk($net)
-    paint_um metal3 [expr {$t - 0.21}] [expr {$lo - 0.25}] [expr {$t + 0.21}] [expr {$lo + 0.25}]
-    label $net c metal3
-    port make
-}
-
-# Save the cells and write GDS
-select clear
-eval writeall force $top $made
-gds write $top.gds
+# Finish the cell
+finish_cell $nets {y x zm1 zm2 ib vdd vss}
 quit -noprompt

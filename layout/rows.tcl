@@ -352,3 +352,36 @@ proc draw_isolated_rows {y rows} {
     wire_out left vdd $dright $ytap
     return $dtop
 }
+
+# Place one vertical m3 trunk for each net right of the channel's edge
+# NMOS blocks stand left of the channel and PMOS blocks right of it. Returns
+# the x where the PMOS blocks start.
+proc place_trunks {nets channel} {
+    global trunk
+    set k 0
+    foreach net $nets {
+        set trunk($net) [expr {$channel + 1.0 + 0.8 * $k}]
+        incr k
+    }
+    return [expr {$channel + 1.0 + 0.8 * $k + 1.4}]
+}
+
+# Paint the trunks, label the ports and write the cell
+# Each port is labelled on a patch at the foot of its trunk.
+proc finish_cell {nets ports} {
+    global trunk reach made top
+    foreach net $nets {
+        lassign $reach($net) lo hi
+        paint_um metal3 [expr {$trunk($net) - 0.21}] [expr {$lo - 0.25}] [expr {$trunk($net) + 0.21}] [expr {$hi + 0.25}]
+    }
+    foreach net $ports {
+        lassign $reach($net) lo hi
+        set t $trunk($net)
+        paint_um metal3 [expr {$t - 0.21}] [expr {$lo - 0.25}] [expr {$t + 0.21}] [expr {$lo + 0.25}]
+        label $net c metal3
+        port make
+    }
+    select clear
+    eval writeall force $top $made
+    gds write $top.gds
+}

@@ -641,3 +641,41 @@ proc figures::noise_shares {path netlists top prefix} {
     }
     return $shares
 }
+
+# Simple table of reStructuredText
+# Every row must have as many cells as the header.
+proc figures::rst_table {header rows} {
+    set widths {}
+    foreach cell $header {
+        lappend widths [string length $cell]
+    }
+    foreach row $rows {
+        if {[llength $row] != [llength $header]} {
+            error "rst_table: row '$row' has [llength $row] cells, not [llength $header]"
+        }
+        set index 0
+        foreach cell $row {
+            lset widths $index [expr {max([lindex $widths $index], [string length $cell])}]
+            incr index
+        }
+    }
+    set rule {}
+    foreach width $widths {
+        lappend rule [string repeat = $width]
+    }
+    set rule [join $rule "  "]
+    set lines [list $rule]
+    foreach row [concat [list $header] [list {}] $rows] {
+        if {$row eq {}} {
+            lappend lines $rule
+            continue
+        }
+        set cells {}
+        foreach cell $row width $widths {
+            lappend cells [format "%-*s" $width $cell]
+        }
+        lappend lines [string trimright [join $cells "  "]]
+    }
+    lappend lines $rule
+    return [join $lines \n]
+}
