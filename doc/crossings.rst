@@ -385,9 +385,82 @@ when a point fails or a run left no figures. A first-stage run takes under
 15 s and a calibration 2 to 4 minutes, so the 20 points take 25 to 85 minutes
 on two cores, depending on how many points need both extremes.
 
-The whole target has not been run on the current circuit. A trial at
-``sf_cold_1v62`` and ``fs_cold_1v98``, on the circuit of commit 16bc94e,
-calibrated ``sf_cold_1v62_high`` to
-code 63 with f0 at -10.7% (untrimmed -30.7%), which fails, and
-``fs_cold_1v98_low`` to code 10 with f0 at +1.5% (untrimmed +26.8%), which
-passes.
+Results
+~~~~~~~
+
+The tables below come from one run of ``make tuning TUNING_JOBS=8`` on the
+working tree that was committed as 2c559eb (the same circuit and benches),
+which took 15.6 minutes on 8 cores (104 CPU-minutes). The first stage
+read the untrimmed f0 error of the core at codes 0, 25 and 63 at both
+extremes and chose the extremes to calibrate:
+
+============  =========================  ========================  ============
+Point         High, codes 0, 25, 63 (%)  Low, codes 0, 25, 63 (%)  Calibrated
+============  =========================  ========================  ============
+tt_cold_1v62  -44.83, -12.27, 30.90      -30.99, 9.63, 64.15       high and low
+tt_cold_1v98  -35.90, 0.64, 49.87        -19.50, 26.00, 88.08      low
+tt_hot_1v62   -46.37, -17.06, 18.87      -32.70, 3.74, 51.11       high and low
+tt_hot_1v98   -40.79, -9.34, 29.66       -25.26, 13.63, 64.92      high and low
+ss_cold_1v62  -49.65, -20.04, 15.72      -37.45, -1.78, 36.84      high
+ss_cold_1v98  -40.45, -5.59, 42.18       -25.30, 18.14, 78.07      high and low
+ss_hot_1v62   -49.26, -20.81, 15.20      -36.41, -1.12, 45.35      high
+ss_hot_1v98   -43.71, -12.96, 26.55      -29.04, 8.91, 59.80       high and low
+ff_cold_1v62  -40.25, -5.90, 39.05       -25.15, 17.73, 75.10      high and low
+ff_cold_1v98  -31.30, 6.72, 56.72        -13.63, 33.69, 97.36      low
+ff_hot_1v62   -43.36, -13.61, 22.21      -28.78, 8.58, 56.00       high and low
+ff_hot_1v98   -37.78, -6.06, 32.81       -21.24, 18.36, 69.39      high and low
+sf_cold_1v62  -51.74, -30.14, -10.33     -44.00, -22.25, -0.26     high
+sf_cold_1v98  -40.47, -5.86, 41.05       -25.31, 17.85, 77.33      high and low
+sf_hot_1v62   -48.86, -20.25, 15.57      -35.84, -0.28, 46.28      high
+sf_hot_1v98   -43.29, -12.43, 26.36      -28.47, 9.70, 60.21       high and low
+fs_cold_1v62  -40.41, -6.56, 36.38       -25.42, 16.82, 71.68      high and low
+fs_cold_1v98  -31.31, 6.62, 56.66        -13.69, 33.46, 96.56      low
+fs_hot_1v62   -43.74, -14.48, 20.13      -29.30, 7.37, 53.51       high and low
+fs_hot_1v98   -38.06, -6.51, 33.16       -21.58, 17.69, 69.04      high and low
+============  =========================  ========================  ============
+
+32 of the 33 calibrations pass. Slow NMOS with fast PMOS at -40 C and 1.62 V
+with high resistance and capacitance fails: the core reaches only -10.3% at
+code 63, so the calibration ends there with f0 at -11.1% and no code in hand.
+At that corner the X pairs' NMOS leave saturation before f0 reaches 1 MHz (an
+operating point of the schematic core at code 63 puts cccf1's pair 0.03 V in
+triode), so a wider DAC range would buy little there. The same corner at
+1.98 V, and at 85 C, pass.
+
+=================  =======  ==========  ========  ===========  =============  ====  ======  ============  =============  ===========================
+Corner             Process  Supply (V)  Temp (C)  Res and cap  Untrimmed (%)  Code  Margin  f0 error (%)  Cal time (us)  Verdict
+=================  =======  ==========  ========  ===========  =============  ====  ======  ============  =============  ===========================
+tt_cold_1v62_high  tt       1.62        -40       high         -12.27         37    26      2.27          37.0           pass
+tt_cold_1v62_low   tt       1.62        -40       low          9.63           19    19      0.22          37.0           pass
+tt_cold_1v98_low   tt       1.98        -40       low          26.00          10    10      -0.81         37.0           pass
+tt_hot_1v62_high   tt       1.62        85        high         -17.06         44    19      2.52          37.0           pass
+tt_hot_1v62_low    tt       1.62        85        low          3.74           22    22      -0.42         37.0           pass
+tt_hot_1v98_high   tt       1.98        85        high         -9.34          36    27      3.20          37.0           pass
+tt_hot_1v98_low    tt       1.98        85        low          13.63          16    16      0.07          37.0           pass
+ss_cold_1v62_high  ss       1.62        -40       high         -19.88         47    16      2.54          37.0           pass
+ss_cold_1v98_high  ss       1.98        -40       high         -5.59          30    30      1.05          37.0           pass
+ss_cold_1v98_low   ss       1.98        -40       low          18.14          14    14      -0.56         37.0           pass
+ss_hot_1v62_high   ss       1.62        85        high         -20.81         48    15      2.35          37.0           pass
+ss_hot_1v98_high   ss       1.98        85        high         -12.96         39    24      2.81          37.0           pass
+ss_hot_1v98_low    ss       1.98        85        low          8.91           19    19      0.12          37.0           pass
+ff_cold_1v62_high  ff       1.62        -40       high         -5.90          31    31      1.83          37.0           pass
+ff_cold_1v62_low   ff       1.62        -40       low          17.73          14    14      -0.62         37.0           pass
+ff_cold_1v98_low   ff       1.98        -40       low          33.69          7     7       0.10          37.0           pass
+ff_hot_1v62_high   ff       1.62        85        high         -13.61         41    22      3.01          37.0           pass
+ff_hot_1v62_low    ff       1.62        85        low          8.58           19    19      0.03          37.0           pass
+ff_hot_1v98_high   ff       1.98        85        high         -6.06          33    30      3.12          37.0           pass
+ff_hot_1v98_low    ff       1.98        85        low          18.36          13    13      -0.10         37.0           pass
+sf_cold_1v62_high  sf       1.62        -40       high         -30.33         63    0       -11.07        37.0           fails (f0 error and margin)
+sf_cold_1v98_high  sf       1.98        -40       high         -5.86          31    31      2.04          37.0           pass
+sf_cold_1v98_low   sf       1.98        -40       low          17.85          14    14      -0.73         37.0           pass
+sf_hot_1v62_high   sf       1.62        85        high         -20.25         47    16      1.75          37.0           pass
+sf_hot_1v98_high   sf       1.98        85        high         -12.43         38    25      2.10          37.0           pass
+sf_hot_1v98_low    sf       1.98        85        low          9.70           18    18      -0.63         37.0           pass
+fs_cold_1v62_high  fs       1.62        -40       high         -6.56          33    30      3.40          37.0           pass
+fs_cold_1v62_low   fs       1.62        -40       low          16.82          15    15      0.52          37.0           pass
+fs_cold_1v98_low   fs       1.98        -40       low          33.46          7     7       0.03          37.0           pass
+fs_hot_1v62_high   fs       1.62        85        high         -14.62         42    21      2.71          37.0           pass
+fs_hot_1v62_low    fs       1.62        85        low          7.36           20    20      0.43          37.0           pass
+fs_hot_1v98_high   fs       1.98        85        high         -6.65          33    30      2.60          37.0           pass
+fs_hot_1v98_low    fs       1.98        85        low          17.69          13    13      -0.59         37.0           pass
+=================  =======  ==========  ========  ===========  =============  ====  ======  ============  =============  ===========================

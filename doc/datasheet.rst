@@ -204,11 +204,9 @@ only within a kelvin or two of the temperature at which you took it.
 Results
 -------
 
-Every figure below comes from the clean-clone CI run of commit 83b9f5f
-(2044 s on 8 cores), that is ``signoff run signoff/sesquad.toml`` inside
-``.ci/run``, which ended SIGNOFF OPEN with exit 0. The clean-clone runs of
-cb17fc1, before the benches were shortened, and of 08c924d read the same
-figures. The view says what was simulated. "Extracted core" means the
+Every figure below comes from the clean-clone CI run of commit 59df2c5
+(1349 s on 8 cores), that is ``signoff run signoff/sesquad.toml`` inside
+``.ci/run``, which ended SIGNOFF OPEN with exit 0. The view says what was simulated. "Extracted core" means the
 drawn cells (cccf0, cccf1, cccfb2, cccfb3 and mim20p) from their extracted
 layouts with every other block as its schematic; "schematic" means a block
 bench on schematics alone; "model" means the Verilog-A filter model, fed from
@@ -415,7 +413,7 @@ the project. It must turn a passing check into a failing one.
      - LVS mismatch
    * - Latch kickback capacitor drawn twice as long on one input
      - ``f0_model_cal_typical`` (model calibration at tt)
-     - f0 -13.3% at tt
+     - f0 -10.0% at tt
    * - Sequencer ignores the last vote of the f0 search, so bit 0 stays set
      - ``logic_bench`` (Icarus testbench)
      - 7 testbench failures
@@ -425,7 +423,7 @@ Curves
 
 Every curve below is drawn by ``make plots`` (``doc/plots/plots.tcl`` with
 one gnuplot script a plot) from the sign-off run of the clean-clone CI run
-of commit cb17fc1, ``signoff run signoff/sesquad.toml``. Those benches
+of commit 59df2c5, ``signoff run signoff/sesquad.toml``. Those benches
 simulate the drawn core (cccf0, cccf1, cccfb2, cccfb3 and mim20p) from its
 extracted layout and every other block from its schematic, so each curve is
 of the extracted core.

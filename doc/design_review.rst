@@ -400,7 +400,9 @@ and tuning revision, whose runs are named below.
        their figures in the crossing runs (Tuning range); slow NMOS with fast
        PMOS stays out of reach, because the cells' X pairs leave saturation
        there before f0 reaches 1 MHz.
-     - ``tuning_range`` in the pending list. Run: TUNINGRUN.
+     - ``tuning_range`` in the pending list. Run: ``make tuning`` on the
+       circuit of 2c559eb, 32 of 33 corners within 6% with four codes in
+       hand.
    * - R5-4
      - Input noise reads 1.46 uA at tt, split cccfb3 35.6%, cccf1 20.3%,
        vcmgen 15.5% (its 1 MOhm doubler resistors 12.9%), cccfb2 14.0%,
@@ -412,7 +414,7 @@ and tuning revision, whose runs are named below.
        The noise bench prints each block's share of the output noise power,
        resistors included, as printed rows.
      - ``input_noise`` in the pending list, the ``noise_share_*`` rows and
-       ``test_noise_post``. Run: CIRUN.
+       ``test_noise_post``. Run: clean-clone CI of 59df2c5.
    * - R5-5
      - The sign-off's runs add up to about 175 CPU-minutes. The same commit
        took 25 minutes of CI on one machine and 70 on another of this kind,
@@ -449,11 +451,11 @@ calculation. R6-1 to R6-3 were taken up by the noise and tuning revision.
      - serious
      - The followers of cccf1 and cccfb3 run at 2 Ib (29 uA more), funded by
        cccfb2's buffer bias at Ibw/2, cccfb3's removed turnaround, vcmgen's
-       doublers at 2 uA and the DAC's fixed mirror for ib1. The README's
-       design notes carry the branch account and the budget per device
+       doublers at 2 uA and the DAC's fixed mirror for ib1. The design notes
+       (Noise and supply) carry the branch account and the budget per device
        class, with each lever's limit at ss_cold.
      - ``input_noise`` (missed, pending) and ``supply_current`` (met). Run:
-       CIRUN.
+       clean-clone CI of 59df2c5.
    * - R6-2
      - The plan sent the overdrive lever to the PMOS mirrors, which leave MN2
        15 to 30 mV at ss_cold and code 63 and carry about 1% of the noise,
@@ -465,7 +467,7 @@ calculation. R6-1 to R6-3 were taken up by the noise and tuning revision.
        failures, Mirror lag at the slow corners). The mirrors stay at L = 1,
        and the PMOS mirrors are unchanged.
      - ``f0_calibrated_stretch``, ``model_f0`` and ``headroom``. Run:
-       CIRUN.
+       clean-clone CI of 59df2c5.
    * - R6-3
      - A 5 MOhm, 20 pF vcm filter (100 us) would leave the Y bus at 0.08 V at
        reset release and 0.32 V at the end of the calibration at tt.
@@ -476,7 +478,7 @@ calculation. R6-1 to R6-3 were taken up by the noise and tuning revision.
        calibrate bench and the datasheet. vcmgen keeps 1.2% of the output
        noise.
      - ``vcm_startup`` (vcm within 1 mV at reset release, ss_cold and
-       ff_hot) and ``vcm_loop_margin``. Run: CIRUN.
+       ff_hot) and ``vcm_loop_margin``. Run: clean-clone CI of 59df2c5.
    * - R6-4
      - The lp_gain change saves about 16 of 175 CPU-minutes and no other
        saving was named, while 90 CPU-minutes still leave a slow two-core

@@ -524,7 +524,7 @@ L = 4 with 350 Ohm in series with node B's capacitor against the Q they add
 (1.00 uA), which would move the grounded capacitor off its node; and the
 followers of cccf0 at Ib (no change, because X of the input cell is driven by
 the mirror's high impedance). The floor and each lever's limit are in the
-README's design notes.
+design notes (Noise and supply).
 
 Mirror lag at the slow corners
 ------------------------------

@@ -27,10 +27,10 @@ the system can read and subtract the remaining dark output.
 ## Results
 
 Every figure below comes from the `signoff run signoff/sesquad.toml` that
-`.ci/run` made on a clean clone of commit 83b9f5f, which ended SIGNOFF OPEN
-with exit 0, read from its table `build/signoff/sesquad/spec/table.md`. The
-clean-clone run of cb17fc1, before the benches were shortened, read the same
-figures, and so did that of 08c924d. The drawn core (cccf0,
+`.ci/run` made on a clean clone of commit 59df2c5, which ended SIGNOFF OPEN
+with exit 0, read from its table `build/signoff/sesquad/spec/table.md`. A
+`signoff run` of the same circuit in the working tree read the same table.
+The drawn core (cccf0,
 cccf1, cccfb2, cccfb3 and both mim20p) is simulated from its extracted layout
 with capacitance; every other block is its schematic with estimated wire
 loads. signoff calls such a mix "on the schematic". The rows whose view is
@@ -115,14 +115,14 @@ pictures are in `doc/layout/`.
 The rows still open, with their reasons, are in `signoff/pending`.
 
 Sign-off runs four planted faults, each a patch applied to a copy of the
-project, and in the CI run of 83b9f5f each turned a passing check into a
+project, and in the CI run of 59df2c5 each turned a passing check into a
 failing one:
 
 | Fault | Caught by | Result |
 |---|---|---|
 | Photodiode mirror input drawn with 50 units instead of 100 (`tests/faults/pdmirror_ratio.patch`) | `mirror_gain` | +98.9% mirror slope at ff_cold |
 | Top unit of the last MIM column left unstrapped (`tests/faults/mim20p_unit.patch`, run by `signoff/mim20p.toml`) | LVS of mim20p | LVS mismatch |
-| Latch kickback capacitor drawn twice as long on one input (`tests/faults/latch_kickback_cap.patch`) | `f0_model_cal_typical` | f0 -13.3% at tt |
+| Latch kickback capacitor drawn twice as long on one input (`tests/faults/latch_kickback_cap.patch`) | `f0_model_cal_typical` | f0 -10.0% at tt |
 | Sequencer ignores the last vote of the f0 search, so bit 0 stays set (`tests/faults/logic_lsb_kept.patch`) | `logic_bench` | 7 testbench failures |
 
 ## Ports
@@ -214,10 +214,10 @@ paid for with current freed elsewhere:
 - The loop's one inversion is cccfb2's Z+ into node A, through turnarounds,
   and cccfb3 feeds node B with a direct Z-. Noise injected at node B reaches
   the low-pass output with more weight than noise at node A (Rx3/Rx1 at low
-  frequencies, rising towards f0), so the turnaround left node B. The low-pass copy of cccfb2 is now direct (Z-),
-  which keeps ilp in phase with the photocurrent, and the calibration's return
-  copy into vref is taken from cccfb2's turnarounds. The Verilog-A model
-  carries the same signs.
+  frequencies, rising towards f0), so the turnaround left node B. The
+  low-pass copy of cccfb2 is now direct (Z-), which keeps ilp in phase with
+  the photocurrent, and the calibration's return copy into vref is taken from
+  cccfb2's turnarounds. The Verilog-A model carries the same signs.
 - The followers of cccf1 and cccfb3, whose X voltage noise reaches the
   integrators through W2, run at 2 Ib with their sinks and PMOS bias chains,
   at the same density as before.
@@ -256,8 +256,8 @@ These figures come from the extracted core with the other blocks as
 schematics, at the code 25 that the calibration reaches at tt, from a run of
 `signoff sim signoff/sesquad.toml budget --corner tt` on this revision.
 
-Branch currents at tt and code 26, one code above the calibrated one,, from an operating point of the schematic
-core in the noise bench's deck (uA). The trim DAC draws its reference (Ib/2)
+Branch currents at tt and code 26, one code above the calibrated one, from an
+operating point of the schematic core in the noise bench's deck (uA). The trim DAC draws its reference (Ib/2)
 through the bias DAC and its magnitude, under 5.6 uA, from node A.
 
 | Block | Branches | Total |
@@ -276,7 +276,7 @@ code 26 (1.11 uA there), and what each lever has left at ss_cold and code 63
 
 | Devices | Share | Lever and its limit |
 |---|---|---|
-| NMOS mirrors, copies and turnarounds | 33.4% | more Vgs (longer L): at L = 2 and 3 the mirrors' lag raised Q and the calibration error at ss_hot and moved the model off the transistors (design failures), so they stay at L = 1 |
+| NMOS mirrors, copies and turnarounds | 33.4% | more Vgs (longer L): at L = 2 and 3 the mirrors' lag raised Q and the calibration error at ss_hot and moved the model off the transistors (design failures, Mirror lag at the slow corners), so they stay at L = 1 |
 | PMOS-follower bias chains | 14.8% | degeneration: the follower source keeps 0.021 V |
 | PMOS mirrors, copies and turnarounds | 12.5% | more Vgs: the X pair's NMOS keeps 0.001 V |
 | X pairs | 10.3% | none: their gm sets Rx and f0 |
@@ -284,7 +284,7 @@ code 26 (1.11 uA there), and what each lever has left at ss_cold and code 63
 | followers | 7.9% | current: 2 Ib in cccf1 and cccfb3; cccfb2's at Ib would give 4.4% of the power for 6.3 uA |
 | ib diodes and their resistors | 3.8% | a larger hand-over from the DAC, at its own current |
 | follower NMOS sinks | 3.6% | more overdrive: they keep 0.063 V |
-| bias DAC | 2.6% | |
+| bias DAC | 2.6% | none left: ib1 no longer passes a second mirror |
 | vcmgen | 1.2% | a lower pole would not settle within 20 us |
 
 The floor is the noise of the devices that carry the signal (the X pairs and
@@ -329,38 +329,39 @@ took 91 s alone and 128 to 149 s with seven copies of itself beside it on the
 take one at a time.
 
 `.ci/run` ends with its account of the sign-off's runs, each from its
-command file to its log. The clean-clone run of commit 83b9f5f took 2044 s on
-8 cores here; that of 08c924d, started 40 minutes earlier on the same machine with
-the same benches, took 1553 s:
+command file to its log. The clean-clone run of commit 59df2c5 took 1349 s on
+8 cores here; that of 08c924d, before the noise revision, took 1553 s:
 
-| Bench | Runs | Seconds, 83b9f5f | Seconds, 08c924d |
+| Bench | Runs | Seconds, 59df2c5 | Seconds, 08c924d |
 |---|---|---|---|
-| offset | 30 | 5962 | 3945 |
-| calibrate | 12 | 3122 | 2672 |
-| model_cal | 31 | 1785 | 1514 |
-| thd | 5 | 935 | 730 |
-| gain | 5 | 760 | 505 |
-| latch_offset | 30 | 732 | 511 |
-| latch_cm | 4 | 728 | 587 |
-| model_match | 5 | 179 | 166 |
-| noise | 1 | 150 | 114 |
-| fault latch_kickback_cap | 1 | 128 | 109 |
-| logic_flow | 1 | 113 | 96 |
-| rx_spread | 30 | 108 | 73 |
-| vcm_loop | 5 | 90 | 66 |
-| headroom | 5 | 70 | 38 |
-| everything else (cell configurations, checks, other faults and blocks) | 54 | 91 | 86 |
-| total | 219 | 14953 (249.2 CPU-minutes) | 11212 (186.9 CPU-minutes) |
+| offset | 30 | 3431 | 3945 |
+| calibrate | 12 | 2649 | 2672 |
+| model_cal | 31 | 1101 | 1514 |
+| thd | 5 | 684 | 730 |
+| gain | 5 | 572 | 505 |
+| latch_cm | 4 | 473 | 587 |
+| latch_offset | 30 | 463 | 511 |
+| model_match | 5 | 112 | 166 |
+| noise | 1 | 98 | 114 |
+| fault latch_kickback_cap | 1 | 80 | 109 |
+| logic_flow | 1 | 78 | 96 |
+| rx_spread | 30 | 53 | 73 |
+| vcm_loop | 5 | 41 | 66 |
+| headroom | 5 | 28 | 38 |
+| everything else (cell configurations, checks, other faults and blocks) | 54 | 53 | 86 |
+| total | 219 | 9916 (165.3 CPU-minutes) | 11212 (186.9 CPU-minutes) |
 
-Both runs read the same table of figures. The unchanged latch decks took
-1.43 times as long in the later run, so the machine itself ran slower then,
-and a single run's sum moves by a third with it. Before these changes the
-sign-off's runs added up to about 175 CPU-minutes on a machine where the
-calibrate bench at tt and 0 uA took 151 s with every core busy. The same
-bench of commit 0f7b736 took 213 to 227 s here earlier in the session, so
-that inventory is 247 to 263 CPU-minutes on this machine, and the run of
-08c924d spent 71 to 76% of it, against the 40% aimed at. The offset bench's
-30 calibrations and the calibrate bench's 12 make up 59% of what remains, so
+Both runs read their own tables, since the circuit changed between them. The
+calibrate bench's transients now release reset 20 us after the supply
+instead of 10 us, and the noise bench adds a per-device summary; the
+unchanged latch decks took 0.8 to 0.9 times as long as in the earlier run,
+so the machine ran a little faster, and a single run's sum moves with that.
+Before these changes the sign-off's runs added up to about 175 CPU-minutes on
+a machine where the calibrate bench at tt and 0 uA took 151 s with every core
+busy. The same bench of commit 0f7b736 took 213 to 227 s here, so that
+inventory is 247 to 263 CPU-minutes on this machine, and the run of 59df2c5
+spent 63 to 67% of it, against the 40% aimed at. The offset bench's 30
+calibrations and the calibrate bench's 12 make up 61% of what remains, so
 `ci_time` stays in the pending list.
 
 ## Use
@@ -411,11 +412,9 @@ Neither is part of CI.
 tests and sign-off on every configuration, prints the pending list, and ends
 with the sign-off's run times by bench (see Sign-off run time). On a clean
 clone with an empty home, under a folder whose path holds capital letters, it
-took 2044 s (34 minutes) on 8 cores for commit 83b9f5f and 1553 s for
-08c924d, with the same benches (2190 s and 267.3 CPU-minutes for 497e051,
-whose only change to a script moved the writing of the logic subcircuit into
-a helper, with the same table of figures), against 4201 s on another machine of this
-kind for commit cb17fc1.
+took 1349 s (22 minutes) on 8 cores for commit 59df2c5, against 1553 to
+2190 s for the commits before the noise revision on the same machine and
+4201 s on another machine of this kind for commit cb17fc1.
 
 ## Layout of the repository
 
