@@ -88,11 +88,8 @@ set vcm_final [measure::mean $time $vcm $window_start $window_stop]
 
 # Run AC of the core at the frozen and the nominal code
 set tables [chip::core_ac calibrate $run_dir ac [list $code $nominal_code] $trim $offset]
-proc f0_q {table} {
-    return [figures::f0_q [dict get $table frequency] [dict get $table h_re] [dict get $table h_im]]
-}
-lassign [f0_q [dict get $tables $code]] f0 q
-lassign [f0_q [dict get $tables $nominal_code]] f0_nominal
+lassign [figures::table_f0_q [dict get $tables $code]] f0 q
+lassign [figures::table_f0_q [dict get $tables $nominal_code]] f0_nominal
 
 # Report
 puts [format "code = %d" $code]

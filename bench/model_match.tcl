@@ -36,8 +36,7 @@ set tables [chip::core_ac model_match $run_dir core $codes 0]
 foreach code $codes {
     set f0_model($code) [lindex [model::f0_q model_match $run_dir $parameters $code] 0]
     if {[catch {
-        set table [dict get $tables $code]
-        lindex [figures::f0_q [dict get $table frequency] [dict get $table h_re] [dict get $table h_im]] 0
+        lindex [figures::table_f0_q [dict get $tables $code]] 0
     } result]} {
         puts stderr "model_match: core at code $code: $result"
         exit 1

@@ -15,8 +15,7 @@ set tables [chip::core_ac untrimmed $run_dir ac $codes 0]
 # Find f0 at each code
 foreach code $codes {
     if {[catch {
-        set table [dict get $tables $code]
-        lindex [figures::f0_q [dict get $table frequency] [dict get $table h_re] [dict get $table h_im]] 0
+        lindex [figures::table_f0_q [dict get $tables $code]] 0
     } result]} {
         puts stderr "untrimmed: core at code $code: $result"
         exit 1

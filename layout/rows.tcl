@@ -76,27 +76,34 @@ proc unit_cell {type w l kind} {
     return $unitcell($key)
 }
 
+# Span of a row of count units of length l beside the channel's edge
+# Left rows end at the edge and right rows start there. Returns the row's
+# left and right x and its unit pitch.
+proc row_span {side l count} {
+    global edge
+    set pitch [expr {$l + 1.6}]
+    if {$side eq "left"} {
+        set x0 [expr {$edge - $count * $pitch}]
+    } else {
+        set x0 $edge
+    }
+    return [list $x0 [expr {$x0 + $count * $pitch}] $pitch]
+}
+
 # Draw a row of unit fingers in one guard ring
 # Each unit is a pair of nets {left right}, with its own width as a third
 # item where it differs from the row's, or "-" for a dummy. Strips on the
 # rail net drop straight to the ring, the others rise to m2 tracks. Narrow
 # units stand on the common bottom ring and reach the gate bar by a jumper.
 proc draw_row {side type w l y0 units gate rail} {
-    global edge
     if {$type eq "n"} {
         set dy 0.155; set gl 0.005; set ring 0.715; set rlo 0.745; set rhi 0.515
     } else {
         set dy 0.18; set gl 0.025; set ring 0.74; set rlo 0.77; set rhi 0.54
     }
     set h [expr {$w / 2.0}]
-    set pitch [expr {$l + 1.6}]
     set n [llength $units]
-    if {$side eq "left"} {
-        set x0 [expr {$edge - $n * $pitch}]
-    } else {
-        set x0 $edge
-    }
-    set x1 [expr {$x0 + $n * $pitch}]
+    lassign [row_span $side $l $n] x0 x1 pitch
     set cy [expr {$y0 + $h + $ring}]
     set strip [expr {$l / 2.0 + 0.145}]
 
@@ -182,20 +189,13 @@ proc draw_row {side type w l y0 units gate rail} {
 # its ring to an m2 track below the row, and every gate rises to a track
 # above it. A contact at the channel end ties the ring to the rail track.
 proc draw_switches {side type l y0 units rail} {
-    global edge
     if {$type eq "n"} {
         set dy 0.155; set gl 0.005; set ring 0.715
     } else {
         set dy 0.18; set gl 0.025; set ring 0.74
     }
-    set pitch [expr {$l + 1.6}]
     set n [llength $units]
-    if {$side eq "left"} {
-        set x0 [expr {$edge - $n * $pitch}]
-    } else {
-        set x0 $edge
-    }
-    set x1 [expr {$x0 + $n * $pitch}]
+    lassign [row_span $side $l $n] x0 x1 pitch
     set strip [expr {$l / 2.0 + 0.145}]
 
     # assign tracks

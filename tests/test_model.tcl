@@ -58,8 +58,7 @@ wrdata $folder/$name.txt h_re h_im
 .endc
 .end
 "
-    set table [measure::read_table [file join $folder $name.txt]]
-    return [figures::f0_q [dict get $table frequency] [dict get $table h_re] [dict get $table h_im]]
+    return [figures::table_f0_q [measure::read_table [file join $folder $name.txt]]]
 }
 
 puts "compile"

@@ -71,6 +71,11 @@ proc figures::f0_q {frequencies reals imags} {
     return [list $f0 $q]
 }
 
+# Find f0 and Q of a table with frequency, h_re and h_im columns
+proc figures::table_f0_q {table} {
+    return [f0_q [dict get $table frequency] [dict get $table h_re] [dict get $table h_im]]
+}
+
 # Integrate a noise density over a band and return the rms value
 # The density is in units per root hertz; the trapezoid rule is applied to
 # its square.

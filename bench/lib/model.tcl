@@ -593,8 +593,7 @@ wrdata $folder/model_ac.txt h_re h_im
 .end
 "
     if {[catch {
-        set table [measure::read_table [file join $folder model_ac.txt]]
-        figures::f0_q [dict get $table frequency] [dict get $table h_re] [dict get $table h_im]
+        figures::table_f0_q [measure::read_table [file join $folder model_ac.txt]]
     } result]} {
         puts stderr "$caller: $result"
         exit 1
