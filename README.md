@@ -29,7 +29,9 @@ the system can read and subtract the remaining dark output.
 Every figure below comes from the `signoff run signoff/sesquad.toml` that
 `.ci/run` made on a clean clone of commit 59df2c5, which ended SIGNOFF OPEN
 with exit 0, read from its table `build/signoff/sesquad/spec/table.md`. A
-`signoff run` of the same circuit in the working tree read the same table.
+`signoff run` of the same circuit in the working tree read the same table,
+and so did the clean-clone run of dda55ac, whose scripts share two more
+helpers with the same behaviour.
 The drawn core (cccf0,
 cccf1, cccfb2, cccfb3 and both mim20p) is simulated from its extracted layout
 with capacitance; every other block is its schematic with estimated wire
@@ -412,7 +414,8 @@ Neither is part of CI.
 tests and sign-off on every configuration, prints the pending list, and ends
 with the sign-off's run times by bench (see Sign-off run time). On a clean
 clone with an empty home, under a folder whose path holds capital letters, it
-took 1349 s (22 minutes) on 8 cores for commit 59df2c5, against 1553 to
+took 1349 s (22 minutes) on 8 cores for commit 59df2c5 and 1450 s
+(178.5 CPU-minutes) for dda55ac, against 1553 to
 2190 s for the commits before the noise revision on the same machine and
 4201 s on another machine of this kind for commit cb17fc1.
 
