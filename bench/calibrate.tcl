@@ -88,8 +88,14 @@ set vcm_final [measure::mean $time $vcm $window_start $window_stop]
 
 # Run AC of the core at the frozen and the nominal code
 set tables [chip::core_ac calibrate $run_dir ac [list $code $nominal_code] $trim $offset]
-lassign [figures::table_f0_q [dict get $tables $code]] f0 q
-lassign [figures::table_f0_q [dict get $tables $nominal_code]] f0_nominal
+if {[catch {
+    lassign [figures::table_f0_q [dict get $tables $code]] f0 q
+    set peak [figures::table_bp_peak [dict get $tables $code]]
+    lassign [figures::table_f0_q [dict get $tables $nominal_code]] f0_nominal
+} message]} {
+    puts stderr "calibrate: $message"
+    exit 1
+}
 
 # Report
 puts [format "code = %d" $code]
@@ -99,6 +105,7 @@ puts [format "ilp_dc_ua = %.4f" [expr {$lowpass * 1e6}]]
 puts [format "cal_time_us = %.3f" [expr {($done_at - $reset_release) * 1e6}]]
 puts [format "idd_ua = %.2f" [expr {-$supply * 1e6}]]
 puts [format "f0_error_pct = %.3f" [expr {($f0 / 1e6 - 1) * 100}]]
+puts [format "bp_peak_error_pct = %.3f" [expr {($peak / 1e6 - 1) * 100}]]
 puts [format "f0_untrimmed_error_pct = %.3f" [expr {($f0_nominal / 1e6 - 1) * 100}]]
 puts [format "q = %.4f" $q]
 puts [format "vcm_startup_mv = %.4f" [expr {abs($vcm_release - $vcm_final) * 1e3}]]

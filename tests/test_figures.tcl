@@ -9,22 +9,56 @@ set cases [file join $root tests cases]
 set work [file join $root build tests figures]
 file mkdir $work
 
-# Sample a biquad low-pass from 10 kHz upwards
-proc lowpass {f0 q sign} {
-    set frequencies {}
-    set reals {}
-    set imags {}
+# Sample a biquad's low-pass and band-pass as an AC table from 10 kHz up
+# Each term of extras multiplies both: {delay T}, {pole F} for a real pole
+# at F, or {doublet FZ QZ FP QP} for a pole pair at FP whose zeros at FZ
+# nearly cancel it.
+proc biquad_table {f0 q sign {extras {}}} {
+    set pi [expr {acos(-1)}]
+    set table [dict create frequency {} h_re {} h_im {} b_re {} b_im {}]
     for {set k 0} {$k <= 600} {incr k} {
         set f [expr {1e4 * pow(10.0, $k / 200.0)}]
         set x [expr {$f / $f0}]
-        set re [expr {1.0 - $x * $x}]
-        set im [expr {$x / $q}]
-        set denominator [expr {$re * $re + $im * $im}]
-        lappend frequencies $f
-        lappend reals [expr {$sign * $re / $denominator}]
-        lappend imags [expr {-$sign * $im / $denominator}]
+        set d [list [expr {1.0 - $x * $x}] [expr {$x / $q}]]
+        set h [figures::complex_divide [list $sign 0.0] $d]
+        set b [figures::complex_divide [list 0.0 [expr {$sign * $x / $q}]] $d]
+        foreach extra $extras {
+            switch -- [lindex $extra 0] {
+                delay {
+                    set angle [expr {-2 * $pi * $f * [lindex $extra 1]}]
+                    set factor [list [expr {cos($angle)}] [expr {sin($angle)}]]
+                }
+                pole {
+                    set factor [figures::complex_divide {1.0 0.0} [list 1.0 [expr {$f / [lindex $extra 1]}]]]
+                }
+                doublet {
+                    lassign $extra - fz qz fp qp
+                    set xz [expr {$f / $fz}]
+                    set xp [expr {$f / $fp}]
+                    set factor [figures::complex_divide [list [expr {1.0 - $xz * $xz}] [expr {$xz / $qz}]] \
+                        [list [expr {1.0 - $xp * $xp}] [expr {$xp / $qp}]]]
+                }
+            }
+            set h [figures::complex_multiply $h $factor]
+            set b [figures::complex_multiply $b $factor]
+        }
+        dict lappend table frequency $f
+        dict lappend table h_re [lindex $h 0]
+        dict lappend table h_im [lindex $h 1]
+        dict lappend table b_re [lindex $b 0]
+        dict lappend table b_im [lindex $b 1]
     }
-    return [list $frequencies $reals $imags]
+    return $table
+}
+
+# Frequency where the low-pass lags by 90 degrees, the reading that the pole
+# pair replaced
+proc lag_90 {table} {
+    set phases {}
+    foreach re [dict get $table h_re] im [dict get $table h_im] {
+        lappend phases [expr {atan2($im, $re) * 180 / acos(-1)}]
+    }
+    return [measure::cross [dict get $table frequency] [figures::unwrap $phases] -90.0 falling]
 }
 
 puts "code"
@@ -35,20 +69,60 @@ must_fail "no levels" {figures::code {} 0.9}
 must_fail "garbled level" {figures::code {0 x 0} 0.9}
 
 puts "f0 and Q"
-lassign [lowpass 1e6 1.0 1] frequencies reals imags
-lassign [figures::f0_q $frequencies $reals $imags] f0 q
-near "f0 of a 1 MHz low-pass" $f0 1e6 2e3
-near "Q of a Q=1 low-pass" $q 1.0 0.01
-lassign [lowpass 2e6 0.8 1] frequencies reals imags
-lassign [figures::f0_q $frequencies $reals $imags] f0 q
-near "f0 of a 2 MHz low-pass" $f0 2e6 4e3
-near "Q of a Q=0.8 low-pass" $q 0.8 0.01
-lassign [lowpass 1e6 1.0 -1] frequencies reals imags
-lassign [figures::f0_q $frequencies $reals $imags] f0 q
-near "f0 of an inverting low-pass" $f0 1e6 2e3
-near "Q of an inverting low-pass" $q 1.0 0.01
-must_fail "ragged lists" {figures::f0_q {1 2 3} {1 1} {0 0 0}}
-must_fail "no 90 degree lag" {figures::f0_q {1e4 2e4 3e4} {1 1 1} {0 -0.01 -0.02}}
+lassign [figures::table_f0_q [biquad_table 1e6 1.0 1]] f0 q
+near "f0 of a 1 MHz biquad" $f0 1e6 1e3
+near "Q of a Q=1 biquad" $q 1.0 0.005
+set delayed [biquad_table 1e6 1.0 1 {{delay 28e-9}}]
+lassign [figures::table_f0_q $delayed] f0 q
+near "f0 of the same behind a 28 ns delay" $f0 1e6 5e3
+near "and its Q" $q 1.0 0.02
+check "where its 90 degree lag has moved below 0.93 MHz" {[lag_90 $delayed] < 0.93e6}
+lassign [figures::table_f0_q [biquad_table 2e6 0.7 -1 {{pole 30e6}}]] f0 q
+near "f0 of an inverting 2 MHz biquad with a pole at 30 MHz" $f0 2e6 4e3
+near "its Q of 0.7" $q 0.7 0.01
+lassign [figures::table_f0_q [biquad_table 1e6 1.0 1 {{doublet 0.31e6 2.0 0.3e6 2.0}}]] f0 q
+near "a weak pair at 0.3 MHz is passed over" $f0 1e6 2e3
+lassign [figures::table_f0_q [biquad_table 1e6 1.0 1 {{doublet 3.1e6 2.0 3e6 2.0}}]] f0 q
+near "and one at 3 MHz" $f0 1e6 2e3
+lassign [figures::table_f0_q [biquad_table 1e6 0.8 1 {{doublet 1.9e6 3.0 2e6 3.0}}]] f0 q
+near "a sharper weak pair at 2 MHz is passed over too" $f0 1e6 2e3
+near "with the Q of the dominant one" $q 0.8 0.008
+set real_poles [dict create frequency [dict get [biquad_table 1e6 1.0 1] frequency]]
+foreach f [dict get $real_poles frequency] {
+    set h [figures::complex_divide {1.0 0.0} [figures::complex_multiply [list 1.0 [expr {$f / 2e5}]] [list 1.0 [expr {$f / 5e6}]]]]
+    set b [figures::complex_multiply $h [list 0.0 [expr {$f / 1e6}]]]
+    dict lappend real_poles h_re [lindex $h 0]
+    dict lappend real_poles h_im [lindex $h 1]
+    dict lappend real_poles b_re [lindex $b 0]
+    dict lappend real_poles b_im [lindex $b 1]
+}
+must_fail "two real poles have no pair" {figures::table_f0_q $real_poles}
+set noisy [biquad_table 1e6 1.0 1]
+expr {srand(7)}
+foreach name {h_re h_im b_re b_im} {
+    set values {}
+    foreach value [dict get $noisy $name] {
+        lappend values [expr {$value + 0.05 * (rand() - 0.5)}]
+    }
+    dict set noisy $name $values
+}
+must_fail "a response that no order fits" {figures::table_f0_q $noisy}
+must_fail "no band-pass columns" {figures::table_f0_q [dict remove [biquad_table 1e6 1.0 1] b_re b_im]}
+set short [dict create]
+dict for {name values} [biquad_table 1e6 1.0 1] {
+    dict set short $name [lrange $values 0 400]
+}
+must_fail "a sweep that stops at 1 MHz" {figures::table_f0_q $short}
+set garbled [biquad_table 1e6 1.0 1]
+dict set garbled h_re [lreplace [dict get $garbled h_re] 100 100 x]
+must_fail "a garbled value" {figures::table_f0_q $garbled}
+
+puts "band-pass peak"
+near "peak of a 1 MHz biquad" [figures::table_bp_peak [biquad_table 1e6 1.0 1]] 1e6 2e3
+near "a delay leaves it" [figures::table_bp_peak $delayed] 1e6 2e3
+near "peak of a 2 MHz biquad" [figures::table_bp_peak [biquad_table 2e6 0.7 -1]] 2e6 4e3
+must_fail "a peak at the end of the sweep" {figures::table_bp_peak [biquad_table 20e6 1.0 1]}
+must_fail "no band-pass columns" {figures::table_bp_peak [dict remove [biquad_table 1e6 1.0 1] b_re b_im]}
 
 puts "phase unwrap"
 lassign [figures::unwrap {170 -170 -150}] a b c

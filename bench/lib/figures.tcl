@@ -1,8 +1,12 @@
 # Figures of the calibrate and noise benches
 
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
+source [file join [file dirname [file normalize [info script]]] rational.tcl]
 
-namespace eval figures {}
+namespace eval figures {
+    # Band of the pole-pair fit, in Hz
+    variable fit_band {2e4 1e7}
+}
 
 # Decode a bus from its levels, least significant bit first
 proc figures::code {levels threshold} {
@@ -43,37 +47,87 @@ proc figures::unwrap {phases} {
     return $result
 }
 
-# Find f0 and Q of a low-pass response
-# The sweep must start at the reference frequency (10 kHz). The first point
-# only decides whether the path inverts; f0 is where the output lags the input
-# by 90 degrees beyond that, and Q is the gain there over the gain at the
-# first point.
-proc figures::f0_q {frequencies reals imags} {
-    if {[llength $frequencies] < 2 || [llength $reals] != [llength $frequencies]
-            || [llength $imags] != [llength $frequencies]} {
-        error "f0_q: needs equal lists of two points or more"
+# Natural frequency and Q of the filter's dominant pole pair
+# The low-pass (h) and band-pass (b) responses of an AC table are fitted
+# together with one denominator from 20 kHz to 10 MHz, at most 40 points a
+# decade. The pair, not the frequency of a 90 degree lag, is f0: every copy
+# behind the filter adds phase, so a lag read at an output lies below the
+# pole pair.
+proc figures::table_f0_q {table} {
+    variable fit_band
+    foreach name {frequency h_re h_im b_re b_im} {
+        if {![dict exists $table $name]} {
+            error "table_f0_q: the table has no $name"
+        }
     }
-    set degrees [expr {180.0 / acos(-1)}]
-    set phases {}
-    set magnitudes {}
-    foreach re $reals im $imags {
-        lappend phases [expr {atan2($im, $re) * $degrees}]
-        lappend magnitudes [expr {hypot($re, $im)}]
+    lassign $fit_band from to
+    set spacing [expr {pow(10.0, 1.0 / 40)}]
+    set frequencies {}
+    set lowpass {}
+    set bandpass {}
+    foreach f [dict get $table frequency] h_re [dict get $table h_re] h_im [dict get $table h_im] \
+            b_re [dict get $table b_re] b_im [dict get $table b_im] {
+        foreach value [list $f $h_re $h_im $b_re $b_im] {
+            if {![string is double -strict $value]} {
+                error "table_f0_q: '$value' is not a number"
+            }
+        }
+        if {$f < $from * (1 - 1e-9) || $f > $to * (1 + 1e-9)} {
+            continue
+        }
+        if {[llength $frequencies] && $f < [lindex $frequencies end] * $spacing * (1 - 1e-6)} {
+            continue
+        }
+        lappend frequencies $f
+        lappend lowpass [list $h_re $h_im]
+        lappend bandpass [list $b_re $b_im]
     }
-    set phases [unwrap $phases]
-    set first [expr {180.0 * round([lindex $phases 0] / 180.0)}]
-    set relative {}
-    foreach phase $phases {
-        lappend relative [expr {$phase - $first}]
+    if {[llength $frequencies] == 0 || [lindex $frequencies 0] > $from * 1.1
+            || [lindex $frequencies end] < $to / 1.1} {
+        error "table_f0_q: the sweep does not span $from to $to Hz"
     }
-    set f0 [measure::cross $frequencies $relative -90.0 falling]
-    set q [expr {[measure::value_at $frequencies $magnitudes $f0] / [lindex $magnitudes 0]}]
-    return [list $f0 $q]
+    return [rational::pole_pair $frequencies [list $lowpass $bandpass]]
 }
 
-# Find f0 and Q of a table with frequency, h_re and h_im columns
-proc figures::table_f0_q {table} {
-    return [f0_q [dict get $table frequency] [dict get $table h_re] [dict get $table h_im]]
+# Frequency of the band-pass peak of an AC table
+# The peak is refined by a parabola through the largest point and its
+# neighbours on a log frequency axis, and must not lie at an end.
+proc figures::table_bp_peak {table} {
+    foreach name {frequency b_re b_im} {
+        if {![dict exists $table $name]} {
+            error "table_bp_peak: the table has no $name"
+        }
+    }
+    set frequencies [dict get $table frequency]
+    set magnitudes {}
+    foreach re [dict get $table b_re] im [dict get $table b_im] {
+        lappend magnitudes [expr {hypot($re, $im)}]
+    }
+    if {[llength $frequencies] < 3 || [llength $magnitudes] != [llength $frequencies]} {
+        error "table_bp_peak: needs three points or more"
+    }
+    set top 0
+    for {set index 1} {$index < [llength $magnitudes]} {incr index} {
+        if {[lindex $magnitudes $index] > [lindex $magnitudes $top]} {
+            set top $index
+        }
+    }
+    if {$top == 0 || $top == [llength $magnitudes] - 1} {
+        error "table_bp_peak: the largest band-pass gain lies at the end of the sweep"
+    }
+    set x1 [expr {log([lindex $frequencies [expr {$top - 1}]])}]
+    set x2 [expr {log([lindex $frequencies $top])}]
+    set x3 [expr {log([lindex $frequencies [expr {$top + 1}]])}]
+    set y1 [lindex $magnitudes [expr {$top - 1}]]
+    set y2 [lindex $magnitudes $top]
+    set y3 [lindex $magnitudes [expr {$top + 1}]]
+    set denominator [expr {($x1 - $x2) * ($x1 - $x3) * ($x2 - $x3)}]
+    set a [expr {($x3 * ($y2 - $y1) + $x2 * ($y1 - $y3) + $x1 * ($y3 - $y2)) / $denominator}]
+    set b [expr {($x3 * $x3 * ($y1 - $y2) + $x2 * $x2 * ($y3 - $y1) + $x1 * $x1 * ($y2 - $y3)) / $denominator}]
+    if {$a >= 0} {
+        return [lindex $frequencies $top]
+    }
+    return [expr {exp(-$b / (2 * $a))}]
 }
 
 # Integrate a noise density over a band and return the rms value

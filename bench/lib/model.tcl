@@ -588,7 +588,10 @@ ac dec 200 10k 10meg
 let h = i(vlp) / i(vin)
 let h_re = real(h)
 let h_im = imag(h)
-wrdata $folder/model_ac.txt h_re h_im
+let b = i(vbp) / i(vin)
+let b_re = real(b)
+let b_im = imag(b)
+wrdata $folder/model_ac.txt h_re h_im b_re b_im
 .endc
 .end
 "
