@@ -2,11 +2,11 @@
 .subckt biasdac iref code0 code1 code2 code3 code4 code5 ib0 ibpd ibcm ib1 ib2 ib3 ibw2 ibw3 ibinj ibtrim vdd vss
 
 * reference diode
-Xref_casc iref vcn ref_mid vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 m=115 mult=115 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 115 units, so one unit is Iref/115, half an LSB
-Xref_diode ref_mid iref vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=8 m=115 mult=115 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ L=8 against DIBL, weak inversion at 35 nA
+Xref_casc iref vcn ref_mid vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 m=108 mult=108 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 108 units, so one unit is Iref/108, half an LSB
+Xref_diode ref_mid iref vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=8 m=108 mult=108 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ L=8 against DIBL, weak inversion at 37 nA
 
 * pmos cascode bias
-Xbias_sink vpc iref vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=8 m=14 mult=14 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 14 units draw 0.49 uA
+Xbias_sink vpc iref vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=8 m=14 mult=14 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 14 units draw 0.52 uA
 XRbias_p vdd bias_ps vss sky130_fd_pr__res_high_po_0p35 l=760 $ 760 kOhm, leaves 0.4 V across the pmos mirrors
 Xbias_preplica vpc vpc bias_ps vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same density as the pmos cascodes
 
@@ -17,9 +17,8 @@ Xbias_nreplica vcn vcn bias_ns vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 m=16 mult
 XRbias_n bias_ns vss vss sky130_fd_pr__res_high_po_0p35 l=280 $ 280 kOhm, leaves 0.15 V across the nmos mirrors, below their Vgs at ff_hot
 
 * fixed copy of Iref/2 into pg0
-Xfix_mirror fix_mid iref vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=8 m=57 mult=57 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the reference with the half unit below
-Xfix_frac fix_mid iref vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half a unit
-Xfix_casc pg0 vcn fix_mid vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 m=58 mult=58 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode units
+Xfix_mirror fix_mid iref vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=8 m=54 mult=54 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the reference
+Xfix_casc pg0 vcn fix_mid vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 m=54 mult=54 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode units
 Xp0_mirror p0_mid pg0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pmos unit, L=4 keeps Vsg above the mirror Vsd at ff_hot
 Xp0_casc pg0 vpc p0_mid vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode unit, L=2 against DIBL
 
@@ -45,12 +44,13 @@ Xinv4_p code4_n code4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=
 Xinv5_n code5_n code5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum inverter
 Xinv5_p code5_n code5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum inverter
 
-* offset of 35.5 units, always on
-* I = Iref (0.617 + 1.096 code/63). The step is 10% above Iref/63, so that the
-* range covers ff_cold and ss_hot with the same margin at both ends.
-Xoff_mirror off_mid iref vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=8 m=35 mult=35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 35 whole units
+* offset of 29.5 units, always on
+* I = Iref (29.5 + code) / 54, 0.55 Iref at code 0 and 1.71 Iref at code 63.
+* The step is 17% above Iref/63, so that ff_cold keeps codes in hand at the
+* bottom and the top still reaches the slow NMOS corners.
+Xoff_mirror off_mid iref vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=8 m=29 mult=29 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 29 whole units
 Xoff_frac off_mid iref vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half a unit, off by a few percent of itself at worst
-Xoff_casc off_top vcn off_mid vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 m=36 mult=36 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode units
+Xoff_casc off_top vcn off_mid vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 m=30 mult=30 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode units
 Xoff_switch sum vdd off_top vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dummy of the bit switches
 
 * binary bits, steered to sum or dumped to vdd

@@ -79,7 +79,7 @@ while code < 64
     let rest = floor(rest / 2)
   end
   op
-  let ideal = i(viref) * (35.5 + code) / 57.5
+  let ideal = i(viref) * (29.5 + code) / 54
   let const.ratio[code] = i(vsh_ib2) / i(viref)
   let const.iref_ua = 1e6 * i(viref)
   foreach pin $dac_pins
@@ -123,8 +123,8 @@ while code < 64
 end
 setplot const
 
-* Linearity against (35.5 + code)/57.5
-let steps = 57.5 * (ratio[1,63] - ratio[0,62])
+* Linearity against (29.5 + code)/54
+let steps = 54 * (ratio[1,63] - ratio[0,62])
 let dnl_max_lsb = vecmax(abs(steps - 1))
 let min_step_lsb = vecmin(steps)
 let ib2_code0_ua = iref_ua * ratio[0]
@@ -156,7 +156,7 @@ foreach code 0 32 63
       let index = index + 1
     end
     op
-    let dac_ideal = i(viref) * (35.5 + $code) / 57.5
+    let dac_ideal = i(viref) * (29.5 + $code) / 54
     foreach pin $dac_pins
       let dev = 100 * abs(i(vsh_{$pin}) / dac_ideal - 1)
       if dev > compliance_err

@@ -16,8 +16,9 @@ Rmid mid amid 72k
 Rhigh high ahigh 72k
 
 * Open s1 and s3 half a period apart and strobe the latch half a 4 MHz clock later
+* Each switch opens one sampling delay after its control falls.
 * s3 tracks only from half a clock after s1 opens, so that node a never carries both hold capacitors.
-* First pair at the sine's zero crossings (1.0 and 1.5 us), second pair at its crests (2.25 and 2.75 us)
+* First pair near the sine's zero crossings (1.0 and 1.5 us), second pair near its crests (2.25 and 2.75 us)
 Vs1 s1in 0 pwl(0 {vdd} 999.5n {vdd} 1000.5n 0 1874.5n 0 1875.5n {vdd} 2249.5n {vdd} 2250.5n 0)
 Vs3 s3in 0 pwl(0 0 1124.5n 0 1125.5n {vdd} 1499.5n {vdd} 1500.5n 0 2374.5n 0 2375.5n {vdd} 2749.5n {vdd} 2750.5n 0)
 Vclk clkin 0 pwl(0 0 1624.5n 0 1625.5n {vdd} 1749.5n {vdd} 1750.5n 0 2874.5n 0 2875.5n {vdd} 2999.5n {vdd} 3000.5n 0)
@@ -40,17 +41,24 @@ XL4 clk h1high h3high q4 qb4 vdd 0 strongarm
 
 .control
 set num_threads=1
-save v(src) v(h1) v(h3) v(vdd) v(h1low) v(h3low) v(h1mid) v(h3mid) v(h1high) v(h3high)
+save v(src) v(h1) v(h3) v(vdd) v(x1.s1d) v(x1.s3d) v(h1low) v(h3low) v(h1mid) v(h3mid) v(h1high) v(h3high)
 tran 0.1n 3200n
 let half = 0.5 * v(vdd)[0]
 
-* Compare the held values with the source at the sampling instants
-meas tran in1_zero find v(src) at=1000n
-meas tran in3_zero find v(src) at=1500n
+* Find where each switch opens, behind its delay
+meas tran open1_zero when v(x1.s1d)=half fall=1
+meas tran open3_zero when v(x1.s3d)=half fall=1
+meas tran open1_crest when v(x1.s1d)=half fall=2
+meas tran open3_crest when v(x1.s3d)=half fall=2
+let sample_delay_ns = (open1_zero - 1000n) * 1e9
+
+* Compare the held values with the source where the switches open
+meas tran in1_zero find v(src) at=$&open1_zero
+meas tran in3_zero find v(src) at=$&open3_zero
 meas tran h1_zero find v(h1) at=1620n
 meas tran h3_zero find v(h3) at=1620n
-meas tran in1_crest find v(src) at=2250n
-meas tran in3_crest find v(src) at=2750n
+meas tran in1_crest find v(src) at=$&open1_crest
+meas tran in3_crest find v(src) at=$&open3_crest
 meas tran h1_crest find v(h1) at=2870n
 meas tran h3_crest find v(h3) at=2870n
 let errors = vector(4)
@@ -81,8 +89,10 @@ let pedestals[2] = dhigh1 - dhigh3
 let pedestal_mv = vecmax(abs(pedestals)) * 1e3
 
 * Measure the pedestal itself and the droop of h1 at vref over a 600 ns hold
-meas tran hmid_track find v(h1mid) at=995n
-meas tran hmid_open find v(h1mid) at=1020n
+let before_open = open1_zero - 5n
+let after_open = open1_zero + 20n
+meas tran hmid_track find v(h1mid) at=$&before_open
+meas tran hmid_open find v(h1mid) at=$&after_open
 let pedestal_vref_mv = (hmid_open - hmid_track) * 1e3
 let droop_mv = (dmid1 - hmid_open) * 1e3
 
@@ -98,6 +108,7 @@ echo "held_error_mv = $&held_error_mv"
 echo "diff_error_zero_mv = $&diff_error_zero_mv"
 echo "diff_error_crest_mv = $&diff_error_crest_mv"
 echo "track_lag_ns = $&track_lag_ns"
+echo "sample_delay_ns = $&sample_delay_ns"
 echo "pedestal_mv = $&pedestal_mv"
 echo "pedestal_vref_mv = $&pedestal_vref_mv"
 echo "droop_mv = $&droop_mv"

@@ -494,18 +494,54 @@ echo \"lag_h3 = \$&lag\"
             exit 1
         }
     }
+
+    # Delay of each switch behind the falling edge of its control
+    # The controls fall with the 1 ns edges of the logic's outputs, and each
+    # switch's own gate drive is read where it crosses mid-supply.
+    set half [expr {$env(SIGNOFF_VDD) / 2}]
+    set delay_log [chip::run $caller $folder sample_delay "* sample delay at this draw
+.include $env(SIGNOFF_HEADER)
+.include $env(SIGNOFF_NETLIST)
+VDD vdd 0 {vdd}
+VREF vref 0 {vdd / 2}
+VA a 0 {vdd / 2}
+VS1 s1 0 pwl(0 {vdd} 100n {vdd} 101n 0)
+VS3 s3 0 pwl(0 {vdd} 200n {vdd} 201n 0)
+VSREF sref 0 pwl(0 {vdd} 300n {vdd} 301n 0)
+XHOLD a vref s1 s3 sref h1 h3 vdd 0 samplehold
+
+[chip::control]
+tran 0.05n 400n
+meas tran delay_s1 trig v(s1) val=$half fall=1 targ v(xhold.s1d) val=$half fall=1
+meas tran delay_s3 trig v(s3) val=$half fall=1 targ v(xhold.s3d) val=$half fall=1
+meas tran delay_sref trig v(sref) val=$half fall=1 targ v(xhold.srefd) val=$half fall=1
+echo \"delay_s1 = \$&delay_s1\"
+echo \"delay_s3 = \$&delay_s3\"
+echo \"delay_sref = \$&delay_sref\"
+.endc
+.end
+"]
+    set delays [chip::figures_in $delay_log]
+    foreach name {delay_s1 delay_s3 delay_sref} {
+        if {![dict exists $delays $name] || [dict get $delays $name] <= 0 || [dict get $delays $name] > 100e-9} {
+            puts stderr "$caller: the sample delay deck gave no $name from 0 to 100 ns"
+            exit 1
+        }
+    }
     return [dict create latch_offset [expr {[dict get $figures offset_mv] * 1e-3}] \
         path_offset [expr {$at_zero / $rload + 0.5 * $trim_step}] trim_step $trim_step rload $rload \
-        lag_h1 [dict get $lags lag_h1] lag_h3 [dict get $lags lag_h3]]
+        lag_h1 [dict get $lags lag_h1] lag_h3 [dict get $lags lag_h3] \
+        delay_s1 [dict get $delays delay_s1] delay_s3 [dict get $delays delay_s3] \
+        delay_sref [dict get $delays delay_sref]]
 }
 
 # Run the whole calibration on the model with the sequencer
 # The injector, trim DAC, sample switches and latch stand as the behaviour of
 # their blocks at this draw: the injector's ±Ib and the trim step follow the
 # code as the bias DAC scales them, the path's offset is a current into node
-# A, the hold nodes lag as the real ones do, and the latch decides h1 against
-# h3 less its own offset. Returns the
-# frozen code, the trim as read from its bits and the time of cal_done.
+# A, the switches open late and the hold nodes lag as the real ones do, and
+# the latch decides h1 against h3 less its own offset. Returns the frozen
+# code, the trim as read from its bits and the time of cal_done.
 proc model::calibrate {caller folder parameters inputs} {
     global env
     set vdd $env(SIGNOFF_VDD)
@@ -533,20 +569,31 @@ BCODE code 0 V = (v(code0) + 2 * v(code1) + 4 * v(code2) + 8 * v(code3) + 16 * v
 
 * filter, its input fed by the injector, the ilp copy on rload
 [instance bq in a zr bp_sense code]
-BINJ 0 in I = v(inj_en) / {vdd} * (2 * v(inj_pol) / {vdd} - 1) * 4u * (35.5 + v(code)) / 57.5
-BTRIM 0 a I = $trim_step * (35.5 + v(code)) / (35.5 + 32) * (1 - 2 * v(trim5) / {vdd})
+BINJ 0 in I = v(inj_en) / {vdd} * (2 * v(inj_pol) / {vdd} - 1) * 4u * (29.5 + v(code)) / 54
+BTRIM 0 a I = $trim_step * (29.5 + v(code)) / (29.5 + 32) * (1 - 2 * v(trim5) / {vdd})
 + * ((v(trim0) + 2 * v(trim1) + 4 * v(trim2) + 8 * v(trim3) + 16 * v(trim4)) / {vdd} - 0.5 * v(cal) / {vdd})
-BOFF 0 a I = $path_offset * (35.5 + v(code)) / (35.5 + 32)
+BOFF 0 a I = $path_offset * (29.5 + v(code)) / (29.5 + 32)
 VBP bp_sense 0 0
 VREF vref 0 {vdd / 2}
 RLOAD zr vref $rload
 
 * sample switches and hold capacitors
-* Each hold capacitor gives its node the track lag of the real switch, hold
+* Each switch opens after its control by the delay of the real one, and
+* each hold capacitor gives its node the track lag of the real switch, hold
 * pair and latch input behind rload at this draw.
-S1 zr h1 s1 0 sample
-S3 zr h3 s3 0 sample
-SREF vref h3 sref 0 sample
+ACONTROLS \[%vd(s1 0) %vd(s3 0) %vd(sref 0)\] \[ds1 ds3 dsref\] controls_in
+.model controls_in adc_bridge in_low={vdd / 2} in_high={vdd / 2}
+ADELAY1 ds1 ds1_late delay_s1
+ADELAY3 ds3 ds3_late delay_s3
+ADELAYREF dsref dsref_late delay_sref
+.model delay_s1 d_buffer rise_delay=$delay_s1 fall_delay=$delay_s1
+.model delay_s3 d_buffer rise_delay=$delay_s3 fall_delay=$delay_s3
+.model delay_sref d_buffer rise_delay=$delay_sref fall_delay=$delay_sref
+ACONTROLS_LATE \[ds1_late ds3_late dsref_late\] \[%vd(s1_late 0) %vd(s3_late 0) %vd(sref_late 0)\] controls_out
+.model controls_out dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
+S1 zr h1 s1_late 0 sample
+S3 zr h3 s3_late 0 sample
+SREF vref h3 sref_late 0 sample
 .model sample sw vt={vdd / 2} vh=0.1 ron=1k roff=1e12
 CH1 h1 0 [expr {$lag_h1 / ($rload + 1e3)}]
 CH3 h3 0 [expr {$lag_h3 / ($rload + 1e3)}]

@@ -42,9 +42,9 @@ X3 y x3 z3 y w3 ib3 ibw3 vdd 0 cccfb3
 .control
 set num_threads=1
 
-* Set the DAC current of each code, Iref (35.5 + code)/57.5 with Iref = 4 uA
+* Set the DAC current of each code, Iref (29.5 + code)/54 with Iref = 4 uA
 foreach code 0 25 63
-  let ib = 4e-6 * (35.5 + $code) / 57.5
+  let ib = 4e-6 * (29.5 + $code) / 54
   set ibv = "$&ib"
   let ibw_half = ib / 2
   set ibwv = "$&ibw_half"
