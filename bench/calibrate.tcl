@@ -48,8 +48,13 @@ $common
 [chip::supplies $reset_release]
 
 * photodiode with its dither tone
+* Its own junction clamps ipd while the supply ramps: the current source
+* alone charged the unpowered input to kilovolts at ss_cold, and the first
+* steering switch to conduct then stalled the solver.
 IPD chip ipd dc {ipd} sin({ipd} {0.1*ipd} $tone_frequency)
 CPD ipd 0 10p
+DPD ipd chip photodiode
+.model photodiode d(is=1e-13)
 
 * circuit and logic, no zero read
 VZERO zero 0 0
