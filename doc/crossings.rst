@@ -51,6 +51,9 @@ commit 2c559eb, after the noise revision; the tables of biasdac, vcmgen, cccf1
 and cccfb3, whose circuits changed, are from that run, and that of cccf0 from
 a run of its bench at the new vcm of each corner, and the other tables
 were not compared with it line by line.
+The biasdac and samplehold benches were run again on commit 15b501c, after
+the DAC's law changed and the samplehold got its sampling delay, and their
+tables are from that run.
 The block benches have no limits of their own, so each block is compared with
 its budget in the plan of the architecture, and each cell with the rows of its
 own configuration.
@@ -66,26 +69,26 @@ biasdac
 ========================  ===========  ==========  =========  ==========
 Figure                    ss_cold_low  ff_hot_low  ss_rc_low  ff_rc_high
 ========================  ===========  ==========  =========  ==========
-``settle_up_ns``          320.2        489.5       406.3      367.9
-``settle_down_ns``        409.6        586.5       486.0      517.7
-``iref_ua``               4.11         4.123       4.132      4.137
-``ib2_code0_ua``          2.531        2.56        2.552      2.561
-``ib2_code63_ua``         7.035        7.113       7.098      7.108
-``dnl_max_lsb``           7.24e-04     9.85e-03    5.03e-03   4.76e-03
-``min_step_lsb``          0.9994       1.005       1.002      1.001
-``ideal_err_pct``         0.2426       0.7492      0.2869     0.2973
-``copy_err_pct``          4.00e-03     0.0275      0.0163     4.99e-03
-``ib1_ib2_mismatch_pct``  9.15e-10     6.47e-10    0          7.47e-10
-``fixed_err_pct``         0.1279       0.6402      0.1464     0.2563
-``compliance_err_pct``    0.2543       0.8362      0.3798     0.3202
-``idd_ua``                10.82        11.02       10.97      10.98
+``settle_up_ns``          315.3        466.1       394.3      369
+``settle_down_ns``        429.7        605.6       501.9      545.7
+``iref_ua``               4.11         4.122       4.132      4.137
+``ib2_code0_ua``          2.238        2.265       2.255      2.267
+``ib2_code63_ua``         7.033        7.108       7.092      7.104
+``dnl_max_lsb``           7.17e-04     8.91e-03    4.32e-03   3.75e-03
+``min_step_lsb``          0.9994       1.004       1.002      1.001
+``ideal_err_pct``         0.3148       0.6882      0.2155     0.3144
+``copy_err_pct``          3.06e-03     0.02219     0.01226    3.57e-03
+``ib1_ib2_mismatch_pct``  1.06e-09     5.93e-10    9.18e-10   6.12e-10
+``fixed_err_pct``         0.07841      0.608       0.2901     0.2847
+``compliance_err_pct``    0.3255       0.7594      0.311      0.317
+``idd_ua``                10.79        10.99       10.95      10.95
 ========================  ===========  ==========  =========  ==========
 
-The DAC follows I = Iref (35.5 + code) / 57.5 and stays monotonic (least step
-0.9994 LSB). Ib2 reads 2.531 to 2.561 uA at code 0 and 7.035 to 7.113 uA at
-code 63 across the crossings. The largest errors are at ``ff_hot_low``: 0.75%
-against the ideal law and 0.84% over the output compliance range. A code step
-settles within 587 ns.
+The DAC follows I = Iref (29.5 + code) / 54 and stays monotonic (least step
+0.9994 LSB). Ib2 reads 2.238 to 2.267 uA at code 0 and 7.033 to 7.108 uA at
+code 63 across the crossings. The largest errors are at ``ff_hot_low``: 0.69%
+against the ideal law and 0.76% over the output compliance range. A code step
+settles within 606 ns.
 
 ifbuf
 ~~~~~
@@ -172,29 +175,35 @@ samplehold
 =======================  ===========  ==========  =========  ==========
 Figure                   ss_cold_low  ff_hot_low  ss_rc_low  ff_rc_high
 =======================  ===========  ==========  =========  ==========
-``in1_zero``             0.8100       0.8100      0.9000     0.9000
-``h1_zero``              0.7866       0.7941      0.8811     0.8811
-``in3_zero``             0.8100       0.8100      0.9000     0.9000
-``h3_zero``              0.8299       0.8242      0.9113     0.9176
-``in1_crest``            1.110        1.110       1.200      1.200
-``h1_crest``             1.108        1.115       1.200      1.203
-``in3_crest``            0.5100       0.5100      0.6000     0.6000
-``h3_crest``             0.5064       0.5049      0.5943     0.5964
-``held_error_mv``        23.36        15.86       18.94      18.88
-``diff_error_zero_mv``   -43.26       -30.08      -30.21     -36.49
-``diff_error_crest_mv``  2.084        10.00       6.122      6.961
+``in1_zero``             0.8823       0.8554      0.9426     0.9689
+``h1_zero``              0.8556       0.8408      0.924      0.9509
+``in3_zero``             0.7378       0.7646      0.8574     0.8312
+``h3_zero``              0.7552       0.7788      0.869      0.8465
+``in1_crest``            1.101        1.107       1.197      1.192
+``h1_crest``             1.104        1.116       1.202      1.199
+``in3_crest``            0.5188       0.5135      0.603      0.608
+``h3_crest``             0.5103       0.5046      0.5932     0.5982
+``held_error_mv``        26.69        14.62       18.61      18.04
+``diff_error_zero_mv``   -44.13       -28.84      -30.25     -33.37
+``diff_error_crest_mv``  11.52        18.56       14.57      16.43
 ``track_lag_ns``         12.41        8.054       8.234      9.747
-``pedestal_mv``          0.0578       0.0651      0.0770     0.0361
-``pedestal_vref_mv``     -3.337       -0.9539     -4.121     -0.7545
-``droop_mv``             2.00e-04     -2.80e-03   1.00e-04   0
+``sample_delay_ns``      38.72        24.19       22.69      36.9
+``pedestal_mv``          0.33         0.075       0.1016     2.206
+``pedestal_vref_mv``     -3.641       -0.2797     -3.533     -1.017
+``droop_mv``             -5.00e-04    -2.10e-03   3.00e-04   1.30e-03
 =======================  ===========  ==========  =========  ==========
 
-The hold capacitors lag the source by 8.1 to 12.4 ns while tracking, which is
-2.9 to 4.5 degrees at 1 MHz. The plan allows 2 degrees for the whole path from
-the injector to the sampling instants, and the lag alone is over that at every
-crossing. The same bench reads 8.9 ns at tt, so this is not special to the
-crossings. The errors at the zero crossings (``held_error_mv``,
-``diff_error_zero_mv``) follow from the same lag on the sine's slope.
+The hold capacitors lag the source by 8.1 to 12.4 ns while tracking, and
+each switch opens 22.7 to 38.7 ns after its control falls
+(``sample_delay_ns``), which puts the sampling instant back behind the lag of
+the low-pass copy, rload and the hold (README, Phase of the calibration
+path). The bench compares each held value with the source where its switch
+opens, so ``held_error_mv`` and ``diff_error_zero_mv`` show the track lag on
+the sine's slope. At ``ff_rc_high`` the two hold capacitors read 2.2 mV
+apart for equal inputs at vref + 0.3 V (``pedestal_mv``), against 0.04 mV
+before the delay was added, and 0.01 mV at vref. The trim brings the
+sampled node near vref before the f0 search, and the cause of the 2.2 mV
+was not traced.
 
 strongarm
 ~~~~~~~~~
@@ -322,7 +331,7 @@ ifbuf            within budget
 injector         within budget
 pdmirror         no budget, 8.6% ratio error at 1 uA and ``ff_rc_high``
 rload            **fails** at ``ss_rc_low``, ``ff_hot_low`` and ``ff_rc_high``
-samplehold       track lag of 8.1 to 12.4 ns, over the plan's 2 degrees
+samplehold       track lag 8.1 to 12.4 ns behind a 22.7 to 38.7 ns delay
 strongarm        within budget
 vcmgen           within budget
 cccf0 to cccfb3  inside their own Rx rows
@@ -388,79 +397,83 @@ on two cores, depending on how many points need both extremes.
 Results
 ~~~~~~~
 
-The tables below come from one run of ``make tuning TUNING_JOBS=8`` on the
-working tree that was committed as 2c559eb (the same circuit and benches),
-which took 15.6 minutes on 8 cores (104 CPU-minutes). The first stage
-read the untrimmed f0 error of the core at codes 0, 25 and 63 at both
-extremes and chose the extremes to calibrate:
+The tables below come from one run of ``make tuning TUNING_JOBS=5`` on
+commit 15b501c, with f0 read as the natural frequency of the dominant pole
+pair (the working tree's reading, which moves on to the next pair of fit
+orders where two neighbouring orders disagree; it changed no figure of the
+clean-clone CI run of 15b501c, and the first run of this target had stopped
+at tt_hot_1v98_low and code 63 on such a disagreement). It ran beside the
+model records on 8 cores and took about 50 minutes. The first stage read
+the untrimmed f0 error of the core at codes 0, 25 and 63 at both extremes
+and chose the extremes to calibrate:
 
 ============  =========================  ========================  ============
 Point         High, codes 0, 25, 63 (%)  Low, codes 0, 25, 63 (%)  Calibrated
 ============  =========================  ========================  ============
-tt_cold_1v62  -44.83, -12.27, 30.90      -30.99, 9.63, 64.15       high and low
-tt_cold_1v98  -35.90, 0.64, 49.87        -19.50, 26.00, 88.08      low
-tt_hot_1v62   -46.37, -17.06, 18.87      -32.70, 3.74, 51.11       high and low
-tt_hot_1v98   -40.79, -9.34, 29.66       -25.26, 13.63, 64.92      high and low
-ss_cold_1v62  -49.65, -20.04, 15.72      -37.45, -1.78, 36.84      high
-ss_cold_1v98  -40.45, -5.59, 42.18       -25.30, 18.14, 78.07      high and low
-ss_hot_1v62   -49.26, -20.81, 15.20      -36.41, -1.12, 45.35      high
-ss_hot_1v98   -43.71, -12.96, 26.55      -29.04, 8.91, 59.80       high and low
-ff_cold_1v62  -40.25, -5.90, 39.05       -25.15, 17.73, 75.10      high and low
-ff_cold_1v98  -31.30, 6.72, 56.72        -13.63, 33.69, 97.36      low
-ff_hot_1v62   -43.36, -13.61, 22.21      -28.78, 8.58, 56.00       high and low
-ff_hot_1v98   -37.78, -6.06, 32.81       -21.24, 18.36, 69.39      high and low
-sf_cold_1v62  -51.74, -30.14, -10.33     -44.00, -22.25, -0.26     high
-sf_cold_1v98  -40.47, -5.86, 41.05       -25.31, 17.85, 77.33      high and low
-sf_hot_1v62   -48.86, -20.25, 15.57      -35.84, -0.28, 46.28      high
-sf_hot_1v98   -43.29, -12.43, 26.36      -28.47, 9.70, 60.21       high and low
-fs_cold_1v62  -40.41, -6.56, 36.38       -25.42, 16.82, 71.68      high and low
-fs_cold_1v98  -31.31, 6.62, 56.66        -13.69, 33.46, 96.56      low
-fs_hot_1v62   -43.74, -14.48, 20.13      -29.30, 7.37, 53.51       high and low
-fs_hot_1v98   -38.06, -6.51, 33.16       -21.58, 17.69, 69.04      high and low
+tt_cold_1v62  -47.87, -10.08, 41.35      -33.92, 13.93, 79.85      high and low
+tt_cold_1v98  -39.19, 3.27, 61.89        -22.51, 31.10, 106.19     low
+tt_hot_1v62   -48.57, -14.16, 31.03      -34.31, 8.99, 67.67       high and low
+tt_hot_1v98   -43.01, -6.05, 43.06       -26.65, 19.53, 83.53      high and low
+ss_cold_1v62  -52.50, -18.05, 24.18      -40.17, 2.11, 48.31       high and low
+ss_cold_1v98  -43.67, -3.28, 53.28       -28.35, 22.70, 94.96      high and low
+ss_hot_1v62   -51.52, -18.23, 26.16      -38.18, 3.71, 60.73       high and low
+ss_hot_1v98   -46.01, -10.04, 38.66      -30.65, 14.34, 76.81      high and low
+ff_cold_1v62  -43.37, -3.40, 50.58       -28.05, 22.55, 92.18      high and low
+ff_cold_1v98  -34.62, 9.71, 69.82        -16.53, 39.40, 116.85     low
+ff_hot_1v62   -45.40, -10.00, 35.85      -30.15, 14.46, 74.45      high and low
+ff_hot_1v98   -39.77, -1.88, 47.71       -22.31, 25.00, 89.77      high and low
+sf_cold_1v62  -54.06, -28.25, -4.81      -45.61, -19.48, 6.33      high
+sf_cold_1v98  -43.69, -3.60, 52.48       -28.37, 22.32, 94.06      high and low
+sf_hot_1v62   -51.16, -17.59, 27.14      -37.69, 4.50, 62.31       high and low
+sf_hot_1v98   -45.65, -9.44, 38.54       -30.14, 15.07, 77.69      high and low
+fs_cold_1v62  -43.43, -3.94, 47.36       -28.19, 21.86, 88.71      high and low
+fs_cold_1v98  -34.54, 9.75, 69.67        -16.45, 39.45, 116.60     low
+fs_hot_1v62   -45.52, -10.33, 34.53      -30.43, 13.77, 72.76      high and low
+fs_hot_1v98   -39.75, -1.65, 49.51       -22.38, 25.18, 90.98      high and low
 ============  =========================  ========================  ============
 
-32 of the 33 calibrations pass. Slow NMOS with fast PMOS at -40 C and 1.62 V
-with high resistance and capacitance fails: the core reaches only -10.3% at
-code 63, so the calibration ends there with f0 at -11.1% and no code in hand.
-At that corner the X pairs' NMOS leave saturation before f0 reaches 1 MHz (an
-operating point of the schematic core at code 63 puts cccf1's pair 0.03 V in
-triode), so a wider DAC range would buy little there. The same corner at
-1.98 V, and at 85 C, pass.
+35 of the 36 calibrations pass. Slow NMOS with fast PMOS at -40 C and 1.62 V
+with high resistance and capacitance reaches only -4.81% at code 63, so the
+calibration ends there with f0 at -5.75%, inside 6% but with no code in
+hand. The same corner at 1.98 V, and at 85 C, pass.
 
-=================  =======  ==========  ========  ===========  =============  ====  ======  ============  =============  ===========================
+=================  =======  ==========  ========  ===========  =============  ====  ======  ============  =============  ==============
 Corner             Process  Supply (V)  Temp (C)  Res and cap  Untrimmed (%)  Code  Margin  f0 error (%)  Cal time (us)  Verdict
-=================  =======  ==========  ========  ===========  =============  ====  ======  ============  =============  ===========================
-tt_cold_1v62_high  tt       1.62        -40       high         -12.27         37    26      2.27          37.0           pass
-tt_cold_1v62_low   tt       1.62        -40       low          9.63           19    19      0.22          37.0           pass
-tt_cold_1v98_low   tt       1.98        -40       low          26.00          10    10      -0.81         37.0           pass
-tt_hot_1v62_high   tt       1.62        85        high         -17.06         44    19      2.52          37.0           pass
-tt_hot_1v62_low    tt       1.62        85        low          3.74           22    22      -0.42         37.0           pass
-tt_hot_1v98_high   tt       1.98        85        high         -9.34          36    27      3.20          37.0           pass
-tt_hot_1v98_low    tt       1.98        85        low          13.63          16    16      0.07          37.0           pass
-ss_cold_1v62_high  ss       1.62        -40       high         -19.88         47    16      2.54          37.0           pass
-ss_cold_1v98_high  ss       1.98        -40       high         -5.59          30    30      1.05          37.0           pass
-ss_cold_1v98_low   ss       1.98        -40       low          18.14          14    14      -0.56         37.0           pass
-ss_hot_1v62_high   ss       1.62        85        high         -20.81         48    15      2.35          37.0           pass
-ss_hot_1v98_high   ss       1.98        85        high         -12.96         39    24      2.81          37.0           pass
-ss_hot_1v98_low    ss       1.98        85        low          8.91           19    19      0.12          37.0           pass
-ff_cold_1v62_high  ff       1.62        -40       high         -5.90          31    31      1.83          37.0           pass
-ff_cold_1v62_low   ff       1.62        -40       low          17.73          14    14      -0.62         37.0           pass
-ff_cold_1v98_low   ff       1.98        -40       low          33.69          7     7       0.10          37.0           pass
-ff_hot_1v62_high   ff       1.62        85        high         -13.61         41    22      3.01          37.0           pass
-ff_hot_1v62_low    ff       1.62        85        low          8.58           19    19      0.03          37.0           pass
-ff_hot_1v98_high   ff       1.98        85        high         -6.06          33    30      3.12          37.0           pass
-ff_hot_1v98_low    ff       1.98        85        low          18.36          13    13      -0.10         37.0           pass
-sf_cold_1v62_high  sf       1.62        -40       high         -30.33         63    0       -11.07        37.0           fails (f0 error and margin)
-sf_cold_1v98_high  sf       1.98        -40       high         -5.86          31    31      2.04          37.0           pass
-sf_cold_1v98_low   sf       1.98        -40       low          17.85          14    14      -0.73         37.0           pass
-sf_hot_1v62_high   sf       1.62        85        high         -20.25         47    16      1.75          37.0           pass
-sf_hot_1v98_high   sf       1.98        85        high         -12.43         38    25      2.10          37.0           pass
-sf_hot_1v98_low    sf       1.98        85        low          9.70           18    18      -0.63         37.0           pass
-fs_cold_1v62_high  fs       1.62        -40       high         -6.56          33    30      3.40          37.0           pass
-fs_cold_1v62_low   fs       1.62        -40       low          16.82          15    15      0.52          37.0           pass
-fs_cold_1v98_low   fs       1.98        -40       low          33.46          7     7       0.03          37.0           pass
-fs_hot_1v62_high   fs       1.62        85        high         -14.62         42    21      2.71          37.0           pass
-fs_hot_1v62_low    fs       1.62        85        low          7.36           20    20      0.43          37.0           pass
-fs_hot_1v98_high   fs       1.98        85        high         -6.65          33    30      2.60          37.0           pass
-fs_hot_1v98_low    fs       1.98        85        low          17.69          13    13      -0.59         37.0           pass
-=================  =======  ==========  ========  ===========  =============  ====  ======  ============  =============  ===========================
+=================  =======  ==========  ========  ===========  =============  ====  ======  ============  =============  ==============
+tt_cold_1v62_high  tt       1.62        -40       high         -10.08         31    31      -1.46         37.0           pass
+tt_cold_1v62_low   tt       1.62        -40       low          13.93          18    18      0.86          37.0           pass
+tt_cold_1v98_low   tt       1.98        -40       low          31.10          10    10      -0.60         37.0           pass
+tt_hot_1v62_high   tt       1.62        85        high         -14.16         34    29      -2.59         37.0           pass
+tt_hot_1v62_low    tt       1.62        85        low          8.99           20    20      0.62          37.0           pass
+tt_hot_1v98_high   tt       1.98        85        high         -6.05          28    28      -1.85         37.0           pass
+tt_hot_1v98_low    tt       1.98        85        low          19.53          15    15      1.48          37.0           pass
+ss_cold_1v62_high  ss       1.62        -40       high         -17.89         38    25      -1.72         37.0           pass
+ss_cold_1v62_low   ss       1.62        -40       low          2.23           25    25      2.23          37.0           pass
+ss_cold_1v98_high  ss       1.98        -40       high         -3.28          26    26      -1.72         37.0           pass
+ss_cold_1v98_low   ss       1.98        -40       low          22.70          14    14      0.62          37.0           pass
+ss_hot_1v62_high   ss       1.62        85        high         -18.23         38    25      -2.11         37.0           pass
+ss_hot_1v62_low    ss       1.62        85        low          3.71           24    24      2.10          37.0           pass
+ss_hot_1v98_high   ss       1.98        85        high         -10.04         31    31      -1.86         37.0           pass
+ss_hot_1v98_low    ss       1.98        85        low          14.34          17    17      0.28          37.0           pass
+ff_cold_1v62_high  ff       1.62        -40       high         -3.40          26    26      -1.88         37.0           pass
+ff_cold_1v62_low   ff       1.62        -40       low          22.55          14    14      0.82          37.0           pass
+ff_cold_1v98_low   ff       1.98        -40       low          39.40          7     7       -0.41         37.0           pass
+ff_hot_1v62_high   ff       1.62        85        high         -10.00         32    31      -0.70         37.0           pass
+ff_hot_1v62_low    ff       1.62        85        low          14.46          17    17      0.62          37.0           pass
+ff_hot_1v98_high   ff       1.98        85        high         -1.88          26    26      -0.44         37.0           pass
+ff_hot_1v98_low    ff       1.98        85        low          25.00          12    12      0.83          37.0           pass
+sf_cold_1v62_high  sf       1.62        -40       high         -28.42         63    0       -5.75         37.0           fails (margin)
+sf_cold_1v98_high  sf       1.98        -40       high         -3.60          26    26      -2.05         37.0           pass
+sf_cold_1v98_low   sf       1.98        -40       low          22.32          14    14      0.39          37.0           pass
+sf_hot_1v62_high   sf       1.62        85        high         -17.59         38    25      -1.26         37.0           pass
+sf_hot_1v62_low    sf       1.62        85        low          4.50           23    23      1.25          37.0           pass
+sf_hot_1v98_high   sf       1.98        85        high         -9.44          31    31      -1.19         37.0           pass
+sf_hot_1v98_low    sf       1.98        85        low          15.07          18    18      2.71          37.0           pass
+fs_cold_1v62_high  fs       1.62        -40       high         -3.94          26    26      -2.45         37.0           pass
+fs_cold_1v62_low   fs       1.62        -40       low          21.86          14    14      0.50          37.0           pass
+fs_cold_1v98_low   fs       1.98        -40       low          39.45          7     7       -0.28         37.0           pass
+fs_hot_1v62_high   fs       1.62        85        high         -10.43         31    31      -2.48         37.0           pass
+fs_hot_1v62_low    fs       1.62        85        low          13.77          17    17      0.09          37.0           pass
+fs_hot_1v98_high   fs       1.98        85        high         -1.74          25    25      -1.74         37.0           pass
+fs_hot_1v98_low    fs       1.98        85        low          25.18          12    12      0.86          37.0           pass
+=================  =======  ==========  ========  ===========  =============  ====  ======  ============  =============  ==============

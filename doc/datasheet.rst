@@ -131,7 +131,10 @@ vref and sets a signed current into the first integrator in steps of about
 0.2 uA. The f0 search then injects a 1 MHz square current of +-Ib, samples
 the low-pass response at the two quarter-period instants and compares the two
 samples. At f0 they are equal, so the comparison needs no absolute reference
-and cancels the offsets of the path. After ``cal_done`` the test current, the
+and cancels the offsets of the path. Each sample is taken about 29 ns after
+its clock edge (20 to 42 ns over the corners), because the copies that carry
+the response to the sampling capacitors lag the filter by that much at
+1 MHz. After ``cal_done`` the test current, the
 calibration load, the sampling switches and the latch are off, and the clock
 is stopped.
 
@@ -151,17 +154,17 @@ percent of 1 MHz.
      - At -40 C
      - At 85 C
    * - tt, 1.8 V
-     - 27
-     - +2.5%
-     - -3.4%
+     - 21
+     - +2.8%
+     - -3.6%
    * - ss, 1.62 V
-     - 48
-     - -2.6%
-     - -1.9%
+     - 34
+     - -2.4%
+     - -2.0%
    * - ff, 1.98 V
-     - 12
-     - +4.8%
-     - -4.4%
+     - 10
+     - +5.0%
+     - -4.5%
 
 The fast corner drifts by up to 0.08% per kelvin. Repeat the calibration, by
 pulsing ``rst_n``, whenever the temperature has moved by 40 K since the last
@@ -193,19 +196,19 @@ that follow.
 The output noise is flicker noise up to about 30 kHz, so a longer average
 gains little. What cancels the slow part is subtracting the zero read from a
 reading of the same length taken after ``zero`` falls and 10 us of settling.
-That difference carries 0.22 uA rms, 0.67 uA at 3 sigma, referred to the
+That difference carries 0.21 uA rms, 0.63 uA at 3 sigma, referred to the
 photodiode.
 
 Repeat the zero read as the temperature moves. The zeroed dark reading moves
-by up to 18 uA at the photodiode, at 3 sigma, between 27 C and either end of
-the range, about 0.3 uA per kelvin. A zero read therefore corrects readings
+by up to 22 uA at the photodiode, at 3 sigma, between 27 C and either end of
+the range, about 0.4 uA per kelvin. A zero read therefore corrects readings
 only within a kelvin or two of the temperature at which you took it.
 
 Results
 -------
 
-Every figure below comes from the clean-clone CI run of commit 59df2c5
-(1349 s on 8 cores), that is ``signoff run signoff/sesquad.toml`` inside
+Every figure below comes from the clean-clone CI run of commit 15b501c
+(2607 s on 8 cores), that is ``signoff run signoff/sesquad.toml`` inside
 ``.ci/run``, which ended SIGNOFF OPEN with exit 0. The view says what was simulated. "Extracted core" means the
 drawn cells (cccf0, cccf1, cccfb2, cccfb3 and mim20p) from their extracted
 layouts with every other block as its schematic; "schematic" means a block
@@ -225,48 +228,53 @@ fixed-seed draws and give the mean plus or minus three sigma. Noise comes from
      - View
    * - Tone gain at 1 MHz, photodiode to ``ibp``, after calibration
      - -40 +-1 dB
-     - -40.51 dB
-     - ss_cold, 50 uA
+     - -39.51 dB
+     - ff_hot, 50 uA
      - extracted core
    * - f0 after calibration, at 0 and 50 uA
      - +-6%
-     - +2.54%
-     - ss_cold, 0 uA
+     - -2.38%
+     - ss_hot, 50 uA
      - extracted core
    * - f0 after calibration, stretch
      - +-3%
-     - +2.54%
-     - ss_cold, 0 uA
+     - -2.38%
+     - ss_hot, 50 uA
+     - extracted core
+   * - Band-pass peak after calibration (printed)
+     - none
+     - -2.05 to +1.36%
+     - ss_hot to ff_hot
      - extracted core
    * - f0 before calibration at code 25 (reported)
      - none
-     - -21.1 to +33.7%
+     - -18.5 to +39.4%
      - ss_hot to ff_cold
      - extracted core
    * - f0 after calibration under mismatch
      - +-6%, 3 sigma
-     - -1.66 to +0.66%
+     - -3.64 to +0.18%
      - tt, 30 draws
      - model
    * - f0 after the model's calibration at the typical draw
      - +-6%
-     - -0.03%
+     - -0.66%
      - tt
      - model
    * - Model f0 against the transistors at codes 0, 25 and 63
      - +-3%
-     - -2.39%
-     - ff_hot, code 0
+     - +2.11%
+     - ff_hot, code 63
      - model and extracted core
    * - Q at the calibrated code
      - 0.85 to 1.15
-     - 1.057
-     - ff_hot, 0 uA
+     - 0.941
+     - ss_hot, 50 uA
      - extracted core
    * - Low-pass gain at 10 kHz, the farthest from -40 dB of 1, 25 and 50 uA
      - -40 +-1 dB
-     - -39.96 dB
-     - ff_hot
+     - -39.97 dB
+     - tt
      - extracted core
    * - Low-pass THD, 0 to 50 uA at 100 kHz
      - < -40 dB
@@ -280,7 +288,7 @@ fixed-seed draws and give the mean plus or minus three sigma. Noise comes from
      - extracted core
    * - Input noise, 1 kHz to 1 MHz
      - < 1 uA rms
-     - 1.11 uA (missed)
+     - 1.10 uA (missed)
      - tt, 25 uA
      - extracted core, ``.noise``
    * - Calibration time from reset release
@@ -290,7 +298,7 @@ fixed-seed draws and give the mean plus or minus three sigma. Noise comes from
      - extracted core
    * - Supply current after calibration
      - < 300 uA
-     - 285.9 uA
+     - 263.7 uA
      - tt, 50 uA
      - extracted core
    * - vcmgen loop phase margin
@@ -305,52 +313,52 @@ fixed-seed draws and give the mean plus or minus three sigma. Noise comes from
      - extracted core
    * - Dark offset before the trim, at the photodiode (printed)
      - none
-     - -238 to +274 uA
+     - -361 to +386 uA
      - tt, 30 draws
      - extracted core
    * - Dark offset at ``ilp`` after calibration
      - +-0.5 uA, 3 sigma
-     - -0.23 to +0.27 uA
+     - -0.29 to +0.34 uA
      - tt, 30 draws
      - extracted core
    * - Zeroed dark reading, 3 sigma of its noise
      - < 1 uA
-     - 0.67 uA
+     - 0.63 uA
      - tt, 25 uA
      - extracted core, ``.noise``
    * - Noise of one 100 us and one 10 us average (printed)
      - none
-     - 0.35 and 0.43 uA rms
+     - 0.33 and 0.41 uA rms
      - tt, 25 uA
      - extracted core, ``.noise``
    * - Reading of 1 uA after the zero read
      - +-1 uA, 3 sigma
-     - -0.16 to +0.14 uA
+     - -0.19 to +0.16 uA
      - tt, 30 draws
      - extracted core
    * - Reading of 5 uA after the zero read
      - +-1 uA, 3 sigma
-     - -0.82 to +0.72 uA
+     - -0.93 to +0.79 uA
      - tt, 30 draws
      - extracted core
    * - Zeroed dark reading, change to -40 C and 85 C (printed)
      - none
-     - -17.9 to +18.1 uA
+     - -22.4 to +21.3 uA
      - tt, 30 draws
      - extracted core
    * - Band-pass DC at ``ibp`` after calibration (printed)
      - none
-     - -2.25 to +2.26 uA
+     - -1.72 to +2.01 uA
      - tt, 30 draws
      - extracted core
    * - f0 with 4.2 uA forced into or out of node A
      - +-6%
-     - +3.98%
+     - -2.02%
      - ss_cold
      - extracted core
    * - Latch offset with its hold pair
      - +-10 mV, 3 sigma
-     - -6.6 to +9.5 mV
+     - -6.2 to +8.0 mV
      - tt, 30 draws
      - schematic
    * - Latch at vref +-0.35 V, 2 mV either side
@@ -360,7 +368,7 @@ fixed-seed draws and give the mean plus or minus three sigma. Noise comes from
      - schematic
    * - Latch decision time there
      - < 100 ns
-     - 73.8 ns
+     - 74.8 ns
      - ss_cold, vref - 0.35 V
      - schematic
    * - Photodiode mirror slope against 1:100
@@ -370,7 +378,7 @@ fixed-seed draws and give the mean plus or minus three sigma. Noise comes from
      - schematic
    * - Headroom, least Vds - Vdsat (stretch)
      - > 0 V
-     - -0.142 V (missed)
+     - -0.141 V (missed)
      - ff_hot, code 63
      - extracted core
    * - Logic testbench failures and unknown outputs after reset
@@ -413,7 +421,7 @@ the project. It must turn a passing check into a failing one.
      - LVS mismatch
    * - Latch kickback capacitor drawn twice as long on one input
      - ``f0_model_cal_typical`` (model calibration at tt)
-     - f0 -10.0% at tt
+     - f0 -17.9% at tt
    * - Sequencer ignores the last vote of the f0 search, so bit 0 stays set
      - ``logic_bench`` (Icarus testbench)
      - 7 testbench failures
@@ -423,7 +431,7 @@ Curves
 
 Every curve below is drawn by ``make plots`` (``doc/plots/plots.tcl`` with
 one gnuplot script a plot) from the sign-off run of the clean-clone CI run
-of commit 59df2c5, ``signoff run signoff/sesquad.toml``. Those benches
+of commit 15b501c, ``signoff run signoff/sesquad.toml``. Those benches
 simulate the drawn core (cccf0, cccf1, cccfb2, cccfb3 and mim20p) from its
 extracted layout and every other block from its schematic, so each curve is
 of the extracted core.

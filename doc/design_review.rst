@@ -502,3 +502,22 @@ calculation. R6-1 to R6-3 were taken up by the noise and tuning revision.
        with a number.
      - ``lp_gain``; ``test_gain_post`` (worst first and last, a missing, a
        garbled and a doubled gain). Run: clean-clone CI of 08c924d.
+
+Review of the f0 reading
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix taken
+     - Covered by
+   * - F-1
+     - f0 read at ilp's 90 degree lag shared the calibration path's excess
+       phase, so the pole pair sat 6 to 11% high unseen.
+     - serious
+     - Pole-pair reading, switches opening 29 ns late, DAC recentred.
+     - ``f0_calibrated``. Run: clean-clone CI of dd94721.

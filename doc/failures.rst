@@ -577,3 +577,59 @@ extracted core) and ss_cold on 57, because the cells needed more bias for
 I = Iref (35.5 + code) / 57.5, which puts tt near code 26 and, with the
 mirrors back at L = 1, ff_cold on code 7 and ss_hot on 48 in the calibrate
 runs of the extracted core.
+
+f0 read at the lag of the low-pass output
+-----------------------------------------
+
+f0 was read where ilp lags the filter's input current by 90 degrees. Read
+as the natural frequency of the filter's dominant pole pair, which is the
+specification's f0, the calibrated f0 lay 8.5 to 8.9% above 1 MHz at tt
+(calibrate bench, extracted core). The search nulls the phase of what it
+samples, and the path from the filter's input to the hold capacitors lags
+the pole pair by about 13 degrees at 1 MHz at tt and code 25: 2.4 degrees in
+cccf0, 7.2 in cccfb2's low-pass copy and its steering switch, and 3.3 in
+rload against the capacitance of its node (AC of the core with the
+calibration copy on rload). The 90 degree point of ilp carries most of the
+same lag, so that reading gave +0.9 to +1.7% at tt and could not show the
+error.
+
+f0 and Q are now read from a rational fit of the low-pass and band-pass
+responses. The attempts at the circuit, each a calibrate run of the
+extracted core at the five corners, at 0 and 50 uA:
+
+1. Sample switches opened 28.6 ns late (tt) behind a poly resistor, a MIM
+   capacitor and one inverter: f0 -1.64 to +1.41%, but the codes fell to 4
+   at ff_cold and 37 at ss_cold and ss_hot, which left ff_cold only four
+   codes in hand.
+2. Bias DAC recentred, I = Iref (29.5 + code) / 54, with 1.71 Iref still at
+   code 63: codes 8 to 39, f0 -2.38 to +1.87%, and -2.02 to -0.35% at
+   ss_cold with 4.2 uA forced into or out of node A.
+3. The latch offset row then read +10.70 mV at 3 sigma (30 draws, latch
+   offset bench). The lone inverter behind the slow RC node gave the switch
+   gates edges of a few ns, so more of the h3 switch's charge escaped into
+   vref than the h1 switch's into the rload node. Two more inverters square
+   the edge, and the row reads -6.17 to +8.05 mV.
+
+Photodiode node during the supply ramp
+--------------------------------------
+
+The first clean-clone CI run with the delayed switches stopped the calibrate
+bench at ss_cold and 50 uA with "Timestep too small" 1.14 us into the supply
+ramp. The bench's photodiode, a current source with 10 pF, had charged the
+unpowered input to 6.5 kV, and the node discharged when the first steering
+switch began to conduct. The earlier circuit had crossed that instant with
+other time steps. The bench's photodiode now has its own junction, which
+clamps the node about 0.6 V above the ramping supply and is reverse biased
+by about 1 V in operation.
+
+Pole pair that moves between two fit orders
+-------------------------------------------
+
+The first ``make tuning`` after the new reading stopped at tt, 85 C, 1.98 V
+with low resistance and capacitance, code 63: the fits of orders 5 and 6
+put the pole pair at 1.8315 and 1.8353 MHz, 0.21% apart against the 0.2%
+that the reading demands, and the first stage ended without a choice. The
+reading now moves on to the next pair of neighbouring orders whenever the
+lower one's pair moves, and fails only when no two neighbours agree. It
+gives the same figures as before wherever the first two orders agreed,
+which was every table of the clean-clone CI run of 15b501c.

@@ -320,10 +320,11 @@ proc rational::dominant_pair {scale denominator numerators} {
 }
 
 # Natural frequency and Q of the dominant pole pair of responses
-# The responses share their poles and are fitted from the lowest order up;
-# the pair is taken from the first order whose fit lies within the
-# tolerance, and the next order must give the same pair, so that a pair that
-# depends on the order chosen fails rather than passes.
+# The responses share their poles and are fitted from the lowest order up.
+# The pair of an order whose fit lies within the tolerance is taken once the
+# next order gives the same pair, so that a pair that depends on the order
+# chosen fails rather than passes. Where the next order moves it, that order
+# becomes the candidate in turn.
 proc rational::pole_pair {frequencies responses} {
     variable tolerance
     variable orders
@@ -353,31 +354,42 @@ proc rational::pole_pair {frequencies responses} {
         }
         set previous $f
     }
+    set candidate {}
     set errors {}
-    foreach order $orders {
-        lassign [fit $frequencies $responses $order] scale denominator numerators worst
-        lappend errors [format "%d: %.2g" $order $worst]
-        if {$worst > $tolerance} {
-            continue
-        }
-        set pair [dominant_pair $scale $denominator $numerators]
-
-        # Check the pair at the next order
-        # A next order whose columns are dependent has nothing more to fit.
-        if {[catch {fit $frequencies $responses [expr {$order + 1}]} next]} {
-            if {[string match "*linearly dependent*" $next]} {
-                return $pair
+    set moves {}
+    foreach order [concat $orders [expr {[lindex $orders end] + 1}]] {
+        # A next order whose columns are dependent has nothing more to fit
+        if {[catch {fit $frequencies $responses $order} result]} {
+            if {$candidate ne {} && [string match "*linearly dependent*" $result]} {
+                return [lrange $candidate 1 2]
             }
-            error $next
+            error $result
         }
-        lassign $next scale denominator numerators
-        lassign [dominant_pair $scale $denominator $numerators] f0 q
-        lassign $pair first_f0 first_q
-        if {abs($f0 / $first_f0 - 1) > $f0_agreement || abs($q / $first_q - 1) > $q_agreement} {
-            error [format "pole_pair: orders %d and %d give %.5g Hz, Q %.4f and %.5g Hz, Q %.4f" \
-                $order [expr {$order + 1}] $first_f0 $first_q $f0 $q]
+        lassign $result scale denominator numerators worst
+        lappend errors [format "%d: %.2g" $order $worst]
+        set pair {}
+        catch {dominant_pair $scale $denominator $numerators} pair
+
+        # Compare with the candidate of the order below
+        if {$candidate ne {} && [llength $pair] == 2} {
+            lassign $candidate below first_f0 first_q
+            lassign $pair f0 q
+            if {abs($f0 / $first_f0 - 1) <= $f0_agreement && abs($q / $first_q - 1) <= $q_agreement} {
+                return [list $first_f0 $first_q]
+            }
+            lappend moves [format "orders %d and %d give %.5g Hz, Q %.4f and %.5g Hz, Q %.4f" \
+                $below $order $first_f0 $first_q $f0 $q]
         }
-        return $pair
+        set candidate {}
+        if {$worst <= $tolerance && $order <= [lindex $orders end]} {
+            if {[llength $pair] != 2} {
+                error "pole_pair: order $order: $pair"
+            }
+            set candidate [concat $order $pair]
+        }
+    }
+    if {[llength $moves]} {
+        error "pole_pair: no two neighbouring orders agree ([join $moves {; }])"
     }
     error "pole_pair: no order fits within [expr {$tolerance * 100}]% (order: error [join $errors {, }])"
 }

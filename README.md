@@ -20,18 +20,15 @@ the system can read and subtract the remaining dark output.
  cccfb2 W2 = V(A) ─► X of cccf1, cccfb3        cccfb3 W3 = V(B) ─► X of cccfb2
  cccf1 Z- ─► ibp           cccfb2 Z- ─► ilp, or ─► rload ─► vref while calibrating
  iref ─► biasdac          vcmgen ─► two poles ─► vcm (Y of every cell), vref
- rload, vref ─► samplehold (s1, s3; sref puts vref on h3) ─► strongarm ─► cmp ─► logic
+ rload, vref ─► samplehold (s1, s3, each 29 ns late; sref puts vref on h3) ─► strongarm ─► cmp ─► logic
  logic ─► trim[5:0] ─► trimdac;  code[5:0] ─► biasdac ─► Ib0..Ib3, buffer, injector and trim bias
 ```
 
 ## Results
 
 Every figure below comes from the `signoff run signoff/sesquad.toml` that
-`.ci/run` made on a clean clone of commit 59df2c5, which ended SIGNOFF OPEN
-with exit 0, read from its table `build/signoff/sesquad/spec/table.md`. A
-`signoff run` of the same circuit in the working tree read the same table,
-and so did the clean-clone run of dda55ac, whose scripts share two more
-helpers with the same behaviour.
+`.ci/run` made on a clean clone of commit 15b501c, which ended SIGNOFF OPEN
+with exit 0, read from its table `build/signoff/sesquad/spec/table.md`.
 The drawn core (cccf0,
 cccf1, cccfb2, cccfb3 and both mim20p) is simulated from its extracted layout
 with capacitance; every other block is its schematic with estimated wire
@@ -44,54 +41,63 @@ tt and report the mean plus or minus three sigma. Noise rows come from the
 
 | Row | Limit | Worst figure | Where | View |
 |---|---|---|---|---|
-| f0 after calibration (`f0_calibrated`) | ±6% | +2.54% | ss_cold, 0 uA | extracted core |
-| f0 after calibration, stretch | ±3% | +2.54% | ss_cold, 0 uA | extracted core |
-| f0 before calibration, code 25 (reported) | none | -21.1% to +33.7% | ss_hot to ff_cold | extracted core |
-| Q at the calibrated code (`q_calibrated`) | 0.85 to 1.15 | 1.057 | ff_hot, 0 uA | extracted core |
-| Low-pass gain at 10 kHz, the farthest from -40 dB of 1, 25 and 50 uA (`lp_gain`) | -40 ±1 dB | -39.96 dB | ff_hot | extracted core |
+| f0 after calibration (`f0_calibrated`) | ±6% | -2.38% | ss_hot, 50 uA | extracted core |
+| f0 after calibration, stretch | ±3% | -2.38% | ss_hot, 50 uA | extracted core |
+| Band-pass peak after calibration (`f0_bp_peak`, printed) | none | -2.05% to +1.36% | ss_hot to ff_hot | extracted core |
+| f0 before calibration, code 25 (reported) | none | -18.5% to +39.4% | ss_hot to ff_cold | extracted core |
+| Q at the calibrated code (`q_calibrated`) | 0.85 to 1.15 | 0.941 | ss_hot, 50 uA | extracted core |
+| Low-pass gain at 10 kHz, the farthest from -40 dB of 1, 25 and 50 uA (`lp_gain`) | -40 ±1 dB | -39.97 dB | tt | extracted core |
 | Low-pass THD, 0 to 50 uA at 100 kHz (`lp_thd`) | < -40 dB | -46.6 dB | ss_hot | extracted core |
 | Low-pass THD, stretch | < -50 dB | -46.6 dB (missed) | ss_hot | extracted core |
-| Input noise, 1 kHz to 1 MHz (`input_noise`) | < 1 uA rms | 1.11 uA (missed) | tt, 25 uA | extracted core, .noise |
+| Input noise, 1 kHz to 1 MHz (`input_noise`) | < 1 uA rms | 1.10 uA (missed) | tt, 25 uA | extracted core, .noise |
 | Calibration time (`cal_time`) | < 40 us | 37.0 us | every corner | extracted core |
-| Supply current after calibration (`supply_current`) | < 300 uA | 285.9 uA | tt | extracted core |
-| Tone gain at 1 MHz (`function`, `function_tt`) | -40 ±1 dB | -40.51 dB | ss_cold | extracted core |
+| Supply current after calibration (`supply_current`) | < 300 uA | 263.7 uA | tt | extracted core |
+| Tone gain at 1 MHz (`function`, `function_tt`) | -40 ±1 dB | -39.51 dB | ff_hot | extracted core |
 | vcmgen loop phase margin (`vcm_loop_margin`) | > 60 deg | 75.8 deg | ff_hot | extracted core |
-| vcm at reset release, 20 us after the supply, against its final value (`vcm_startup`) | < 1 mV | 0.039 mV | ss_cold | extracted core |
-| Calibrated code and its margin to 0 or 63 | printed | 7 (codes 7 to 48) | ff_cold, ss_hot | extracted core |
-| Dark offset before the trim, at the photodiode | printed | -238 to +274 uA | tt, mismatch | extracted core |
-| Dark offset at ilp after calibration (`offset_trimmed`) | ±0.5 uA | -0.23 to +0.27 uA | tt, mismatch | extracted core |
-| Dark reading after the zero read, 3 sigma of its noise (`zero_dark`) | < 1 uA | 0.67 uA | tt, 25 uA | extracted core, .noise |
-| Noise of one 100 us average, and of 10 us, rms (printed) | none | 0.35 uA, 0.43 uA | tt, 25 uA | extracted core, .noise |
-| Reading of 1 uA after the zero read (`zero_reading_1u`) | ±1 uA | -0.16 to +0.14 uA | tt, mismatch | extracted core |
-| Reading of 5 uA after the zero read (`zero_reading_5u`) | ±1 uA | -0.82 to +0.72 uA | tt, mismatch | extracted core |
-| Zeroed dark reading, change to -40 C and to 85 C | printed | -17.9 to +18.1 uA | tt, mismatch | extracted core |
-| Band-pass DC after calibration, at ibp | printed | -2.25 to +2.26 uA | tt, mismatch | extracted core |
-| Code margin under mismatch | printed | 20 | tt, mismatch | extracted core |
-| f0 with 4.2 uA forced into or out of node A (`f0_offset_crossing`) | ±6% | +3.98% | ss_cold | extracted core |
-| Latch offset with its hold pair (`latch_offset`) | ±10 mV | -6.6 to +9.5 mV | tt, mismatch | schematic |
+| vcm at reset release, 20 us after the supply, against its final value (`vcm_startup`) | < 1 mV | 0.038 mV | ss_cold | extracted core |
+| Calibrated code and its margin to 0 or 63 | printed | 7 (codes 7 to 39) | ff_cold | extracted core |
+| Dark offset before the trim, at the photodiode | printed | -361 to +386 uA | tt, mismatch | extracted core |
+| Dark offset at ilp after calibration (`offset_trimmed`) | ±0.5 uA | -0.29 to +0.34 uA | tt, mismatch | extracted core |
+| Dark reading after the zero read, 3 sigma of its noise (`zero_dark`) | < 1 uA | 0.63 uA | tt, 25 uA | extracted core, .noise |
+| Noise of one 100 us average, and of 10 us, rms (printed) | none | 0.33 uA, 0.41 uA | tt, 25 uA | extracted core, .noise |
+| Reading of 1 uA after the zero read (`zero_reading_1u`) | ±1 uA | -0.19 to +0.16 uA | tt, mismatch | extracted core |
+| Reading of 5 uA after the zero read (`zero_reading_5u`) | ±1 uA | -0.93 to +0.79 uA | tt, mismatch | extracted core |
+| Zeroed dark reading, change to -40 C and to 85 C | printed | -22.4 to +21.3 uA | tt, mismatch | extracted core |
+| Band-pass DC after calibration, at ibp | printed | -1.72 to +2.01 uA | tt, mismatch | extracted core |
+| Code margin under mismatch | printed | 15 | tt, mismatch | extracted core |
+| f0 with 4.2 uA forced into or out of node A (`f0_offset_crossing`) | ±6% | -2.02% | ss_cold | extracted core |
+| Latch offset with its hold pair (`latch_offset`) | ±10 mV | -6.2 to +8.0 mV | tt, mismatch | schematic |
 | Latch at vref ± 0.35 V, ±2 mV (`latch_cm`) | no wrong decision | none wrong | ss_cold and ff_hot | schematic |
-| Latch decision time there (`latch_cm_time`) | < 100 ns | 73.8 ns | ss_cold, vref - 0.35 V | schematic |
+| Latch decision time there (`latch_cm_time`) | < 100 ns | 74.8 ns | ss_cold, vref - 0.35 V | schematic |
 | Photodiode mirror slope (`mirror_gain`) | ±2% | +0.15% | ff_cold | schematic |
-| Rx spread at code 25, sigma/mean | printed | 4.0% (cccfb3) to 6.0% (cccfb2) | tt, mismatch | schematic |
-| Headroom, least Vds - Vdsat (own stretch row) | > 0 V | -0.142 V (missed) | ff_hot, code 63 | extracted core |
-| f0 after calibration under mismatch (`f0_mismatch`) | ±6%, 3 sigma | -1.66% to +0.66% | tt, mismatch | model |
-| f0 after the model's calibration at the typical draw (own row `f0_model_cal_typical`) | ±6% | -0.03% | tt | model |
-| Model f0 against the transistors at codes 0, 25 and 63 (`model_f0`) | ±3% | -2.39% | ff_hot, code 0 | model and extracted core |
-| Model code margin to 0 or 63 under mismatch (printed) | none | 18 | tt, mismatch | model |
+| Rx spread at code 25, sigma/mean | printed | 4.0% (cccfb3) to 6.1% (cccfb2) | tt, mismatch | schematic |
+| Headroom, least Vds - Vdsat (own stretch row) | > 0 V | -0.141 V (missed) | ff_hot, code 63 | extracted core |
+| f0 after calibration under mismatch (`f0_mismatch`) | ±6%, 3 sigma | -3.64% to +0.18% | tt, mismatch | model |
+| f0 after the model's calibration at the typical draw (own row `f0_model_cal_typical`) | ±6% | -0.66% | tt | model |
+| Model f0 against the transistors at codes 0, 25 and 63 (`model_f0`) | ±3% | +2.11% | ff_hot, code 63 | model and extracted core |
+| Model code margin to 0 or 63 under mismatch (printed) | none | 16 | tt, mismatch | model |
 | Logic testbench failures, unknown outputs after reset (`logic_bench`, `logic_reset`) | 0 | 0 and 0 | Icarus | RTL |
 | Logic setup slack, 5% derate (`flow_setup_slack`) | > 0 ns | 6.43 ns | ss_100C_1v60 | routed logic |
 | Logic hold slack, 5% derate (`flow_hold_slack`) | > 0 ns | 0.095 ns | ff_n40C_1v95 | routed logic |
 | Logic routing DRC and antenna violations (`flow_violations`) | 0 | 0 | routed | routed logic |
 
+The calibrated f0 and Q at each corner, from the same run (0 and 50 uA):
+
+| Corner | Code | f0 | Band-pass peak | Q |
+|---|---|---|---|---|
+| tt | 21 | -1.47%, -1.85% | -1.04%, -1.48% | 0.953, 0.946 |
+| ss_cold | 38 | -1.72%, -2.02% | -1.55%, -1.87% | 0.962, 0.957 |
+| ff_hot | 12 | +0.83%, +0.52% | +1.36%, +0.98% | 0.989, 0.982 |
+| ss_hot | 38 | -2.11%, -2.38% | -1.73%, -2.05% | 0.946, 0.941 |
+| ff_cold | 7 | -0.41%, -0.91% | -0.06%, -0.61% | 0.970, 0.961 |
+
 The headroom figure leaves out cccfb2's output steering switches, which carry
-the low-pass current in triode by design. The least headroom is at code 63,
-which now gives 1.7 Iref against 1.6 before: -0.142 V in a PMOS cascode of
-cccfb3 at ff_hot and -0.025 V at ss_hot; at code 0 the figure is -0.014 V at
-ff_hot and 0.026 to 0.050 V elsewhere. At the codes that the chip calibrates
-to, an operating point of the schematic core at each of the five corners
-keeps every conducting device of the cells in saturation, by 0.011 V at
-least (ff_hot and ss_cold), so the cells run at the edge of saturation only
-at the ends of the code range. The
+the low-pass current in triode by design. The least headroom is at code 63
+(1.71 Iref): -0.141 V in a PMOS cascode of cccfb3 at ff_hot and -0.024 V at
+ss_hot. At code 0 (0.55 Iref) the figure is -0.026 V at ff_hot and 0.015 to
+0.048 V elsewhere. The headroom bench reads only the ends of the code range;
+the calibrated codes (7 to 39) were not checked on their own in this
+revision. The
 dark reading after the zero read holds no static part: at dark the zero read
 steers no current, so the offset bench finds the two equal at every draw, and
 what remains is the noise of the two averages.
@@ -117,14 +123,14 @@ pictures are in `doc/layout/`.
 The rows still open, with their reasons, are in `signoff/pending`.
 
 Sign-off runs four planted faults, each a patch applied to a copy of the
-project, and in the CI run of 59df2c5 each turned a passing check into a
+project, and in the CI run of 15b501c each turned a passing check into a
 failing one:
 
 | Fault | Caught by | Result |
 |---|---|---|
 | Photodiode mirror input drawn with 50 units instead of 100 (`tests/faults/pdmirror_ratio.patch`) | `mirror_gain` | +98.9% mirror slope at ff_cold |
 | Top unit of the last MIM column left unstrapped (`tests/faults/mim20p_unit.patch`, run by `signoff/mim20p.toml`) | LVS of mim20p | LVS mismatch |
-| Latch kickback capacitor drawn twice as long on one input (`tests/faults/latch_kickback_cap.patch`) | `f0_model_cal_typical` | f0 -10.0% at tt |
+| Latch kickback capacitor drawn twice as long on one input (`tests/faults/latch_kickback_cap.patch`) | `f0_model_cal_typical` | f0 -17.9% at tt |
 | Sequencer ignores the last vote of the f0 search, so bit 0 stays set (`tests/faults/logic_lsb_kept.patch`) | `logic_bench` | 7 testbench failures |
 
 ## Ports
@@ -171,9 +177,9 @@ switched to its dummy diode while the mirror's pedestal keeps flowing, so the
 low-pass output carries the chip's own dark error. Wait 10 us, average for at
 least 100 us, and subtract that reading afterwards. The output noise is
 flicker noise up to about 30 kHz, so a longer average gains little (one
-100 us average carries 0.35 uA rms at the photodiode); what cancels the slow
+100 us average carries 0.33 uA rms at the photodiode); what cancels the slow
 part is subtracting it from a reading of the same length taken right after
-zero falls and 10 us of settling, whose difference carries 0.22 uA rms
+zero falls and 10 us of settling, whose difference carries 0.21 uA rms
 (`zero_dark` reads three times that; noise bench at tt, from the `.noise`
 density of the extracted core). Repeat the zero read as the temperature moves: the zeroed dark reading moves by the
 amounts in the table above between 27 C and the ends of the range.
@@ -201,12 +207,39 @@ third order. `bench/lib/model.tcl` takes all of them from the cells at the
 run's corner, each biased through its own bias DAC and vcm generator, in five
 small decks. The `model_cal` bench feeds the model from the short benches of
 one draw: the latch offset bench as it stands, the path's offset and the trim
-step from operating points of the core as the trim starts, and the track lag
-of each hold node behind rload. It then runs the whole calibration on the
+step from operating points of the core as the trim starts, the track lag
+of each hold node behind rload and the delay of each sample switch behind its
+control. It then runs the whole calibration on the
 model with the sequencer in `d_cosim`, with the injector, the trim DAC, the
 sample switches and the latch as behavioural elements that carry those
-figures. At the typical draw the model's calibration lands one to three codes
-below the transistors' at every corner.
+figures. At the typical draw at tt the model's calibration lands on code 21
+with f0 at -0.66%, the same code as the transistors' (clean-clone CI of
+15b501c); the records give it at other corners.
+
+### Phase of the calibration path
+
+The f0 search sets the code where the low-pass response that reaches the
+hold capacitors crosses zero at the quarter-period instants. That response
+lags the filter's own response, so an undelayed sample would null a phase
+beyond the pole pair and leave f0 high. In an AC run of the core at tt and
+code 25 with the calibration copy on rload, the path lags the pole pair by
+about 13 degrees at 1 MHz: 2.4 degrees in cccf0, 7.2 in cccfb2's low-pass
+copy and its steering switch, and 3.3 in rload against the capacitance of
+its node (the hold capacitor and switches, the latch input and the wiring).
+With the switches opening on the clock edge, the calibrate bench read the
+pole pair 8.5 to 8.9% above 1 MHz at tt.
+
+The samplehold therefore opens each of its three switches one delay after
+its clock edge. A kit inverter drives a res_high_po resistor of 212 um into
+a 14 x 14 um MIM capacitor, and three inverters behind it square the edge
+again, because a single inverter on the slow node gave the switch gates
+edges of a few ns and moved the latch offset by 1.5 mV. The delay is the
+same on s1, s3 and sref, so the trim's two samples still open together. It
+follows poly and MIM, as the rload part of the lag does, and is longest at
+the slow corners (samplehold bench, `signoff sim` at each corner: 29.2 ns
+at tt, 38.7 ns at ss_cold, 42.3 ns at ss_hot, 22.7 ns at ff_hot and 19.9 ns
+at ff_cold). The model's calibration reads each switch's delay at its
+draw and applies it.
 
 ### Noise and supply
 
@@ -235,8 +268,9 @@ The current came from cccfb2's buffer, whose four bias branches run at Ibw/2
 because node A's buffer drives only X of cccf1 and cccfb3, from cccfb3's
 removed turnaround, from vcmgen's doublers (2 uA each, since the second pole
 filters their noise) and from the plan's fixed mirror. The bias DAC's step is
-10% above Iref/63 and its offset is 35.5 units, I = Iref (35.5 + code) / 57.5,
-so that the range covers ff_cold and ss_hot.
+17% above Iref/63 and its offset is 29.5 units, I = Iref (29.5 + code) / 54,
+so that ff_cold keeps codes in hand at the bottom of the range while code 63
+still gives 1.71 Iref for the slow NMOS corners.
 
 Supply current by block at tt, after calibration, from the `budget` bench
 (`make sim BENCH=budget`), which runs the calibration and then a transient with
@@ -244,23 +278,28 @@ each leaf block on its own supply sense:
 
 | Block | Current (uA) |
 |---|---|
-| cccfb3, integrator cell with buffer | 76.7 |
-| cccfb2, low-pass cell with buffer | 65.6 |
-| cccf1, damping cell | 47.8 |
-| biasdac, with the trim reference | 38.9 |
+| cccfb3, integrator cell with buffer | 69.9 |
+| cccfb2, low-pass cell with buffer | 59.5 |
+| cccf1, damping cell | 43.5 |
+| biasdac, with the trim reference | 36.9 |
 | cccf0, input cell | 27.2 |
 | pdmirror, with its pedestal | 21.4 |
 | vcmgen | 8.4 |
 | interface buffers, trim DAC switches, injector, latch, sample switches | 0.0 |
-| total | 285.9 |
+| total | 266.9 |
 
 These figures come from the extracted core with the other blocks as
-schematics, at the code 25 that the calibration reaches at tt, from a run of
-`signoff sim signoff/sesquad.toml budget --corner tt` on this revision.
+schematics, after the bench's own calibration, from a run of
+`signoff sim signoff/sesquad.toml budget --corner tt` on commit 15b501c. The
+calibrate bench of the CI run reads 263.7 uA at tt.
 
-Branch currents at tt and code 26, one code above the calibrated one, from an
-operating point of the schematic core in the noise bench's deck (uA). The trim DAC draws its reference (Ib/2)
-through the bias DAC and its magnitude, under 5.6 uA, from node A.
+Branch currents at tt, from an operating point of the schematic core in the
+noise bench's deck on commit 59df2c5, at code 26 of that revision's DAC law
+(I = 1.07 Iref), in uA. The cells have not changed since, but the
+calibration now aims at the pole pair and biases them at 0.94 Iref at tt
+(code 21), so every branch that follows Ib runs about 13% lower. The trim
+DAC draws its reference (Ib/2) through the bias DAC and its magnitude, under
+5.6 uA, from node A.
 
 | Block | Branches | Total |
 |---|---|---|
@@ -272,8 +311,8 @@ through the bias DAC and its magnitude, under 5.6 uA, from node A.
 | pdmirror | PMOS diode 3.74, cascode biases 1.15 and 1.30, pedestal 15.03, image 0.15 | 21.4 |
 | vcmgen | doubler feeds 2.12 and 2.18, PMOS bias 2.16, vref divider and the doublers' own resistors 1.94 | 8.4 |
 
-The noise budget by device class, from the same deck's `.noise` summary at
-code 26 (1.11 uA there), and what each lever has left at ss_cold and code 63
+The noise budget by device class, from the same deck's `.noise` summary on
+59df2c5 (1.11 uA there), and what each lever has left at ss_cold and code 63
 (least Vds - Vdsat of the schematic core, 25 uA):
 
 | Devices | Share | Lever and its limit |
@@ -331,40 +370,40 @@ took 91 s alone and 128 to 149 s with seven copies of itself beside it on the
 take one at a time.
 
 `.ci/run` ends with its account of the sign-off's runs, each from its
-command file to its log. The clean-clone run of commit 59df2c5 took 1349 s on
-8 cores here; that of 08c924d, before the noise revision, took 1553 s:
+command file to its log. The clean-clone run of commit 15b501c took 2607 s
+on 8 cores here, against 1349 s for commit 59df2c5:
 
-| Bench | Runs | Seconds, 59df2c5 | Seconds, 08c924d |
+| Bench | Runs | Seconds, 15b501c | Seconds, 59df2c5 |
 |---|---|---|---|
-| offset | 30 | 3431 | 3945 |
-| calibrate | 12 | 2649 | 2672 |
-| model_cal | 31 | 1101 | 1514 |
-| thd | 5 | 684 | 730 |
-| gain | 5 | 572 | 505 |
-| latch_cm | 4 | 473 | 587 |
-| latch_offset | 30 | 463 | 511 |
-| model_match | 5 | 112 | 166 |
-| noise | 1 | 98 | 114 |
-| fault latch_kickback_cap | 1 | 80 | 109 |
-| logic_flow | 1 | 78 | 96 |
-| rx_spread | 30 | 53 | 73 |
-| vcm_loop | 5 | 41 | 66 |
-| headroom | 5 | 28 | 38 |
-| everything else (cell configurations, checks, other faults and blocks) | 54 | 53 | 86 |
-| total | 219 | 9916 (165.3 CPU-minutes) | 11212 (186.9 CPU-minutes) |
+| offset | 30 | 7697 | 3431 |
+| calibrate | 12 | 3777 | 2649 |
+| model_cal | 31 | 1895 | 1101 |
+| latch_cm | 4 | 1266 | 473 |
+| thd | 5 | 1194 | 684 |
+| latch_offset | 30 | 993 | 463 |
+| gain | 5 | 925 | 572 |
+| noise | 1 | 213 | 98 |
+| fault latch_kickback_cap | 1 | 209 | 80 |
+| model_match | 5 | 176 | 112 |
+| logic_flow | 1 | 99 | 78 |
+| rx_spread | 30 | 89 | 53 |
+| vcm_loop | 5 | 61 | 41 |
+| headroom | 5 | 61 | 28 |
+| everything else (cell configurations, checks, other faults and blocks) | 54 | 90 | 53 |
+| total | 219 | 18745 (312.4 CPU-minutes) | 9916 (165.3 CPU-minutes) |
 
-Both runs read their own tables, since the circuit changed between them. The
-calibrate bench's transients now release reset 20 us after the supply
-instead of 10 us, and the noise bench adds a per-device summary; the
-unchanged latch decks took 0.8 to 0.9 times as long as in the earlier run,
-so the machine ran a little faster, and a single run's sum moves with that.
-Before these changes the sign-off's runs added up to about 175 CPU-minutes on
-a machine where the calibrate bench at tt and 0 uA took 151 s with every core
-busy. The same bench of commit 0f7b736 took 213 to 227 s here, so that
-inventory is 247 to 263 CPU-minutes on this machine, and the run of 59df2c5
-spent 63 to 67% of it, against the 40% aimed at. The offset bench's 30
-calibrations and the calibrate bench's 12 make up 61% of what remains, so
-`ci_time` stays in the pending list.
+The machine ran slower during the run of 15b501c. Benches whose circuit and
+decks did not change between the two commits took longer by the same
+order: logic_flow 1.3 times, rx_spread 1.7, vcm_loop 1.5 and headroom 2.2
+times. The samplehold's delay adds 24 transistors and three slow RC nodes to
+every chip transient, and no run of either commit was repeated on one
+machine at one time, so the share of the increase that the circuit causes
+was not measured. Before the noise revision the sign-off's runs added up to
+about 175 CPU-minutes on a machine where the calibrate bench at tt and 0 uA
+took 151 s with every core busy; against the 40% of that inventory aimed
+at, the run of 59df2c5 spent 63 to 67% on this machine. The offset bench's
+30 calibrations and the calibrate bench's 12 still make up most of the
+runs, so `ci_time` stays in the pending list.
 
 ## Use
 
@@ -414,10 +453,10 @@ Neither is part of CI.
 tests and sign-off on every configuration, prints the pending list, and ends
 with the sign-off's run times by bench (see Sign-off run time). On a clean
 clone with an empty home, under a folder whose path holds capital letters, it
-took 1349 s (22 minutes) on 8 cores for commit 59df2c5 and 1450 s
-(178.5 CPU-minutes) for dda55ac, against 1553 to
-2190 s for the commits before the noise revision on the same machine and
-4201 s on another machine of this kind for commit cb17fc1.
+took 2607 s (312.4 CPU-minutes) on 8 cores for commit 15b501c, on a
+machine that ran the unchanged benches 1.3 to 2.2 times slower than in the
+run of 59df2c5 (1349 s, 165.3 CPU-minutes), and 4201 s on another machine
+of this kind for commit cb17fc1.
 
 ## Layout of the repository
 
