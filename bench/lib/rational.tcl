@@ -66,28 +66,9 @@ proc rational::least_squares {columns rhs} {
             lappend v [expr {$value / $vnorm}]
         }
         for {set k $j} {$k < $count} {incr k} {
-            set column [lindex $scaled $k]
-            set tail [lrange $column $j end]
-            set dot 0.0
-            foreach vi $v ti $tail {
-                set dot [expr {$dot + $vi * $ti}]
-            }
-            set updated [lrange $column 0 [expr {$j - 1}]]
-            foreach vi $v ti $tail {
-                lappend updated [expr {$ti - 2.0 * $dot * $vi}]
-            }
-            lset scaled $k $updated
+            lset scaled $k [reflect $v [lindex $scaled $k] $j]
         }
-        set tail [lrange $b $j end]
-        set dot 0.0
-        foreach vi $v ti $tail {
-            set dot [expr {$dot + $vi * $ti}]
-        }
-        set updated [lrange $b 0 [expr {$j - 1}]]
-        foreach vi $v ti $tail {
-            lappend updated [expr {$ti - 2.0 * $dot * $vi}]
-        }
-        set b $updated
+        set b [reflect $v $b $j]
     }
 
     # Substitute back and undo the scaling
@@ -104,6 +85,20 @@ proc rational::least_squares {columns rhs} {
         lappend result [expr {$value / $scale}]
     }
     return $result
+}
+
+# Reflect the entries of a vector from index j on in the unit vector v
+proc rational::reflect {v vector j} {
+    set tail [lrange $vector $j end]
+    set dot 0.0
+    foreach vi $v ti $tail {
+        set dot [expr {$dot + $vi * $ti}]
+    }
+    set updated [lrange $vector 0 [expr {$j - 1}]]
+    foreach vi $v ti $tail {
+        lappend updated [expr {$ti - 2.0 * $dot * $vi}]
+    }
+    return $updated
 }
 
 # Evaluate a real polynomial, lowest power first, at a complex point
