@@ -520,4 +520,4 @@ Review of the f0 reading
        phase, so the pole pair sat 6 to 11% high unseen.
      - serious
      - Pole-pair reading, switches opening 29 ns late, DAC recentred.
-     - ``f0_calibrated``. Run: clean-clone CI of dd94721.
+     - ``f0_calibrated``. Run: clean-clone CI of 2b5691b.

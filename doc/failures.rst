@@ -118,9 +118,10 @@ f0 read against the 10 kHz phase
 --------------------------------
 
 The first f0 measurement took the phase relative to its value at 10 kHz, so
-the small lag already present there moved f0 by 0.5%. f0 is now read where the
-lag reaches 90 degrees beyond the sign of the low-frequency gain, as defined,
-and a test with a known low-pass holds it to 0.2%.
+the small lag already present there moved f0 by 0.5%. f0 was then read where
+the lag reaches 90 degrees beyond the sign of the low-frequency gain, until
+the pole-pair reading replaced it (f0 read at the lag of the low-pass
+output, below).
 
 Input-referred noise
 --------------------
