@@ -166,10 +166,16 @@ percent of 1 MHz.
      - +5.0%
      - -4.5%
 
-The fast corner drifts by up to 0.08% per kelvin. Repeat the calibration, by
-pulsing ``rst_n``, whenever the temperature has moved by 40 K since the last
-one, which keeps this drift within 3%. ``doc/records.rst`` gives the records
-of the model over every code and over a grid of supply and temperature.
+The fast corner drifts by up to 0.08% per kelvin. The frozen code does not
+follow the supply either. At a held code (code 25, the first stage of
+``make tuning``, extracted core at -40 and 85 C with both passive extremes)
+f0 rises by 2.5 to 4.2% for each 0.1 V of supply at tt, ff and fs, by up to
+5.6% at ss, and by 9.6 to 14% at sf and -40 C. Repeat the calibration, by
+pulsing ``rst_n``, whenever the temperature has moved by 40 K or the supply
+by 50 mV since the last one. That keeps each drift within 3%, except with
+slow NMOS and fast PMOS at -40 C, where 50 mV moves f0 by up to 7%.
+``doc/records.rst`` gives the records of the model over every code and over
+a grid of supply and temperature.
 
 The calibration logic
 ---------------------
@@ -207,7 +213,10 @@ only within a kelvin or two of the temperature at which you took it.
 Results
 -------
 
-Every figure below comes from the clean-clone CI run of commit 15b501c
+Every f0 below is the natural frequency of the filter's dominant pole pair,
+fitted to the low-pass and band-pass responses of an AC run at the frozen
+code (in the model rows, of the model's own responses), and the band-pass
+peak is given beside it. Every figure comes from the clean-clone CI run of commit 15b501c
 (2607 s on 8 cores), that is ``signoff run signoff/sesquad.toml`` inside
 ``.ci/run``, which ended SIGNOFF OPEN with exit 0. The view says what was simulated. "Extracted core" means the
 drawn cells (cccf0, cccf1, cccfb2, cccfb3 and mim20p) from their extracted
@@ -231,12 +240,12 @@ fixed-seed draws and give the mean plus or minus three sigma. Noise comes from
      - -39.51 dB
      - ff_hot, 50 uA
      - extracted core
-   * - f0 after calibration, at 0 and 50 uA
+   * - f0 after calibration (pole pair), at 0 and 50 uA
      - +-6%
      - -2.38%
      - ss_hot, 50 uA
      - extracted core
-   * - f0 after calibration, stretch
+   * - f0 after calibration (pole pair), stretch
      - +-3%
      - -2.38%
      - ss_hot, 50 uA
@@ -246,22 +255,22 @@ fixed-seed draws and give the mean plus or minus three sigma. Noise comes from
      - -2.05 to +1.36%
      - ss_hot to ff_hot
      - extracted core
-   * - f0 before calibration at code 25 (reported)
+   * - f0 before calibration at code 25 (pole pair, reported)
      - none
      - -18.5 to +39.4%
      - ss_hot to ff_cold
      - extracted core
-   * - f0 after calibration under mismatch
+   * - f0 after calibration under mismatch (model pole pair)
      - +-6%, 3 sigma
      - -3.64 to +0.18%
      - tt, 30 draws
      - model
-   * - f0 after the model's calibration at the typical draw
+   * - f0 after the model's calibration at the typical draw (pole pair)
      - +-6%
      - -0.66%
      - tt
      - model
-   * - Model f0 against the transistors at codes 0, 25 and 63
+   * - Model f0 against the transistors at codes 0, 25 and 63 (pole pairs)
      - +-3%
      - +2.11%
      - ff_hot, code 63
@@ -351,7 +360,7 @@ fixed-seed draws and give the mean plus or minus three sigma. Noise comes from
      - -1.72 to +2.01 uA
      - tt, 30 draws
      - extracted core
-   * - f0 with 4.2 uA forced into or out of node A
+   * - f0 with 4.2 uA forced into or out of node A (pole pair)
      - +-6%
      - -2.02%
      - ss_cold

@@ -28,7 +28,9 @@ the system can read and subtract the remaining dark output.
 
 Every figure below comes from the `signoff run signoff/sesquad.toml` that
 `.ci/run` made on a clean clone of commit 15b501c, which ended SIGNOFF OPEN
-with exit 0, read from its table `build/signoff/sesquad/spec/table.md`.
+with exit 0, read from its table `build/signoff/sesquad/spec/table.md`. The
+clean-clone run of 2b5691b, whose f0 reading gives the same figures wherever
+the first two fit orders agree, read the same table.
 The drawn core (cccf0,
 cccf1, cccfb2, cccfb3 and both mim20p) is simulated from its extracted layout
 with capacitance; every other block is its schematic with estimated wire
@@ -37,14 +39,17 @@ loads. signoff calls such a mix "on the schematic". The rows whose view is
 from cell and block simulations at the same corner; the logic rows come from
 Icarus and from the routed logic. Mismatch rows take 30 fixed-seed samples at
 tt and report the mean plus or minus three sigma. Noise rows come from the
-`.noise` density at tt. `doc/datasheet.rst` carries the same table.
+`.noise` density at tt. Every f0 is the natural frequency of the filter's
+dominant pole pair, fitted to the low-pass and band-pass responses of an AC
+run at the frozen code, with the band-pass peak printed beside it.
+`doc/datasheet.rst` carries the same table.
 
 | Row | Limit | Worst figure | Where | View |
 |---|---|---|---|---|
-| f0 after calibration (`f0_calibrated`) | ±6% | -2.38% | ss_hot, 50 uA | extracted core |
-| f0 after calibration, stretch | ±3% | -2.38% | ss_hot, 50 uA | extracted core |
+| f0 after calibration, pole pair (`f0_calibrated`) | ±6% | -2.38% | ss_hot, 50 uA | extracted core |
+| f0 after calibration, pole pair, stretch | ±3% | -2.38% | ss_hot, 50 uA | extracted core |
 | Band-pass peak after calibration (`f0_bp_peak`, printed) | none | -2.05% to +1.36% | ss_hot to ff_hot | extracted core |
-| f0 before calibration, code 25 (reported) | none | -18.5% to +39.4% | ss_hot to ff_cold | extracted core |
+| f0 before calibration, code 25, pole pair (reported) | none | -18.5% to +39.4% | ss_hot to ff_cold | extracted core |
 | Q at the calibrated code (`q_calibrated`) | 0.85 to 1.15 | 0.941 | ss_hot, 50 uA | extracted core |
 | Low-pass gain at 10 kHz, the farthest from -40 dB of 1, 25 and 50 uA (`lp_gain`) | -40 ±1 dB | -39.97 dB | tt | extracted core |
 | Low-pass THD, 0 to 50 uA at 100 kHz (`lp_thd`) | < -40 dB | -46.6 dB | ss_hot | extracted core |
@@ -65,23 +70,24 @@ tt and report the mean plus or minus three sigma. Noise rows come from the
 | Zeroed dark reading, change to -40 C and to 85 C | printed | -22.4 to +21.3 uA | tt, mismatch | extracted core |
 | Band-pass DC after calibration, at ibp | printed | -1.72 to +2.01 uA | tt, mismatch | extracted core |
 | Code margin under mismatch | printed | 15 | tt, mismatch | extracted core |
-| f0 with 4.2 uA forced into or out of node A (`f0_offset_crossing`) | ±6% | -2.02% | ss_cold | extracted core |
+| f0 with 4.2 uA forced into or out of node A, pole pair (`f0_offset_crossing`) | ±6% | -2.02% | ss_cold | extracted core |
 | Latch offset with its hold pair (`latch_offset`) | ±10 mV | -6.2 to +8.0 mV | tt, mismatch | schematic |
 | Latch at vref ± 0.35 V, ±2 mV (`latch_cm`) | no wrong decision | none wrong | ss_cold and ff_hot | schematic |
 | Latch decision time there (`latch_cm_time`) | < 100 ns | 74.8 ns | ss_cold, vref - 0.35 V | schematic |
 | Photodiode mirror slope (`mirror_gain`) | ±2% | +0.15% | ff_cold | schematic |
 | Rx spread at code 25, sigma/mean | printed | 4.0% (cccfb3) to 6.1% (cccfb2) | tt, mismatch | schematic |
 | Headroom, least Vds - Vdsat (own stretch row) | > 0 V | -0.141 V (missed) | ff_hot, code 63 | extracted core |
-| f0 after calibration under mismatch (`f0_mismatch`) | ±6%, 3 sigma | -3.64% to +0.18% | tt, mismatch | model |
-| f0 after the model's calibration at the typical draw (own row `f0_model_cal_typical`) | ±6% | -0.66% | tt | model |
-| Model f0 against the transistors at codes 0, 25 and 63 (`model_f0`) | ±3% | +2.11% | ff_hot, code 63 | model and extracted core |
+| f0 after calibration under mismatch, model pole pair (`f0_mismatch`) | ±6%, 3 sigma | -3.64% to +0.18% | tt, mismatch | model |
+| f0 after the model's calibration at the typical draw, pole pair (own row `f0_model_cal_typical`) | ±6% | -0.66% | tt | model |
+| Model f0 against the transistors at codes 0, 25 and 63, pole pairs (`model_f0`) | ±3% | +2.11% | ff_hot, code 63 | model and extracted core |
 | Model code margin to 0 or 63 under mismatch (printed) | none | 16 | tt, mismatch | model |
 | Logic testbench failures, unknown outputs after reset (`logic_bench`, `logic_reset`) | 0 | 0 and 0 | Icarus | RTL |
 | Logic setup slack, 5% derate (`flow_setup_slack`) | > 0 ns | 6.43 ns | ss_100C_1v60 | routed logic |
 | Logic hold slack, 5% derate (`flow_hold_slack`) | > 0 ns | 0.095 ns | ff_n40C_1v95 | routed logic |
 | Logic routing DRC and antenna violations (`flow_violations`) | 0 | 0 | routed | routed logic |
 
-The calibrated f0 and Q at each corner, from the same run (0 and 50 uA):
+The calibrated f0 (pole pair) and Q at each corner, from the same run (0 and
+50 uA):
 
 | Corner | Code | f0 | Band-pass peak | Q |
 |---|---|---|---|---|
@@ -453,10 +459,11 @@ Neither is part of CI.
 tests and sign-off on every configuration, prints the pending list, and ends
 with the sign-off's run times by bench (see Sign-off run time). On a clean
 clone with an empty home, under a folder whose path holds capital letters, it
-took 2607 s (312.4 CPU-minutes) on 8 cores for commit 15b501c, on a
-machine that ran the unchanged benches 1.3 to 2.2 times slower than in the
-run of 59df2c5 (1349 s, 165.3 CPU-minutes), and 4201 s on another machine
-of this kind for commit cb17fc1.
+took 2607 s (312.4 CPU-minutes) on 8 cores for commit 15b501c and 3284 s
+(398.4 CPU-minutes) for 2b5691b, on a machine that ran the unchanged benches
+1.3 to 2.5 times slower than in the run of 59df2c5 (1349 s, 165.3
+CPU-minutes), and 4201 s on another machine of this kind for commit
+cb17fc1.
 
 ## Layout of the repository
 
